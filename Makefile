@@ -1,0 +1,35 @@
+# smidgen-wake: tests, sign-off and the main run
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: test pytest signoff pending run cases clean
+
+test: pending pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; OPEN (all failures pending) exits 0, FAIL exits 1
+signoff:
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the whole circuit charging at typ, then the rectifier's settled PCE
+run:
+	signoff sim signoff/smidgen-wake.toml startup --corner typ --samples 0
+	signoff sim signoff/smidgen-wake.toml pce --corner typ --samples 0
+
+# regenerates the known-answer waveforms in tests/cases
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* startup: whole circuit from the 1.2 V preset, RF at -15 dBm, 1 Mohm on VLOAD
+.include cells/smidgen_wake.spice
+.include benches/board.spice
+.include benches/pads.spice
+
+.param pav_dbm=-15 t_rf=250u
+.param amplitude={sqrt(8 * 50 * 1e-3 * pwr(10, pav_dbm / 10))}
+
+* RF-off charge of the 10 pF to 1.2 V, held while the reference starts, released at RF on
+VCHARGE charge 0 pwl(0 0 2u 1.2)
+SCHARGE charge vstor release 0 charger
+VRELEASE release 0 pwl(0 1 {t_rf - 10n} 1 {t_rf} 0)
+.model charger sw vt=0.5 vh=0.1 ron=1k roff=1e13
+CSTOR vstor 0 10p
+
+VRF emf 0 sin(0 {amplitude} 915meg {t_rf})
+Xboard emf rf 0 board
+VTEST test 0 0
+RTEST test test_pin 10k
+Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
+Xpads pg atb_div atb_ref 0 pads_normal
+RLOAD vload 0 1meg
+
+* a 1 ns step ceiling keeps the RF-off hold cheap; the RF part is stepped by truncation error
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vstor) v(pg)
+tran 1n 262u
+wrdata startup.txt v(vstor) v(pg)
+.endc
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had only the
+specification and the plan. Each finding below was worked through by hand
+calculation from the PDK's numbers, and the plan was changed before any circuit
+was drawn. The last column names the test or run that covers the finding, or
+says why none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RF off, storage at 2.0 V, fast_hot. No auxiliary switches on the 80 mV
+       DC step between stages, the compensated devices leak more, and an lv
+       end device with about 1 V across it passes 12 to 40 nA against 5 nA.
+     - high
+     - The output device is an sg13_hv_pmos that blocks the leakage and holds
+       up to 3.0 V. Its extra forward drop is carried in the PCE budget.
+     - ``leak`` bench at fast_hot (row leakage). The ``soa`` bench with RF off
+       and 3.0 V is not built yet and is listed in ``signoff/pending``.
+   * - 2
+     - Test mode through bare transmission gates. The nA divider cannot drive
+       10 pF and 1 Gohm, so the pad trip is 120 to 200 mV off and not
+       symmetric between edges.
+     - high
+     - Two identical unity-gain buffers, enabled by TEST, drive the pads
+       through the gates. Their offsets cancel at the crossing because both
+       inputs are equal there.
+     - ``testmode`` bench (row test_trip), ``tbuf`` bench (row test_buffer_pm)
+   * - 3
+     - The PCE settling check compares two 200-cycle windows 0.22 us apart
+       while the output settles with a time constant of 5 to 20 us, so a run
+       preset 10 to 28 % off passes.
+     - high
+     - Every string node is preset to its share of an estimated VOUT, the
+       window means are fitted with an exponential, and a run more than
+       0.25 % from the fitted final value is restarted (three runs at most).
+     - ``tests/test_pce.py`` (a preset 10 % off under RF ripple that passes a
+       window check but not the fit); the ``pce`` bench prints its residual.
+   * - 4
+     - The match is budgeted on input resistance alone. The inductor must
+       resonate all of the RF node's capacitance, so w*Rp*Cp sets the loaded
+       Q, and the schematic MIM has no bottom plate, so the L-section detunes
+       once the rectifier is drawn.
+     - high
+     - w*Rp*Cp is kept at or below 8, coupling caps are 1 to 2 pF, the
+       bottom-plate estimate is carried as ``cparasitic`` in the schematic,
+       and the L-section is chosen again on the extracted rectifier.
+     - ``pce`` bench prints Rp and Cp from the fundamentals at RF. The
+       extracted rectifier does not exist yet (``signoff/pending``).
+   * - 5
+     - The start-up budget leaves out the chain's own capacitance, which rides
+       up with VSTOR, and a nA divider lags a fast storage ramp. At slow_cold
+       PG comes 13 to 17 us after RF on.
+     - high
+     - The storage phase is budgeted on energy with 1 pF coupling caps, and the
+       divider carries an equal MIM across each device.
+     - ``startup`` bench (rows startup_time_typ, startup_time), which also
+       prints vstor_at_pg_v
+   * - 6
+     - The monitor is proven only from 1.35 V, while the falling trip may be
+       1.05 V and the preset is 1.2 V. A slow reference gives either a late or
+       a false PG, and a bare operating point can land with PG high.
+     - high
+     - The monitor regulates from 1.0 V and holds PG low while the reference
+       or its bias is absent. The start-up bench reaches 1.2 V by an RF-off
+       charge from 0 V, never from an operating point.
+     - rows ref_startup and ref_settle; the down ramp of the ``trip`` bench
+       (row hysteresis); the planted fault that disconnects the reference's
+       start-up device
+   * - 7
+     - Near 0 V PG is a leakage divider at about 0.98 VSTOR, so the test
+       PG > VSTOR/2 is true just after the ramp starts and the trip reads 0 V.
+     - medium
+     - PG counts as asserted only above max(0.2 V, VSTOR/2).
+     - ``tests/test_trip.py``, case with PG at leakage level at the ramp start
+   * - 8
+     - The highest PG before assertion includes the asserting edge itself,
+       which takes microseconds with nA tails, so pg_low reads about 0.8 V.
+     - medium
+     - pg_low is the highest PG before the last time PG was at or below 0.1 V
+       ahead of assertion, and an edge that falls back by more than 50 mV on
+       its way up fails the run.
+     - ``tests/test_startup.py``: a slow clean edge, early excursions in both
+       orders of size, and an edge that falls back
+   * - 9
+     - CPU time. At an estimated 30 s of CPU per simulated microsecond a serial
+       sensitivity search alone takes 24 to 72 min against CI's 30.
+     - medium
+     - The chain's CPU time per simulated microsecond is measured first, the
+       sensitivity takes two bracketing runs in parallel, and the README keeps
+       a CI time table.
+     - README, CI time table

@@ -1,0 +1,89 @@
+"""Reading the rectifier's subcircuit: its string of main devices from VSS to VOUT."""
+
+import re
+from collections import deque
+from pathlib import Path
+
+MOS = re.compile(r"sg13_(lv|hv)_(pmos|nmos)$", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    """A netlist that the bench cannot use."""
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(path, name):
+    """Return (ports, [(instance, nodes, model)]) of subcircuit `name`."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    body, ports, inside = [], None, False
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            body.append((words[0], nodes[:-1], nodes[-1], values))
+    if ports is None:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    return ports, body
+
+
+def width(values):
+    text = values.get("w", "0").lower().rstrip("m")
+    scale = {"u": 1e-6, "n": 1e-9}.get(text[-1:], 1.0)
+    return float(text.rstrip("un") or 0) * scale
+
+
+def main_string(path, name="rectifier"):
+    """Nodes from VSS to VOUT along the main devices' channels, fewest devices first.
+
+    Auxiliary devices are much narrower than the main ones and bridge two stages,
+    so only devices at least a quarter as wide as the widest count.
+    """
+    ports, body = subcircuit(path, name)
+    if len(ports) != 3:
+        raise NetlistError(f"{name} has ports {ports}, expected RF VOUT VSS")
+    rf, vout, vss = ports
+    devices = [(nodes, values) for _, nodes, model, values in body if MOS.search(model) and len(nodes) == 4]
+    if not devices:
+        raise NetlistError(f"{name}: no MOS devices")
+    widest = max(width(values) for _, values in devices)
+    links = {}
+    for nodes, values in devices:
+        if width(values) >= widest / 4:
+            drain, _, source, _ = nodes
+            links.setdefault(drain, set()).add(source)
+            links.setdefault(source, set()).add(drain)
+    previous = {vss: None}
+    queue = deque([vss])
+    while queue:
+        node = queue.popleft()
+        for neighbour in sorted(links.get(node, ())):
+            if neighbour not in previous and neighbour != rf:
+                previous[neighbour] = node
+                queue.append(neighbour)
+    if vout not in previous:
+        raise NetlistError(f"{name}: no MOS path from {vss} to {vout}")
+    path_nodes = [vout]
+    while previous[path_nodes[-1]] is not None:
+        path_nodes.append(previous[path_nodes[-1]])
+    return path_nodes[::-1]

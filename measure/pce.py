@@ -1,0 +1,83 @@
+"""Settled output power of the rectifier from a short transient.
+
+The output relaxes with a time constant of microseconds, much longer than the
+200-cycle averaging window, so we fit an exponential to the 200-cycle means of
+V(VOUT)^2 and compare the last mean with its extrapolated final value.
+"""
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from measure.waveform import WaveformError
+
+CYCLES = 200
+SETTLED_GAP = 0.0025
+
+
+def window_means(time, signal, period, cycles=CYCLES):
+    """Means over back-to-back windows of `cycles` periods, counted back from the end."""
+    width = cycles * period
+    count = int((time[-1] - time[0]) // width)
+    if count < 1:
+        raise WaveformError(f"run of {time[-1] - time[0]:g} s is shorter than one {cycles}-cycle window")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    edges = time[-1] - width * np.arange(count, -1, -1)
+    area = np.interp(edges, time, integral)
+    return (edges[:-1] + edges[1:]) / 2, np.diff(area) / width
+
+
+def extrapolate(centres, means, span_limit=50.0):
+    """Fit means = final + a*exp(-(t - t_last)/tau); return (final, tau, rms residual)."""
+    if len(means) < 4:
+        raise WaveformError(f"{len(means)} windows are too few to fit the settling")
+    t = centres - centres[-1]
+    span = centres[-1] - centres[0]
+    step = centres[1] - centres[0]
+
+    def model(x, final, amplitude, tau):
+        return final + amplitude * np.exp(-x / tau)
+
+    last = means[-1]
+    slope = (means[-1] - means[-2]) / step
+    tau_guess = span
+    amplitude_guess = -slope * tau_guess if slope else 0.0
+    guess = (last + slope * tau_guess, amplitude_guess, tau_guess)
+    bounds = ([-np.inf, -np.inf, step / 4], [np.inf, np.inf, span_limit * span])
+    try:
+        parameters, _ = curve_fit(model, t, means, p0=guess, bounds=bounds, maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise WaveformError(f"settling fit failed: {error}") from None
+    final, amplitude, tau = parameters
+    if not np.all(np.isfinite(parameters)) or final <= 0:
+        raise WaveformError(f"settling fit gave no usable final value ({final:g})")
+    residual = float(np.sqrt(np.mean((model(t, *parameters) - means) ** 2)))
+    return float(final), float(tau), residual
+
+
+def settled_gap(means, final):
+    """Relative distance of the last window mean from the extrapolated final value."""
+    return abs(means[-1] - final) / final
+
+
+def fundamental(time, signal, frequency, cycles=CYCLES):
+    """Complex amplitude at `frequency` over the last `cycles` periods."""
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise WaveformError("run is shorter than the Fourier window")
+    inside = time > start
+    t = np.concatenate(([start], time[inside]))
+    x = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return 2 * np.trapezoid(x * np.exp(-2j * np.pi * frequency * t), t) / (t[-1] - t[0])
+
+
+def shunt_rc(voltage, current, frequency):
+    """Parallel R and C that draw `current` (complex) at `voltage` (complex)."""
+    admittance = current / voltage
+    if admittance.real <= 0:
+        raise WaveformError("the RF pin draws no real power")
+    return 1 / admittance.real, admittance.imag / (2 * np.pi * frequency)
+
+
+def pce_percent(mean_square, load, available):
+    """PCE in percent from mean(V^2) across `load` and the available source power."""
+    return 100 * mean_square / load / available

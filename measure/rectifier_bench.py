@@ -1,0 +1,197 @@
+"""Settled PCE and sensitivity runs of the rectifier, as sign-off command benches.
+
+Each settled run presets the chain's string nodes to their shares of an estimated
+VOUT, simulates six 200-cycle windows, and fits the window means of V(VOUT)^2.
+A run whose last mean lies more than 0.25 % from the fitted final value is
+restarted from the fitted state, three runs at most.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from measure import pce
+from measure.netlist import NetlistError, main_string
+from measure.waveform import WaveformError, emit, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+F_RF = 915e6
+PERIOD = 1 / F_RF
+LOAD = 1e6
+PAD = 50e-15
+FIRST_WINDOWS = 10
+WINDOWS = 6
+STEPS_PER_CYCLE = 40
+RUNS = 3
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(Exception):
+    """A simulation or measurement that failed."""
+
+
+def available_watts(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(dbm, string, preset, stop):
+    amplitude = np.sqrt(8 * 50 * available_watts(dbm))
+    presets = " ".join(f"v(xdut.{node})={value:.6f}" for node, value in zip(string[1:-1], preset[1:-1]))
+    columns = " ".join(f"v(xdut.{node})" for node in string[1:-1])
+    return f"""* rectifier settled run at {dbm:g} dBm
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT / 'benches' / 'board.spice'}
+
+VRF emf 0 sin(0 {amplitude:.6g} {F_RF:g})
+Xboard emf rf_board 0 board
+VSENSE rf_board rf 0
+Xdut rf vout 0 rectifier
+RLOAD vout 0 {LOAD:g}
+.ic v(vout)={preset[-1]:.6f} {presets}
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(rf) i(vsense) {columns}
+tran {PERIOD / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {PERIOD / STEPS_PER_CYCLE:.4g}
+wrdata out.txt v(vout) v(rf) i(vsense)
+wrdata nodes.txt {columns}
+.endc
+.end
+"""
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}; see run.log")
+    trouble = [line for line in output.splitlines()
+               if line.lower().startswith("error") or "aborted" in line or "Timestep too small" in line]
+    if trouble:
+        raise BenchError(f"ngspice failed in {folder}: {trouble[0].strip()}")
+
+
+def settled(folder, dbm, string, vout_guess):
+    """Run until settled; return a dict of figures of the last run."""
+    preset = np.arange(len(string)) / (len(string) - 1) * vout_guess
+    history = []
+    for run in range(1, RUNS + 1):
+        run_folder = folder / f"run{run}"
+        windows = FIRST_WINDOWS if run == 1 else WINDOWS
+        simulate(run_folder, deck(dbm, string, preset, windows * pce.CYCLES * PERIOD))
+        try:
+            out = read_table(run_folder / "out.txt", ["time", "v(vout)", "v(rf)", "i(vsense)"])
+            nodes = read_table(run_folder / "nodes.txt")
+        except WaveformError as error:
+            raise BenchError(str(error)) from None
+        time, vout = out["time"], out["v(vout)"]
+        centres, means = pce.window_means(time, vout ** 2, PERIOD)
+        last = time >= time[-1] - pce.CYCLES * PERIOD
+        inner = [float(np.mean(nodes[f"v(xdut.{node})"][last])) for node in string[1:-1]]
+        state = np.array([0.0] + inner + [float(np.sqrt(means[-1]))])
+        try:
+            final, tau, residual = pce.extrapolate(centres, means)
+        except WaveformError as error:
+            final = None
+            print(f"run {run} at {dbm:g} dBm: {error}", file=sys.stderr)
+        if final is None or not 0.25 < final / means[-1] < 4:
+            # no usable fit yet: carry on from where this run ended
+            history.append(float("nan"))
+            preset = state
+            print(f"run {run} at {dbm:g} dBm: last mean {np.sqrt(means[-1]):.4f} V, no usable fit, continuing",
+                  file=sys.stderr)
+            continue
+        gap = pce.settled_gap(means, final)
+        history.append(gap)
+        print(f"run {run} at {dbm:g} dBm: last mean {np.sqrt(means[-1]):.4f} V, "
+              f"fitted {np.sqrt(final):.4f} V, gap {100 * gap:.3f} %, tau {1e6 * tau:.2f} us", file=sys.stderr)
+        if gap <= pce.SETTLED_GAP:
+            voltage = pce.fundamental(time, out["v(rf)"], F_RF)
+            current = pce.fundamental(time, out["i(vsense)"], F_RF)
+            resistance, capacitance = pce.shunt_rc(voltage, current, F_RF)
+            return {
+                "mean_square": means[-1],
+                "vout": float(np.sqrt(means[-1])),
+                "residual_pct": 100 * gap,
+                "fit_rms_pct": 100 * residual / final,
+                "rp_kohm": resistance / 1e3,
+                "cp_ff": (capacitance + PAD) * 1e15,
+                "runs": run,
+            }
+        # restart every string node from its last-window mean scaled to the fitted output
+        preset = state * np.sqrt(final / means[-1])
+    raise BenchError(f"not settled after {RUNS} runs at {dbm:g} dBm (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
+
+
+def pce_bench(folder, string):
+    dbm = -15.0
+    figures = settled(folder / "pce", dbm, string, np.sqrt(0.2 * available_watts(dbm) * LOAD))
+    emit("pce_pct", pce.pce_percent(figures["mean_square"], LOAD, available_watts(dbm)))
+    emit("vout_v", figures["vout"])
+    emit("rp_kohm", figures["rp_kohm"])
+    emit("cp_ff", figures["cp_ff"])
+    emit("residual_pct", figures["residual_pct"])
+    emit("runs", figures["runs"])
+
+
+def sens_bench(folder, string, target=1.0):
+    pairs = [(-19.0, -17.0), (-22.0, -19.0), (-17.0, -14.0)]
+    guess = lambda dbm: np.sqrt(0.08 * available_watts(dbm) * LOAD)
+    for index, (low, high) in enumerate(pairs):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(settled, folder / f"sens{index}_{dbm:g}", dbm, string, guess(dbm)) for dbm in (low, high)]
+            results = [job.result() for job in jobs]
+        vlow, vhigh = results[0]["vout"], results[1]["vout"]
+        if vlow <= target <= vhigh:
+            # interpolate in dB between the bracketing runs
+            slope = (high - low) / (20 * np.log10(vhigh / vlow))
+            pav = low + slope * 20 * np.log10(target / vlow)
+            emit("pav_dbm", round(pav, 1))
+            emit("vout_low_v", vlow)
+            emit("vout_high_v", vhigh)
+            return
+        print(f"{low:g} and {high:g} dBm give {vlow:.3f} and {vhigh:.3f} V: no bracket", file=sys.stderr)
+    raise BenchError("no pair of runs brackets 1.0 V across 1 Mohm")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["pce", "sens"])
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        string = main_string(os.environ["SIGNOFF_NETLIST"])
+        if args.bench == "pce":
+            pce_bench(folder, string)
+        else:
+            sens_bench(folder, string)
+    except KeyError as error:
+        print(f"rectifier_bench: {error} is not set; run it from signoff", file=sys.stderr)
+        return 2
+    except (BenchError, NetlistError, WaveformError) as error:
+        print(f"rectifier_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

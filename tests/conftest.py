@@ -1,0 +1,14 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def case():
+    return lambda name: CASES / name
