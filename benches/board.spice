@@ -1,7 +1,7 @@
 * Bench board between the 50 ohm source and the RF pin
 * Series C from the source, shunt L at RF (also the DC return of RF). The inductor has Q = 30.
 * Tuned at typ, -15 dBm, 1 Mohm on VOUT, on the rectifier schematic with bottom-plate estimates.
-.subckt board EMF RF VSS cseries=0.502p lshunt=37.7n
+.subckt board EMF RF VSS cseries=0.42p lshunt=42.5n
 Rsource EMF source 50
 Cseries source RF {cseries}
 Lshunt RF shunt {lshunt}

@@ -1,4 +1,5 @@
 * startup: whole circuit from the 1.2 V preset, RF at -15 dBm, 1 Mohm on VLOAD
+.include cells/monitor.spice
 .include cells/smidgen_wake.spice
 .include benches/board.spice
 .include benches/pads.spice
@@ -21,13 +22,13 @@ Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 RLOAD vload 0 1meg
 
-* a 1 ns step ceiling keeps the RF-off hold cheap; the RF part is stepped by truncation error
+* a 10 ns step ceiling keeps the RF-off hold cheap; the RF part is stepped by truncation error
 .options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vstor) v(pg)
-tran 1n 262u
+tran 10n 262u
 wrdata startup.txt v(vstor) v(pg)
 .endc
 .end

@@ -54,36 +54,44 @@ def width(values):
 
 
 def main_string(path, name="rectifier"):
-    """Nodes from VSS to VOUT along the main devices' channels, fewest devices first.
+    """Nodes from VSS to VOUT along the longest chain of MOS channels.
 
-    Auxiliary devices are much narrower than the main ones and bridge two stages,
-    so only devices at least a quarter as wide as the widest count.
+    Auxiliary devices bridge two stages, so a shortest path would skip nodes;
+    the longest simple path follows every main device instead.
     """
     ports, body = subcircuit(path, name)
     if len(ports) != 3:
         raise NetlistError(f"{name} has ports {ports}, expected RF VOUT VSS")
     rf, vout, vss = ports
-    devices = [(nodes, values) for _, nodes, model, values in body if MOS.search(model) and len(nodes) == 4]
-    if not devices:
-        raise NetlistError(f"{name}: no MOS devices")
-    widest = max(width(values) for _, values in devices)
     links = {}
-    for nodes, values in devices:
-        if width(values) >= widest / 4:
+    for _, nodes, model, _ in body:
+        if MOS.search(model) and len(nodes) == 4:
             drain, _, source, _ = nodes
-            links.setdefault(drain, set()).add(source)
-            links.setdefault(source, set()).add(drain)
-    previous = {vss: None}
-    queue = deque([vss])
-    while queue:
-        node = queue.popleft()
+            if drain != source and rf not in (drain, source):
+                links.setdefault(drain, set()).add(source)
+                links.setdefault(source, set()).add(drain)
+
+    best = []
+    budget = [200000]
+
+    def walk(path, seen):
+        budget[0] -= 1
+        if budget[0] < 0:
+            raise NetlistError(f"{name}: too many MOS paths to search")
+        node = path[-1]
+        if node == vout:
+            if len(path) > len(best):
+                best[:] = path
+            return
         for neighbour in sorted(links.get(node, ())):
-            if neighbour not in previous and neighbour != rf:
-                previous[neighbour] = node
-                queue.append(neighbour)
-    if vout not in previous:
+            if neighbour not in seen and neighbour != vss:
+                seen.add(neighbour)
+                path.append(neighbour)
+                walk(path, seen)
+                path.pop()
+                seen.discard(neighbour)
+
+    walk([vss], {vss})
+    if not best:
         raise NetlistError(f"{name}: no MOS path from {vss} to {vout}")
-    path_nodes = [vout]
-    while previous[path_nodes[-1]] is not None:
-        path_nodes.append(previous[path_nodes[-1]])
-    return path_nodes[::-1]
+    return best

@@ -26,32 +26,39 @@ def window_means(time, signal, period, cycles=CYCLES):
     return (edges[:-1] + edges[1:]) / 2, np.diff(area) / width
 
 
-def extrapolate(centres, means, span_limit=50.0):
-    """Fit means = final + a*exp(-(t - t_last)/tau); return (final, tau, rms residual)."""
+def extrapolate(centres, means, tau=None, span_limit=50.0):
+    """Fit means = final + a*exp(-(t - t_last)/tau); return (final, tau, rms residual).
+
+    With tau given, only final and a are fitted, by linear least squares. A short
+    run sees too little of a slow tail to find tau itself, so it borrows the tau
+    of a longer run.
+    """
     if len(means) < 4:
         raise WaveformError(f"{len(means)} windows are too few to fit the settling")
     t = centres - centres[-1]
-    span = centres[-1] - centres[0]
-    step = centres[1] - centres[0]
 
-    def model(x, final, amplitude, tau):
-        return final + amplitude * np.exp(-x / tau)
+    def model(x, final, amplitude, time_constant):
+        return final + amplitude * np.exp(-x / time_constant)
 
-    last = means[-1]
-    slope = (means[-1] - means[-2]) / step
-    tau_guess = span
-    amplitude_guess = -slope * tau_guess if slope else 0.0
-    guess = (last + slope * tau_guess, amplitude_guess, tau_guess)
-    bounds = ([-np.inf, -np.inf, step / 4], [np.inf, np.inf, span_limit * span])
-    try:
-        parameters, _ = curve_fit(model, t, means, p0=guess, bounds=bounds, maxfev=20000)
-    except (RuntimeError, ValueError) as error:
-        raise WaveformError(f"settling fit failed: {error}") from None
-    final, amplitude, tau = parameters
+    if tau is not None:
+        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+        (final, amplitude), *_ = np.linalg.lstsq(basis, means, rcond=None)
+        parameters = (final, amplitude, tau)
+    else:
+        span = centres[-1] - centres[0]
+        step = centres[1] - centres[0]
+        slope = (means[-1] - means[-2]) / step
+        guess = (means[-1] + slope * span, -slope * span, span)
+        bounds = ([-np.inf, -np.inf, step / 4], [np.inf, np.inf, span_limit * span])
+        try:
+            parameters, _ = curve_fit(model, t, means, p0=guess, bounds=bounds, maxfev=20000)
+        except (RuntimeError, ValueError) as error:
+            raise WaveformError(f"settling fit failed: {error}") from None
+    final, amplitude, time_constant = parameters
     if not np.all(np.isfinite(parameters)) or final <= 0:
         raise WaveformError(f"settling fit gave no usable final value ({final:g})")
     residual = float(np.sqrt(np.mean((model(t, *parameters) - means) ** 2)))
-    return float(final), float(tau), residual
+    return float(final), float(time_constant), residual
 
 
 def settled_gap(means, final):

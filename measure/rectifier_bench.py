@@ -24,7 +24,7 @@ F_RF = 915e6
 PERIOD = 1 / F_RF
 LOAD = 1e6
 PAD = 50e-15
-FIRST_WINDOWS = 10
+FIRST_WINDOWS = 27
 WINDOWS = 6
 STEPS_PER_CYCLE = 40
 RUNS = 3
@@ -94,6 +94,7 @@ def settled(folder, dbm, string, vout_guess):
     """Run until settled; return a dict of figures of the last run."""
     preset = np.arange(len(string)) / (len(string) - 1) * vout_guess
     history = []
+    tau = None
     for run in range(1, RUNS + 1):
         run_folder = folder / f"run{run}"
         windows = FIRST_WINDOWS if run == 1 else WINDOWS
@@ -109,17 +110,15 @@ def settled(folder, dbm, string, vout_guess):
         inner = [float(np.mean(nodes[f"v(xdut.{node})"][last])) for node in string[1:-1]]
         state = np.array([0.0] + inner + [float(np.sqrt(means[-1]))])
         try:
-            final, tau, residual = pce.extrapolate(centres, means)
+            if tau is None:
+                # the first third of the long first run holds the chain's fast redistribution
+                keep = slice(len(means) // 3, None)
+                final, tau, residual = pce.extrapolate(centres[keep], means[keep])
+            else:
+                final, tau, residual = pce.extrapolate(centres, means, tau=tau)
         except WaveformError as error:
             final = None
             print(f"run {run} at {dbm:g} dBm: {error}", file=sys.stderr)
-        if final is None or not 0.25 < final / means[-1] < 4:
-            # no usable fit yet: carry on from where this run ended
-            history.append(float("nan"))
-            preset = state
-            print(f"run {run} at {dbm:g} dBm: last mean {np.sqrt(means[-1]):.4f} V, no usable fit, continuing",
-                  file=sys.stderr)
-            continue
         gap = pce.settled_gap(means, final)
         history.append(gap)
         print(f"run {run} at {dbm:g} dBm: last mean {np.sqrt(means[-1]):.4f} V, "

@@ -66,3 +66,12 @@ def test_shunt_rc_sign_of_current_matters(case):
 def test_pce_percent():
     # 2.17 V across 1 Mohm from -15 dBm is 14.9 %
     assert pce.pce_percent(2.17 ** 2, 1e6, 10 ** (-15 / 10) * 1e-3) == pytest.approx(14.89, abs=0.01)
+
+
+def test_lsection_matches_50_ohm():
+    from measure.lsection import input_impedance, match
+    cseries, lshunt, share = match(6.58e3, 297e-15)
+    z = input_impedance(cseries, lshunt, 6.58e3, 297e-15)
+    assert z.real == pytest.approx(50, rel=1e-4)
+    assert abs(z.imag) < 0.01
+    assert 0.4 < share < 0.9

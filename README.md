@@ -1,0 +1,40 @@
+# smidgen-wake
+
+Harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2. A PMOS doubler
+chain charges the radio's storage capacitor (VSTOR), and a nanowatt power-good and brown-out monitor
+closes the load switch (VLOAD) once VSTOR passes the rising trip. With TEST high, buffered copies of
+the divided node and the reference appear on the pads ATB_DIV and ATB_REF.
+
+```
+RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_switch --> VLOAD
+                          +--> reference -VREF-+
+                          +--> 2 x test_buffer (TEST) --> test_mux --> ATB_DIV, ATB_REF
+```
+
+This is the first cut on transistors at the typical corner. It is work in progress: the rectifier is a
+plain diode-connected chain without its threshold compensation, and most rows are still open. What is
+open, and why, is listed in `signoff/pending`.
+
+## Results so far
+
+All figures are from the schematic at typ, from `signoff sim signoff/smidgen-wake.toml BENCH --corner typ`
+runs made while designing, not from a whole sign-off run.
+
+| row | figure | bench |
+|---|---|---|
+| trip_rise | 1.589 / 1.628 / 1.649 V at 0 / 27 / 70 C | trip |
+| hysteresis | 114 / 162 / 231 mV at 0 / 27 / 70 C | trip |
+| iq | 84 nA | iq |
+| test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | testmode |
+| ref_startup, ref_settle | 20.4 us, 12.6 us | refstart |
+| test_buffer_pm | 90.0 deg at 1.35 V, 89.7 deg at 3.0 V | tbuf |
+| pce | 7.9 % (rectifier designer's own settled run) | not yet from the pce bench |
+
+## Commands
+
+`make run` simulates the whole circuit charging from the 1.2 V preset at typ and then the rectifier's
+settled PCE. `make test` runs the measurement tests, then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
+
+`signoff` is a tool that this project needs; it is installed on the design machines and judges the
+benches. Only a run whose last line is SIGNOFF PASS is signed off.

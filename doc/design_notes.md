@@ -1,0 +1,53 @@
+# Design notes
+
+Each design failure met on the way to the first cut, with its cause and the fix. Figures are from
+the schematic at the typical corner unless a corner is named.
+
+## Monitor
+
+**Test-mode trip 466 mV low at 27 C.** The first divider carried 0.33 nA at 2.0 V. When the test
+buffers turn on, their input pairs inject charge into VDIV, and a divider of that strength needs
+milliseconds to restore the tap, so ATB_DIV crossed ATB_REF at 1.16 V. The diodes were made
+24/0.5 (W/L of 48, about 6 nA at 2.0 V), which gives 0.04 mV at 27 C and 8.4 mV at 70 C
+(`testmode` bench). At 0 C it is still -32 mV, which is open.
+
+**Divider ratio 1/4.67 instead of 1/5.** With pA in the diodes, the comparator's gate leakage was
+comparable to the divider current. Wider and shorter diodes fixed it, and the later change above
+moved the current further away from the leakage.
+
+**PG glitch near 0.7 V.** At low supply the second-stage output floated mid-rail and the first
+buffer read it as high. That buffer was skewed so that a floating node reads as PG low.
+
+**PG glitch after the 0 to 1.2 V step.** Node B of the first stage charged faster than the large
+mirror diode node A. Equal current sinks on A and B fixed it without extra supply current.
+
+**Comparator lag of 28 mV on the ramp.** The first stage was slow and the second stage was
+mismatched to its load. More tail current and a second-stage device matched in current density
+brought the trip to within 1 mV of the VDIV = VREF balance at 27 C.
+
+**Hysteresis of 347 mV, or a comparator above its 60 nA.** Current injection and current sinking
+either cost too much or moved with the corner. One extra INN-side input unit, switched in while
+PG is high, gives 162 mV at 27 C (`trip` bench).
+
+**PG 2.8 us late on a fast storage ramp.** VREF rose by 35 mV through coupling, and node A was slow.
+Caps from the mirror gates to VDD, 0.5 pF on VREF and a wider tail brought it to 1.15 us.
+
+**Reference slow at slow_cold.** Start-up took about 500 us because a sub-nA loop current charged
+about 0.8 pF. Feeding the self-cascode eight units of the loop current brought it to 131 us.
+
+**Solver stops at PG edges.** The trip, iq and refstart decks stopped with 'timestep too small' at
+the PG edges and at the 1.2 to 3.0 V step. We give every deck `gmin=1e-15 abstol=1e-14` and 10 pF
+of storage on VSTOR, and the trip deck a 0.5 us step ceiling.
+
+## Test path
+
+**10 pF hidden behind the transmission gate.** At 1.35 V and IN near 0.7 V the gate's on-resistance
+isolates the tester's 10 pF, and the buffer's unity-gain frequency jumped to 29 MHz with 62 degrees
+of margin. A 1 pF MIM on the buffer output keeps the dominant pole on chip, and the gates were
+widened.
+
+**Buffer bias too low at slow_cold.** The first cut gave 0.42 uA per branch at 1.35 V. A shorter
+bias resistor (0.8 Mohm) gives 0.52 uA.
+
+**TEST pull-down drew 2 uA at 3.0 V.** A single 0.3/40 device was replaced by four 0.3/50 devices
+in series and a keeper that is off once TEST is high, for 0.40 uA.
