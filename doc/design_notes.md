@@ -51,3 +51,33 @@ bias resistor (0.8 Mohm) gives 0.52 uA.
 
 **TEST pull-down drew 2 uA at 3.0 V.** A single 0.3/40 device was replaced by four 0.3/50 devices
 in series and a keeper that is off once TEST is high, for 0.40 uA.
+
+## Rectifier
+
+**Solid-wired compensation collapses the chain.** The first cut wired the gate of each inner main
+device to the storage node two positions back, with one auxiliary from the device's cathode to that
+gate, driven from the RF-coupled node between them. Because that gate is a storage node with 1 pF on
+it, the auxiliary cannot pull it to the source; on every reverse half cycle it joins the cathode to
+the node two below instead. The lower stages emptied (n2 near 10 mV) and the output fell from 2.3 V
+to 1.1 V over 16 us. Wiring the gate two nodes back without the auxiliary collapsed the same way. The
+main gate needs a net of its own, so the first cut uses diode-connected devices and the compensation
+stays open in `signoff/pending`.
+
+**Board tuned on a guessed Rp.** The chip took only 2 to 11 uW. Rp and Cp are now taken from the
+fundamentals of V(RF) and I(RF) in the pce bench, and `measure/lsection.py` solves the L-section
+with the inductor's loss included.
+
+**Large forward drop across the leakage blocker.** With a 10/0.45 hv PMOS the last chain node sat
+about 0.5 V above VOUT, a quarter of the output. The blocker's off-current at fast_hot was 42 pA
+against 5 nA, so it can be made ten times wider for about 60 mV less drop.
+
+**The settled-PCE fit diverged on the chain's slow tail.** The output settles with a fast
+redistribution between stages and then a slow tail, so a three-parameter exponential fit over
+1.1 us extrapolated to negative values. The first run is now 5.9 us long and fitted without its
+first third, and the later short runs reuse its time constant and fit only the final value and
+amplitude.
+
+**Whole-circuit start-up misses 10 us.** From the RF-off state the chain's inner nodes are near 0 V,
+because the hv blocker holds all of VSTOR. After RF turns on, VSTOR first dips while the 23 inner
+capacitors charge, and at typ it reaches 1.38 V 12 us after RF on. Fewer stages and smaller
+capacitors are being tried.
