@@ -28,7 +28,7 @@ runs made while designing, not from a whole sign-off run.
 | test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | testmode |
 | ref_startup, ref_settle | 20.4 us, 12.6 us | refstart |
 | test_buffer_pm | 90.0 deg at 1.35 V, 89.7 deg at 3.0 V | tbuf |
-| pce | 7.9 % (rectifier designer's own settled run) | not yet from the pce bench |
+| pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench itself fails | pce |
 
 ## Commands
 
