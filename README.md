@@ -12,7 +12,7 @@ RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_swit
 ```
 
 This is the first cut on transistors at the typical corner. It is work in progress: the rectifier is a
-plain diode-connected chain without its threshold compensation, and most rows are still open. What is
+plain diode-connected six-stage chain without its threshold compensation, and several rows are still open. What is
 open, and why, is listed in `signoff/pending`.
 
 ## Results so far
@@ -28,7 +28,16 @@ runs made while designing, not from a whole sign-off run.
 | test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | testmode |
 | ref_startup, ref_settle | 20.4 us, 12.6 us | refstart |
 | test_buffer_pm | 90.0 deg at 1.35 V, 89.7 deg at 3.0 V | tbuf |
+| startup_time_typ | 6.01 us from RF on to PG, VSTOR 1.91 V at PG | startup |
+| startup_pg_low | 0.097 V | startup |
 | pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench itself fails | pce |
+
+## Simulation time
+
+The chain costs about 12.6 CPU seconds per simulated microsecond at 40 steps per RF cycle (12-stage
+chain, one thread, measured while designing). At typ, on one core, one startup run takes 11.3 min
+(250 us RF-off hold, then 12 us of RF), one soa run 2.7 min, one trip run about 70 s, and one
+testmode run about 20 s. A whole CI run has not been timed yet.
 
 ## Commands
 
