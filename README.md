@@ -30,6 +30,7 @@ runs made while designing, not from a whole sign-off run.
 | test_buffer_pm | 90.0 deg at 1.35 V, 89.7 deg at 3.0 V | tbuf |
 | startup_time_typ | 6.01 us from RF on to PG, VSTOR 1.91 V at PG | startup |
 | startup_pg_low | 0.097 V | startup |
+| sensitivity | -17.5 dBm (sens bench, CI run) | sens |
 | pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench itself fails | pce |
 
 ## Simulation time
