@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run cases clean
+.PHONY: test pytest signoff pending run soa cases clean
 
 test: pending pytest signoff
 
@@ -26,6 +26,10 @@ pending:
 run:
 	signoff sim signoff/smidgen-wake.toml startup --corner typ --samples 0
 	signoff sim signoff/smidgen-wake.toml pce --corner typ --samples 0
+
+# device voltages of the four cases at typ; no row uses them, so the sign-off skips this bench
+soa:
+	signoff sim signoff/smidgen-wake.toml soa --corner typ --samples 0
 
 # regenerates the known-answer waveforms in tests/cases
 cases:

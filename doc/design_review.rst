@@ -23,8 +23,10 @@ says why none does yet.
      - high
      - The output device is an sg13_hv_pmos that blocks the leakage and holds
        up to 3.0 V. Its extra forward drop is carried in the PCE budget.
-     - ``leak`` bench at fast_hot (row leakage). The ``soa`` bench with RF off
-       and 3.0 V is not built yet and is listed in ``signoff/pending``.
+     - ``leak`` bench at fast_hot (row leakage), and the planted fault that
+       ties the blocker's well to its anode. The ``soa`` bench has a case with
+       RF off and 3.0 V; the sign-off skips it because no row uses it, so it is
+       run by ``make soa``.
    * - 2
      - Test mode through bare transmission gates. The nA divider cannot drive
        10 pF and 1 Gohm, so the pad trip is 120 to 200 mV off and not
