@@ -38,7 +38,9 @@ runs made while designing, not from a whole sign-off run.
 The chain costs about 12.6 CPU seconds per simulated microsecond at 40 steps per RF cycle (12-stage
 chain, one thread, measured while designing). At typ, on one core, one startup run takes 11.3 min
 (250 us RF-off hold, then 12 us of RF), one soa run 2.7 min, one trip run about 70 s, and one
-testmode run about 20 s. A whole CI run has not been timed yet.
+testmode run about 20 s. `.ci/run` on a clean clone took 1361 s (22.7 min) on 8 cores and ended
+SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The `soa` bench is run by `make soa`,
+because the sign-off skips benches that no row uses, and it has not been run on the six-stage chain yet.
 
 ## Commands
 
