@@ -1,7 +1,6 @@
 """Reading the rectifier's subcircuit: its string of main devices from VSS to VOUT."""
 
 import re
-from collections import deque
 from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_(pmos|nmos)$", re.IGNORECASE)
@@ -40,17 +39,10 @@ def subcircuit(path, name):
             break
         elif inside and keyword[0] == "x":
             nodes = [word for word in words[1:] if "=" not in word]
-            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            body.append((words[0], nodes[:-1], nodes[-1], values))
+            body.append((words[0], nodes[:-1], nodes[-1]))
     if ports is None:
         raise NetlistError(f"{path}: no subcircuit {name}")
     return ports, body
-
-
-def width(values):
-    text = values.get("w", "0").lower().rstrip("m")
-    scale = {"u": 1e-6, "n": 1e-9}.get(text[-1:], 1.0)
-    return float(text.rstrip("un") or 0) * scale
 
 
 def main_string(path, name="rectifier"):
@@ -64,7 +56,7 @@ def main_string(path, name="rectifier"):
         raise NetlistError(f"{name} has ports {ports}, expected RF VOUT VSS")
     rf, vout, vss = ports
     links = {}
-    for _, nodes, model, _ in body:
+    for _, nodes, model in body:
         if MOS.search(model) and len(nodes) == 4:
             drain, _, source, _ = nodes
             if drain != source and rf not in (drain, source):
