@@ -17,21 +17,22 @@ open, and why, is listed in `signoff/pending`.
 
 ## Results so far
 
-All figures are from the schematic at typ, from `signoff sim signoff/smidgen-wake.toml BENCH --corner typ`
-runs made while designing, not from a whole sign-off run.
+Every figure is from the schematic. "CI" is the whole `signoff run` of `.ci/run` on a clean clone. "sim" is a
+`signoff sim ... --corner typ` run made while designing.
 
-| row | figure | bench |
-|---|---|---|
-| trip_rise | 1.589 / 1.628 / 1.649 V at 0 / 27 / 70 C | trip |
-| hysteresis | 114 / 162 / 231 mV at 0 / 27 / 70 C | trip |
-| iq | 84 nA | iq |
-| test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | testmode |
-| ref_startup, ref_settle | 20.4 us, 12.6 us | refstart |
-| test_buffer_pm | 90.0 deg at 1.35 V, 89.7 deg at 3.0 V | tbuf |
-| startup_time_typ | 6.01 us from RF on to PG, VSTOR 1.91 V at PG | startup |
-| startup_pg_low | 0.097 V | startup |
-| sensitivity | -17.5 dBm (sens bench, CI run) | sens |
-| pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench itself fails | pce |
+| row | figure | corner | run |
+|---|---|---|---|
+| startup_time_typ | 6.01 us from RF on to PG, VSTOR 1.91 V at PG | typ | CI |
+| startup_pg_low | 0.097 V | typ | sim |
+| iq | 84.2 nA | typ | CI |
+| leakage | 0.41 nA | fast_hot | CI |
+| ref_startup | 20.4 / 131 / 7.1 us | typ / slow_cold / fast_hot | CI |
+| ref_settle | 12.9 / 38.9 / 6.1 us | typ / slow_cold / fast_hot | CI |
+| test_buffer_pm | 89.7 to 90.0 deg at 1.35 and 3.0 V | all three | CI |
+| sensitivity | -17.5 dBm | typ | CI |
+| pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench fails | typ | sim |
+| test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | typ | sim |
+| trip_rise, hysteresis | 1.628 V and 162 mV at 27 C; runs at 0 C stop at the PG edge in CI | typ | sim |
 
 ## Simulation time
 
