@@ -81,3 +81,8 @@ amplitude.
 because the hv blocker holds all of VSTOR. After RF turns on, VSTOR first dips while the 23 inner
 capacitors charge, and at typ it reaches 1.38 V 12 us after RF on. Fewer stages and smaller
 capacitors are being tried.
+
+**Solver stops at the PG edge came back.** After the divider was made stronger, the whole sign-off run
+stopped with 'timestep too small' at the PG edge in 4 of the 9 trip runs (typ 0 C among them) and in 23
+of the 50 mismatch samples. The 0.5 us step ceiling and the solver options above no longer cover it.
+The cause is not found yet. The rows stay in `signoff/pending`.
