@@ -22,13 +22,22 @@ Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 RLOAD vload 0 1meg
 
-* a 10 ns step ceiling keeps the RF-off hold cheap; the RF part is stepped by truncation error
+* Up to 30 us of RF. The run pauses once PG passes 1.0 V and ends 3 us later, so a passing corner
+* costs no more than it needs; the post script judges the assertion itself.
 .options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vstor) v(pg)
-tran 10n 262u
-wrdata startup.txt v(vstor) v(pg)
+save v(vstor) v(pg) v(vload)
+stop when v(pg) > 1.0
+tran 10n 280u 0 1u
+let t_paused = time[length(time) - 1]
+if t_paused < 279.9u
+  let t_end = t_paused + 3u
+  delete all
+  stop when time > $&t_end
+  resume
+end
+wrdata startup.txt v(vstor) v(pg) v(vload)
 .endc
 .end

@@ -67,17 +67,37 @@ def edge_to_vstor(time, vstor, pg, start, length):
 def startup_cases():
     names = ["time", "v(vstor)", "v(pg)"]
 
-    # slow clean edge: 2 us from 0.02 V to VSTOR, starting 5 us after RF on
+    # clean edge: 0.5 us from 0.02 V to VSTOR, starting 5 us after RF on; VLOAD follows 0.3 us after
+    # assertion, 20 mV below VSTOR, after a 40 mV blip at 12 us and a 60 mV one at 13 us
+    time, vstor, pg = startup_waveform([])
+    pg = edge_to_vstor(time, vstor, pg, 15e-6, 0.5e-6)
+    vload = np.full_like(time, 0.01)
+    vload[(time > 12e-6) & (time < 12.2e-6)] = 0.04
+    vload[(time > 13e-6) & (time < 13.2e-6)] = 0.06
+    vload[time >= 15.55e-6] = vstor[time >= 15.55e-6] - 0.02
+    write("startup_clean_edge.txt", [time, vstor, pg, vload], names + ["v(vload)"])
+
+    # the same with the VLOAD blips in the other order
+    vload[(time > 12e-6) & (time < 12.2e-6)] = 0.06
+    vload[(time > 13e-6) & (time < 13.2e-6)] = 0.04
+    write("startup_clean_edge_swapped.txt", [time, vstor, pg, vload], names + ["v(vload)"])
+
+    # slow clean edge: 2 us from 0.02 V to VSTOR, so PG spends 0.8 us above 0.2 V before it asserts
     time, vstor, pg = startup_waveform([])
     pg = edge_to_vstor(time, vstor, pg, 15e-6, 2e-6)
     write("startup_slow_edge.txt", [time, vstor, pg], names)
+
+    # PG at 0 V until 2 us after RF on, at 0.5 V until 8 us, then through VSTOR/2: never falls back
+    time, vstor, pg = startup_waveform([(12e-6, 12.2e-6, 0.02, 0.5), (12.2e-6, 18e-6, 0.5, 0.5)])
+    pg = edge_to_vstor(time, vstor, pg, 18e-6, 0.5e-6)
+    write("startup_plateau.txt", [time, vstor, pg], names)
 
     # early excursions that fall back below 0.1 V, in both orders of size
     for name, first, second in (("startup_excursions_big_first.txt", 0.15, 0.12),
                                 ("startup_excursions_big_last.txt", 0.12, 0.15)):
         time, vstor, pg = startup_waveform([(11e-6, 11.5e-6, 0.02, first), (11.5e-6, 12e-6, first, 0.03),
                                             (13e-6, 13.5e-6, 0.03, second), (13.5e-6, 14e-6, second, 0.03)])
-        pg = edge_to_vstor(time, vstor, pg, 15e-6, 2e-6)
+        pg = edge_to_vstor(time, vstor, pg, 15e-6, 0.5e-6)
         write(name, [time, vstor, pg], names)
 
     # an edge that stalls and falls back by 100 mV on its way up
