@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run soa cases clean
+.PHONY: test pytest signoff pending run soa cases layout clean
 
 test: pending pytest signoff
 
@@ -30,6 +30,12 @@ run:
 # device voltages of the four cases at typ; no row uses them, so the sign-off skips this bench
 soa:
 	signoff sim signoff/smidgen-wake.toml soa --corner typ --samples 0
+
+# rectifier GDS from the PDK's PCells; built, never committed
+layout: build/gds/rectifier.gds
+
+build/gds/rectifier.gds: layout/rectifier.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout RECTIFIER_GDS=$@ klayout -zz -r layout/rectifier.py
 
 # regenerates the known-answer waveforms in tests/cases
 cases:
