@@ -100,3 +100,79 @@ says why none does yet.
        sensitivity takes two bracketing runs in parallel, and the README keeps
        a CI time table.
      - README, CI time table
+
+Changes after the first cut
+---------------------------
+
+A second round read the changes that followed the first cut (a limiter leaf,
+main gates as nets of their own, load-release checks, PG on the start-up ramp)
+against the first cut's figures, again by hand calculation only. A separate
+reading of the plan raised three cases about storage overvoltage, a lingering
+PG and the load release; they are the last three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At fast_hot and 70 C, PG pulsed to 0.39 V at VSTOR = 0.43 V on the
+       trip ramp, so the trip read 0.43 V and the header could lift VLOAD.
+     - high
+     - A supply-ready condition in the comparator that needs neither VREF
+       nor VBN holds PG low until the bias current flows.
+     - ``supply_ready`` bench (own rows on PG and VLOAD while VSTOR rises
+       from 0 to 1.0 V, at 0, 27 and 70 C); ``trip`` bench at fast_hot 70 C
+   * - 11
+     - The reference settles for 13 to 39 us after a storage step, so it
+       moves tens of mV during the start-up ramp and PG asserts late.
+     - high
+     - VREF must stay within 5 mV of its final value on a 0.15 V/us ramp
+       from 1.2 V.
+     - ``reframp`` bench (own row); ``startup`` bench at slow_cold
+   * - 12
+     - The limiter's window is narrower than the VREF spread that the trip
+       budget allows, and its own offset counts about nine times.
+     - medium
+     - The limiter has its own threshold budget, centred near 2.75 V.
+     - ``unloaded`` bench (own rows on VSTOR peak and settled)
+   * - 13
+     - The header drop checked at 1.6 V lies inside the hysteresis band.
+       Reached from below the header is off; the radio draws storage down to
+       the falling trip, where the overdrive is lower.
+     - medium
+     - The drop is taken at each corner's falling trip plus 20 mV, reached
+       from above, with VSTOR held by a bench source.
+     - ``header`` bench (own row)
+   * - 14
+     - A limiter fed from a fixed nA tail cannot slew its shunt gate while
+       VSTOR crosses its window in about 1.5 us, so VSTOR overshoots.
+     - medium
+     - The peak of VSTOR is judged as well as its settled value, and the
+       limiter's bias grows with VSTOR.
+     - ``unloaded`` bench (own row on the peak)
+   * - A
+     - RF stays at -15 dBm with the radio asleep. Nothing absorbs the
+       harvest, and VSTOR climbs past 3.0 V towards the hv rating.
+     - high
+     - The limiter leaf (rows 12 and 14).
+     - ``unloaded`` bench at every corner
+   * - B
+     - PG rises to 0.5 V two microseconds after RF on and lingers there for
+       6 us before it asserts. pg_low reads 0.1 V and the fall-back check
+       passes, so both start-up rows are met with the load half on.
+     - medium
+     - A run fails when PG takes more than 0.5 us from 0.2 V to assertion.
+     - ``tests/test_startup.py`` (the plateau case and a slow 2 us edge)
+   * - C
+     - A header that never turns on, or turns on too weakly, passes every
+       row, because no bench looks at VLOAD.
+     - medium
+     - The whole-circuit run checks VLOAD before and after PG, and a bench
+       checks the header's drop and its turn-off.
+     - ``startup`` bench (own rows load_before_pg and load_after_pg);
+       ``header`` bench
