@@ -206,6 +206,12 @@ right = (STAGES - 1) * STAGE_PITCH
 box(METAL5, -0.6, COUPLING_Y + COUPLING, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 4.0)
 box(METAL5, -0.6, STORAGE_Y - 4.0, right + STORAGE + 0.6, STORAGE_Y)
 
+# substrate ties under the VSS trunk
+for stage in range(STAGES):
+    x = stage * STAGE_PITCH + STORAGE + 4.0
+    place(pcell("ptap1", w="2u", l="0.78u"), x, STORAGE_Y - 2.39)
+    stack("Metal1", "Metal5", x + 1.0, STORAGE_Y - 2.0)
+
 # ports
 label(67, "RF", 1.0, COUPLING_Y + COUPLING + 2.0)
 label(67, "VSS", 1.0, STORAGE_Y - 2.0)
