@@ -12,19 +12,26 @@ import pya
 OUT = os.environ.get("RECTIFIER_GDS", "build/gds/rectifier.gds")
 
 STAGES = 6
-STAGE_PITCH = 30.0
+STAGE_PITCH = 48.0
 COUPLING = 26.0
 STORAGE = 18.0
 MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=4)
 BLOCKER = dict(kind="pmosHV", w=100.0, l=0.45, ng=10)
+AUX = dict(kind="pmos", w=0.5, l=0.13, ng=1)
+UPPER = dict(kind="pmos", w=0.6, l=8.0, ng=1)
+LOWER = dict(kind="pmos", w=2.4, l=2.0, ng=1)
+GATE_CAP = 5.0
 
-# rows, bottom to top
+# rows, bottom to top; small devices and the gate cap sit at these heights above the main device's
+# base, counted towards the cathode's channel
 STORAGE_Y = 0.0
 LOW_TRACKS = (21.0, 22.6)
-DEVICE_Y = 26.0
-HIGH_TRACKS = (48.0, 49.6)
-COUPLING_Y = 53.0
+DEVICE_Y = 25.0
+ROW_HEIGHT = 40.0
+HIGH_TRACKS = (DEVICE_Y + ROW_HEIGHT + 2.0, DEVICE_Y + ROW_HEIGHT + 3.6)
+COUPLING_Y = HIGH_TRACKS[1] + 3.4
 TRACK_WIDTH = 0.6
+SMALL_Y = (10.5, 13.0, 17.5, 20.5)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -136,11 +143,11 @@ drops = {}
 
 def drop(net, x, y_from, bottom):
     """Metal4 from a pin stack at (x, y_from) to the net's track."""
-    stack(bottom, "Metal4", x, y_from)
+    if bottom != "Metal4":
+        stack(bottom, "Metal4", x, y_from)
     if net == "VSS":
-        box(METAL4, x - 0.2, y_from, x + 0.2, LOW_TRACKS[0] - 2.0)
-        stack("Metal4", "Metal5", x, LOW_TRACKS[0] - 2.0)
-        box(METAL5, x - 0.35, LOW_TRACKS[0] - 2.0, x + 0.35, STORAGE_Y + STORAGE)
+        box(METAL4, x - 0.2, y_from, x + 0.2, STORAGE_Y - 2.0)
+        stack("Metal4", "Metal5", x, STORAGE_Y - 2.0)
         return
     track = channel(net)
     box(METAL4, x - 0.2, y_from, x + 0.2, track)
@@ -148,23 +155,28 @@ def drop(net, x, y_from, bottom):
     drops.setdefault(net, []).append(x)
 
 
-# devices
-for k in range(1, 2 * STAGES + 1):
+# one column per main device: the main device, its well tap and, on inner devices, the auxiliary,
+# the gate-net divider and the gate cap, all in the n-well on the cathode
+def column(k):
     stage = (k - 1) // 2
-    x = stage * STAGE_PITCH + (2.0 if k % 2 else 17.0)
-    device = BLOCKER if k == 2 * STAGES else MAIN
+    x = stage * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
     flip = k % 2 == 0
-    pins = mos(device, x, DEVICE_Y + 2.0, flip)
-    anode, cathode = node(k - 1), node(k)
     sign = -1 if flip else 1
+    base = DEVICE_Y + (ROW_HEIGHT if flip else 0.0)
 
-    # cathode strips, the gate (diode-connected) and the well tap
+    def yy(value):
+        return base + sign * value
+
+    device = BLOCKER if k == 2 * STAGES else MAIN
+    pins = mos(device, x, yy(2.0) - (pins_height(device) if flip else 0.0), flip)
+    anode, cathode, back = node(k - 1), node(k), node(k - 2) if k > 1 else None
+    inner = 1 < k < 2 * STAGES
+    gate = f"g{k}" if inner else cathode
+
+    # cathode strips and the well tap
     odd_x, odd_y = pins["odd"]
     box(METAL1, odd_x, odd_y - 0.13, pins["right"] + 1.35, odd_y + 0.13)
     drop(cathode, pins["right"] + 1.0, odd_y, "Metal1")
-    gate_x, gate_y = pins["gate"]
-    box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
-    drop(cathode, x - 1.0, gate_y, "Metal1")
     tap_y = pins["top"] + sign * 0.3
     place(pcell("ntap1", w="1u", l="0.78u"), odd_x - 0.08, tap_y if not flip else tap_y - 0.78)
     box(METAL1, odd_x - 0.08, pins["top"], odd_x + 0.92, tap_y + sign * 0.4)
@@ -174,10 +186,81 @@ for k in range(1, 2 * STAGES + 1):
     box(METAL2, even_x, even_y - 0.2, pins["right"] + 2.75, even_y + 0.2)
     drop(anode, pins["right"] + 2.4, even_y, "Metal2")
 
-    # own n-well around the device and its tap
+    # main gate
+    gate_x, gate_y = pins["gate"]
+    box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
+    if not inner:
+        drop(cathode, x - 1.0, gate_y, "Metal1")
+        well_right, well_far = pins["right"], abs(tap_y + sign * 0.78 - base)
+    else:
+        gate_pins = [(x - 1.0, gate_y, "Metal1")]
+        left = x + 7.0
+
+        # Drops of the small devices run in lanes right of the widest one, so no Metal4 drop
+        # passes another's pin stack on its way to the channel.
+        lanes = [left + UPPER["l"] + 1.6 + 1.2 * i for i in range(5)]
+
+        def lane(net, index, pin_x, pin_y):
+            box(METAL1, pin_x, pin_y - 0.13, lanes[index] + 0.35, pin_y + 0.13)
+            drop(net, lanes[index], pin_y, "Metal1")
+
+        # auxiliary: gate on the cathode, from the gate net to the node two back
+        aux = mos(AUX, left, yy(SMALL_Y[0]) - (AUX["w"] if flip else 0.0), flip)
+        lane(cathode, 0, aux["gate"][0], aux["gate"][1])
+        lane(back, 1, aux["odd"][0], aux["odd"][1])
+        gate_pins.append((left - 1.2, aux["even"][1], "Metal2"))
+        box(METAL2, left - 1.55, aux["even"][1] - 0.2, aux["even"][0], aux["even"][1] + 0.2)
+
+        # lower divider half: diode from the gate net down to the node two back
+        lower = mos(LOWER, left, yy(SMALL_Y[1]) - (LOWER["w"] if flip else 0.0), flip)
+        lane(back, 2, lower["odd"][0], lower["odd"][1])
+        strip = lower["right"] - 0.16
+        box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
+        box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
+        gate_pins.append((left - 1.2, lower["even"][1], "Metal2"))
+        box(METAL2, left - 1.55, lower["even"][1] - 0.2, lower["even"][0], lower["even"][1] + 0.2)
+
+        # upper divider half: diode from the cathode down to the gate net
+        upper = mos(UPPER, left, yy(SMALL_Y[2]) - (UPPER["w"] if flip else 0.0), flip)
+        lane(cathode, 3, upper["odd"][0], upper["odd"][1])
+        box(METAL1, left + 0.07, upper["gate"][1] - 0.13, upper["gate"][0], upper["gate"][1] + 0.13)
+        box(METAL1, left + 0.07, upper["gate"][1], left + 0.23, upper["even"][1])
+        gate_pins.append((left - 1.2, upper["even"][1], "Metal2"))
+        box(METAL2, left - 1.55, upper["even"][1] - 0.2, upper["even"][0], upper["even"][1] + 0.2)
+
+        # gate net on Metal3
+        for pin_x, pin_y, pin_layer in gate_pins:
+            stack(pin_layer, "Metal3", pin_x, pin_y)
+            box(METAL3, min(pin_x, x - 1.0) - 0.3, pin_y - 0.3, max(pin_x, x - 1.0) + 0.3, pin_y + 0.3)
+
+        # gate cap: top plate on the gate net, bottom plate to the cathode's lane
+        cap_x, cap_y = left + 3.0, yy(SMALL_Y[3]) - (GATE_CAP if flip else 0.0)
+        place(pcell("cmim", w=um(GATE_CAP), l=um(GATE_CAP)), cap_x, cap_y)
+        tab_y = yy(SMALL_Y[3] + GATE_CAP / 2)
+        box(TOPMETAL1, cap_x - 3.5, tab_y - 0.82, cap_x + 1.0, tab_y + 0.82)
+        stack("Metal3", "TopMetal1", cap_x - 2.7, tab_y)
+        box(METAL3, x - 1.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
+        spine = [pin_y for _, pin_y, _ in gate_pins] + [tab_y]
+        box(METAL3, x - 1.3, min(spine) - 0.3, x - 0.7, max(spine) + 0.3)
+        box(METAL5, cap_x + GATE_CAP / 2, tab_y - 0.35, lanes[4] + 0.35, tab_y + 0.35)
+        stack("Metal4", "Metal5", lanes[4], tab_y)
+        drop(cathode, lanes[4], tab_y, "Metal4")
+        well_right = upper["right"]
+        well_far = abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5
+
+    # own n-well around the column's devices and taps
     margin = 0.62 if device["kind"] == "pmosHV" else 0.31
-    box(NWELL, x - margin, DEVICE_Y + 2.0 - margin - (0.0 if not flip else 1.5),
-        pins["right"] + 0.07 + margin, DEVICE_Y + 2.0 + pins["height"] + margin + (1.5 if not flip else 0.0))
+    near = yy(2.0 - margin - 0.6)
+    far = base + sign * (well_far + margin)
+    box(NWELL, x - margin, near, well_right + 0.07 + margin, far)
+
+
+def pins_height(device):
+    return device["w"] / device["ng"]
+
+
+for k in range(1, 2 * STAGES + 1):
+    column(k)
 
 # caps: coupling on the RF trunk above, storage on the VSS trunk below
 for stage in range(STAGES):
@@ -208,7 +291,7 @@ box(METAL5, -0.6, STORAGE_Y - 4.0, right + STORAGE + 0.6, STORAGE_Y)
 
 # substrate ties under the VSS trunk
 for stage in range(STAGES):
-    x = stage * STAGE_PITCH + STORAGE + 4.0
+    x = stage * STAGE_PITCH + STORAGE / 2
     place(pcell("ptap1", w="2u", l="0.78u"), x, STORAGE_Y - 2.39)
     stack("Metal1", "Metal5", x + 1.0, STORAGE_Y - 2.0)
 
