@@ -15,7 +15,7 @@ STAGES = 6
 STAGE_PITCH = 48.0
 COUPLING = 26.0
 STORAGE = 18.0
-MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=4)
+MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=2)
 BLOCKER = dict(kind="pmosHV", w=100.0, l=0.45, ng=10)
 AUX = dict(kind="pmos", w=0.5, l=0.13, ng=1)
 UPPER = dict(kind="pmos", w=0.6, l=8.0, ng=1)
@@ -27,11 +27,11 @@ GATE_CAP = 5.0
 STORAGE_Y = 0.0
 LOW_TRACKS = (21.0, 22.6)
 DEVICE_Y = 25.0
-ROW_HEIGHT = 40.0
+ROW_HEIGHT = MAIN["w"] / MAIN["ng"] + 26.0
 HIGH_TRACKS = (DEVICE_Y + ROW_HEIGHT + 2.0, DEVICE_Y + ROW_HEIGHT + 3.6)
 COUPLING_Y = HIGH_TRACKS[1] + 3.4
 TRACK_WIDTH = 0.6
-SMALL_Y = (10.5, 13.0, 17.5, 20.5)
+SMALL_Y = tuple(MAIN["w"] / MAIN["ng"] + offset for offset in (5.5, 8.0, 12.5, 15.5))
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -178,7 +178,7 @@ def column(k):
     box(METAL1, odd_x, odd_y - 0.13, pins["right"] + 1.35, odd_y + 0.13)
     drop(cathode, pins["right"] + 1.0, odd_y, "Metal1")
     tap_y = pins["top"] + sign * 0.3
-    place(pcell("ntap1", w="1u", l="0.78u"), odd_x - 0.08, tap_y if not flip else tap_y - 0.78)
+    place(pcell("ntap1", w="1u", l="1u"), odd_x - 0.08, tap_y if not flip else tap_y - 1.0)
     box(METAL1, odd_x - 0.08, pins["top"], odd_x + 0.92, tap_y + sign * 0.4)
 
     # anode strips
@@ -191,7 +191,7 @@ def column(k):
     box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
     if not inner:
         drop(cathode, x - 1.0, gate_y, "Metal1")
-        well_right, well_far = pins["right"], abs(tap_y + sign * 0.78 - base)
+        well_right, well_far = pins["right"], abs(tap_y + sign * 1.0 - base)
     else:
         gate_pins = [(x - 1.0, gate_y, "Metal1")]
         left = x + 7.0
@@ -246,7 +246,7 @@ def column(k):
         stack("Metal4", "Metal5", lanes[4], tab_y)
         drop(cathode, lanes[4], tab_y, "Metal4")
         well_right = upper["right"]
-        well_far = abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5
+        well_far = max(abs(tap_y + sign * 1.0 - base), abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5)
 
     # own n-well around the column's devices and taps
     margin = 0.62 if device["kind"] == "pmosHV" else 0.31
