@@ -16,14 +16,39 @@ XPT T PBC VDD VDD sg13_hv_pmos w=20u l=10u
 
 * input pair
 * 40 um2 each for the 2 mV offset budget
-XM1 A INP T T sg13_hv_pmos w=8u l=5u
+XM1 A1 INP T T sg13_hv_pmos w=8u l=5u
 XM2 B INN T T sg13_hv_pmos w=8u l=5u
 
-* hysteresis unit on the INN side, switched in while OUT is high
-* equal to M2, a 2:1 width ratio gives n*UT*ln(2) at the input
-XMH H INN T T sg13_hv_pmos w=8u l=5u
-* short switch on the drain side, so it adds little to B
-XPH B E H T sg13_hv_pmos w=2u l=0.5u
+* hysteresis
+* While PG is high, M1 hands the A side to M1H, whose gate sits on its own divider at 2/9 of VDD
+* instead of 1/5. PG then falls at VDD = 4.5 VREF against a rise at 5 VREF, so the hysteresis is half
+* of VREF (about 160 mV) at every temperature, with no thermal voltage in it.
+XM1H A2 HDIV T T sg13_hv_pmos w=8u l=5u
+* short switches on the drain side, D and E are the PG state and its inverse
+XS1 A D A1 T sg13_hv_pmos w=2u l=0.5u
+XS1H A E A2 T sg13_hv_pmos w=2u l=0.5u
+
+* hysteresis divider
+* equal diodes in own wells, as in the monitor divider; about 0.1 nA at 2 V
+XH9 H8 H8 VDD VDD sg13_hv_pmos w=24u l=0.5u
+XH8 H7 H7 H8 H8 sg13_hv_pmos w=24u l=0.5u
+XH7 H6 H6 H7 H7 sg13_hv_pmos w=24u l=0.5u
+XH6 H5 H5 H6 H6 sg13_hv_pmos w=24u l=0.5u
+XH5 H4 H4 H5 H5 sg13_hv_pmos w=24u l=0.5u
+XH4 H3 H3 H4 H4 sg13_hv_pmos w=24u l=0.5u
+XH3 HDIV HDIV H3 H3 sg13_hv_pmos w=24u l=0.5u
+XH2 H1 H1 HDIV HDIV sg13_hv_pmos w=24u l=0.5u
+XH1 VSS VSS H1 H1 sg13_hv_pmos w=24u l=0.5u
+* about 1 pF each, so HDIV follows the start-up ramp in step with VDIV while PG is high
+XCH9 VDD H8 cap_cmim w=26u l=26u
+XCH8 H8 H7 cap_cmim w=26u l=26u
+XCH7 H7 H6 cap_cmim w=26u l=26u
+XCH6 H6 H5 cap_cmim w=26u l=26u
+XCH5 H5 H4 cap_cmim w=26u l=26u
+XCH4 H4 H3 cap_cmim w=26u l=26u
+XCH3 H3 HDIV cap_cmim w=26u l=26u
+XCH2 HDIV H1 cap_cmim w=26u l=26u
+XCH1 H1 VSS cap_cmim w=26u l=26u
 
 * mirror load
 * 40 um2 each for the offset budget, small enough for A to settle in 1 us
@@ -49,13 +74,19 @@ XI1P D C VDD VDD sg13_hv_pmos w=0.3u l=4u
 XI2N E D VSS VSS sg13_hv_nmos w=0.3u l=2u
 XI2P E D VDD VDD sg13_hv_pmos w=2u l=0.5u
 
-* output enable, low only while the first stage is biased and its tail is up
-* one unit of pull-up
-XPQ Q PBC VDD VDD sg13_hv_pmos w=1u l=10u
+* supply ready
+* Q holds the driver off and clamps PG low until the reference's bias current flows. Its pull-up is
+* the off-current of a wide PMOS, so it needs no bias at all, and the pull-down is a VBN mirror in
+* series with a device on the tail node, so Q falls only once both the bias and the tail are up.
+XPQ Q VDD VDD VDD sg13_hv_pmos w=10u l=0.5u
 * long, so only a tail near its working level pulls Q down
-XNQ Q T VSS VSS sg13_hv_nmos w=1u l=4u
-* holds Q at VDD while the bias is absent
-XCQ VDD Q cap_cmim w=12u l=12u
+XNQ Q T QN VSS sg13_hv_nmos w=1u l=4u
+* eight units, more than XCQ couples in on a 0.15 V/us ramp; in triode once Q is low, so no static current
+XNQB QN VBN VSS VSS sg13_hv_nmos w=16u l=10u
+* keeps Q at VDD on fast supply steps while the bias is absent
+XCQ VDD Q cap_cmim w=6u l=6u
+* PG clamp
+XNPG OUT Q VSS VSS sg13_hv_nmos w=1u l=1u
 
 * output driver, pull-up only through the enable switch
 * sized to charge 70 fF of PG load within a few hundred ns
@@ -63,10 +94,16 @@ XPSW S3 Q VDD VDD sg13_hv_pmos w=10u l=1u
 XI3P OUT E S3 S3 sg13_hv_pmos w=2u l=0.5u
 XI3N OUT E VSS VSS sg13_hv_nmos w=2u l=0.5u
 
+* edge control
+* about 40 fF each, so the regenerative loop B-C-D-E-XS1 and the PG edge take tens of ns, not ps
+XCD D VSS cap_cmim w=5u l=5u
+XCE E VSS cap_cmim w=5u l=5u
+
 * wiring on the fast logic nodes
 XWC C VSS cparasitic c=2f
 XWD D VSS cparasitic c=2f
 XWE E VSS cparasitic c=2f
-XWH H VSS cparasitic c=2f
+XWA1 A1 VSS cparasitic c=2f
+XWA2 A2 VSS cparasitic c=2f
 
 .ends comparator
