@@ -12,7 +12,7 @@ RTEST test test_pin 10k
 Xmonitor vstor test_pin pg vload atb_div atb_ref 0 monitor
 Xpads pg atb_div atb_ref 0 pads_normal
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-17
 .control
 tran 2u 4m 0 5u
 meas tran iq_a avg i(vammeter) from=3m to=4m

@@ -19,7 +19,7 @@ RTEST_T vstor_t test_pin_t 100
 Xtest vstor_t test_pin_t pg_t vload_t atb_div atb_ref 0 monitor
 Xpads_t pg_t atb_div atb_ref 0 pads_test
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-17
 .control
 set wr_singlescale
 set wr_vecnames

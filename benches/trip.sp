@@ -11,7 +11,7 @@ Xmonitor vstor test_pin pg vload atb_div atb_ref 0 monitor
 Xpads pg atb_div atb_ref 0 pads_normal
 RLOAD vload 0 1meg
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-17
 .control
 set wr_singlescale
 set wr_vecnames
