@@ -67,24 +67,29 @@ XN2 C B VSS VSS sg13_hv_nmos w=1u l=2.5u
 XP2 C PBC VDD VDD sg13_hv_pmos w=2u l=10u
 
 * buffers
-* strong NMOS and weak PMOS, so a floating C reads as high and OUT stays low
-XI1N D C VSS VSS sg13_hv_nmos w=2u l=0.5u
-XI1P D C VDD VDD sg13_hv_pmos w=0.3u l=4u
+* strong NMOS and very weak PMOS, so a C left mid-rail by a starved second stage reads as high and OUT stays low
+XI1N D C VSS VSS sg13_hv_nmos w=8u l=0.5u
+XI1P D C VDD VDD sg13_hv_pmos w=0.3u l=20u
 * skewed the other way, so an undecided D gives E high and OUT low
 XI2N E D VSS VSS sg13_hv_nmos w=0.3u l=2u
 XI2P E D VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * supply ready
-* Q holds the driver off and clamps PG low until the reference's bias current flows. Its pull-up is
-* the off-current of a wide PMOS, so it needs no bias at all, and the pull-down is a VBN mirror in
-* series with a device on the tail node, so Q falls only once both the bias and the tail are up.
-XPQ Q VDD VDD VDD sg13_hv_pmos w=10u l=0.5u
-* long, so only a tail near its working level pulls Q down
-XNQ Q T QN VSS sg13_hv_nmos w=1u l=4u
-* eight units, more than XCQ couples in on a 0.15 V/us ramp; in triode once Q is low, so no static current
-XNQB QN VBN VSS VSS sg13_hv_nmos w=16u l=10u
+* Q holds the driver off and clamps PG low until the bias current flows and the comparator reads PG
+* low. Its pull-up is the off-current of a wide PMOS, so it needs no bias at all. The pull-down is a
+* VBN mirror in series with a release switch on E, and QB latches the release, so Q stays low through
+* the trip. The release waits for E because a starved tail at low supply can leave C mid-rail, where
+* the buffers read it as PG high (fast corner near 1.0 V on a slow ramp).
+XPQ Q VDD VDD VDD sg13_hv_pmos w=20u l=0.5u
+* 32 units, far more than XCQ couples in on a 0.15 V/us ramp; in triode once Q is low, so no static current
+XNQB QN VBN VSS VSS sg13_hv_nmos w=16u l=2.5u
+XNQE Q E QN VSS sg13_hv_nmos w=1u l=0.5u
+XNQH Q QB QN VSS sg13_hv_nmos w=1u l=0.5u
+* release latch, small and long because it only holds a gate
+XIQP QB Q VDD VDD sg13_hv_pmos w=0.3u l=2u
+XIQN QB Q VSS VSS sg13_hv_nmos w=0.3u l=2u
 * keeps Q at VDD on fast supply steps while the bias is absent
-XCQ VDD Q cap_cmim w=6u l=6u
+XCQ VDD Q cap_cmim w=4u l=4u
 * PG clamp
 XNPG OUT Q VSS VSS sg13_hv_nmos w=1u l=1u
 
@@ -103,6 +108,7 @@ XCE E VSS cap_cmim w=5u l=5u
 XWC C VSS cparasitic c=2f
 XWD D VSS cparasitic c=2f
 XWE E VSS cparasitic c=2f
+XWQB QB VSS cparasitic c=2f
 XWA1 A1 VSS cparasitic c=2f
 XWA2 A2 VSS cparasitic c=2f
 
