@@ -61,8 +61,8 @@ XKA A VBN VSS VSS sg13_hv_nmos w=8u l=10u
 XKB B VBN VSS VSS sg13_hv_nmos w=8u l=10u
 
 * second stage
-* small gate on B for speed
-XN2 C B VSS VSS sg13_hv_nmos w=1u l=2.5u
+* wide enough to pull C near 0 V at every corner, so the skewed buffer reads it as low when hot
+XN2 C B VSS VSS sg13_hv_nmos w=4u l=1u
 * two units of pull-up
 XP2 C PBC VDD VDD sg13_hv_pmos w=2u l=10u
 

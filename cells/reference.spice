@@ -14,11 +14,7 @@ XCPB VDD PB cap_cmim w=10u l=10u
 
 * loop current set by VREF on a wide hv NMOS
 * W/L of 20 gives about 2 nA at VREF near 320 mV at typ
-XN1 X VREF VSS VSS sg13_hv_nmos w=40u l=2u
-* cascode that keeps the large N1 drain off PB
-* PB must ride up with VDD on a storage ramp, and P1 charges every fF from PB to ground at the cost
-* of extra mirror current, which lifts VREF.
-XNC PB VBN X VSS sg13_hv_nmos w=2u l=0.5u
+XN1 PB VREF VSS VSS sg13_hv_nmos w=40u l=2u
 
 * self-cascode: VREF is the hv/lv gate-source voltage difference
 * width trims VREF for a 1.6 V trip, area for VREF mismatch
@@ -33,9 +29,10 @@ XCREF VREF VSS cap_cmim w=18u l=18u
 XNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=10u
 
 * start-up
-* couples SU to VDD on power-up, small so that a 0.15 V/us ramp injects only about 4 nA
-XCS VDD SU cap_cmim w=4u l=4u
-* sinks far more than XCS injects on a storage ramp once VBN is up, so the start-up stays off
+* couples SU to VDD on power-up
+XCS VDD SU cap_cmim w=7u l=7u
+* sinks far more than the 11 nA that XCS injects on a 0.15 V/us storage ramp once VBN is up, so the
+* start-up stays off there
 XMPD SU VBN VSS VSS sg13_hv_nmos w=16u l=0.5u
 * narrow and long to cap the start-up kick current
 XMS PB SU VSS VSS sg13_hv_nmos w=0.3u l=4u
