@@ -31,9 +31,8 @@ XNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=10u
 * start-up
 * couples SU to VDD on power-up
 XCS VDD SU cap_cmim w=7u l=7u
-* sinks far more than the 11 nA that XCS injects on a 0.15 V/us storage ramp once VBN is up, so the
-* start-up stays off there
-XMPD SU VBN VSS VSS sg13_hv_nmos w=16u l=0.5u
+* wide enough to clear SU within microseconds once VBN is up
+XMPD SU VBN VSS VSS sg13_hv_nmos w=2u l=1u
 * narrow and long to cap the start-up kick current
 XMS PB SU VSS VSS sg13_hv_nmos w=0.3u l=4u
 
