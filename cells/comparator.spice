@@ -29,7 +29,7 @@ XS1 A D A1 T sg13_hv_pmos w=2u l=0.5u
 XS1H A E A2 T sg13_hv_pmos w=2u l=0.5u
 
 * hysteresis divider
-* equal diodes in own wells, as in the monitor divider; about 0.1 nA at 2 V
+* equal diodes in own wells, as in the monitor divider
 XH9 H8 H8 VDD VDD sg13_hv_pmos w=24u l=0.5u
 XH8 H7 H7 H8 H8 sg13_hv_pmos w=24u l=0.5u
 XH7 H6 H6 H7 H7 sg13_hv_pmos w=24u l=0.5u
@@ -76,12 +76,11 @@ XI2P E D VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * supply ready
 * Q holds the driver off and clamps PG low until the bias current flows and the comparator reads PG
-* low. Its pull-up is the off-current of a wide PMOS, so it needs no bias at all. The pull-down is a
-* VBN mirror in series with a release switch on E, and QB latches the release, so Q stays low through
-* the trip. The release waits for E because a starved tail at low supply can leave C mid-rail, where
-* the buffers read it as PG high (fast corner near 1.0 V on a slow ramp).
+* low, and QB then latches the release through the trip. The pull-up is the off-current of a wide
+* PMOS, so it needs no bias at all. The release waits for E because just after the reference starts
+* on a slow ramp, a starved second stage can leave C mid-rail, where the buffers read it as PG high.
 XPQ Q VDD VDD VDD sg13_hv_pmos w=20u l=0.5u
-* 32 units, far more than XCQ couples in on a 0.15 V/us ramp; in triode once Q is low, so no static current
+* 32 units against what XCQ couples in on a 0.15 V/us ramp; in triode once Q is low, so no static current
 XNQB QN VBN VSS VSS sg13_hv_nmos w=16u l=2.5u
 XNQE Q E QN VSS sg13_hv_nmos w=1u l=0.5u
 XNQH Q QB QN VSS sg13_hv_nmos w=1u l=0.5u
@@ -100,7 +99,7 @@ XI3P OUT E S3 S3 sg13_hv_pmos w=2u l=0.5u
 XI3N OUT E VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * edge control
-* about 40 fF each, so the regenerative loop B-C-D-E-XS1 and the PG edge take tens of ns, not ps
+* about 40 fF each, to slow the regenerative loop B-C-D-E-XS1 and the PG edge
 XCD D VSS cap_cmim w=5u l=5u
 XCE E VSS cap_cmim w=5u l=5u
 

@@ -39,6 +39,70 @@ about 0.8 pF. Feeding the self-cascode eight units of the loop current brought i
 the PG edges and at the 1.2 to 3.0 V step. We give every deck `gmin=1e-15 abstol=1e-14` and 10 pF
 of storage on VSTOR, and the trip deck a 0.5 us step ceiling.
 
+**Solver stops at the PG edge, found.** After the divider was made stronger, 4 of 9 trip runs,
+23 of 50 mismatch samples and 2 testmode runs stopped with 'timestep too small' (6e-19 s, reported
+at vstor) in the whole sign-off run. At typ 0 C the last accepted step was 0.5 us long and ended
+while node C of the second stage was falling through the first buffer's threshold, and no later
+step converged at any size. The comparator's logic nodes hold 2 to 40 fF, so a whole swing is 3 to
+60 fC, and ngspice's default charge tolerance (chgtol, 10 fC) let the truncation-error control step
+straight over the start of the regenerative edge. VSTOR is only where the error showed, because the
+edge draws its current from it. The monitor decks now set `chgtol=1e-17`, and every trip, testmode,
+supply_ready and reframp run at the three corners and 0, 27 and 70 C finishes, at the same run time
+(28 s for the first 17 ms of the trip ramp at fast_hot 27 C). We first put 40 fF MIMs on D and E to
+slow the edge. They stay in the circuit, but alone they still left 3 of 9 trip runs stopping
+(`trip` bench, schematic). The `startup` deck still needs the same option.
+
+**False PG below the working range.** At fast_hot 70 C, PG followed VSTOR from 0.30 V and fell at
+0.43 V, so the trip read 0.40 V (`trip` bench, schematic). The reference carried no current there,
+the driver's enable Q had been pulled low through the tail node, and the output buffers followed
+leakage. Q is now a supply-ready latch. Its pull-up is the off-current of a wide PMOS, which needs
+no bias. Its pull-down is a VBN mirror in series with a release switch on E, so it releases only
+once the bias flows and the comparator reads PG low, and QB then holds it released through the
+trip. While Q is high, an NMOS clamps PG to VSS and the driver's header is off. Two simpler
+versions failed on the `supply_ready` bench (schematic):
+
+| release condition | failure |
+|---|---|
+| VBN mirror in series with the tail node | Q stays high at slow_cold 1.2 V because the tail sits near the NMOS threshold, and PG asserts 139 us after the 0.15 V/us ramp crosses the trip (`reframp` bench) |
+| VBN mirror alone | PG rises to VSTOR near 1.0 V at slow_cold 0 and 70 C, because just after the reference starts the second stage carries picoamps and C sits mid-rail |
+
+The first buffer is also skewed harder (8/0.5 NMOS against 0.3/20 PMOS), so a mid-rail C reads as
+PG low at slow_cold. With the latch, PG stays at or below 18 mV and VLOAD at or below 0.2 mV while
+VSTOR rises from 0 to 1.0 V at every corner and at 0, 27 and 70 C.
+
+**Hysteresis grew with temperature and corner.** The extra INN-side unit gives n UT ln 2 at the
+input only while the pair is in weak inversion. At fast_hot 70 C the loop current is about 64 nA a
+unit against 2.4 nA at typ 27 C (read from the comparator's sinks), so the pair ran in moderate
+inversion, the split needed 62 mV at the input, and the hysteresis read 313 mV (`trip` bench,
+schematic). While PG is high, the A side now takes its input from HDIV instead of VDIV. HDIV is
+the tap at 2/9 of a second diode string inside the comparator, with a MIM across each diode so
+that it follows the start-up ramp. PG then falls at VSTOR = 4.5 VREF against a rise at 5 VREF, so
+the hysteresis is VREF/2 and no thermal voltage enters it. It reads 165 to 210 mV over the three
+corners and 0, 27 and 70 C, the most at slow_cold 0 C where the comparator is slowest.
+
+**Reference cascode that stopped the start.** To keep PB riding up with VDD on the start-up ramp,
+we put a cascode on N1's drain with its gate on VBN. With no current flowing, the cascode is off as
+well, which removed N1's leakage from PB, and at typ 70 C the reference never started on the
+0.1 V/ms trip ramp (PG never asserted). The cascode was taken out. A wider start-up pull-down was
+tried for the same ramp and lengthened the start-up at slow_cold from 100 us to 175 us
+(`refstart` bench), so it was taken out too.
+
+**VREF lifted by the start-up ramp.** From the settled 1.2 V preset, a 0.15 V/us ramp to 2.0 V
+moves VREF 10 to 33 mV away from its settled value, and PG asserts 0.8 to 8.1 us after the ramp
+crosses the static trip (`reframp` bench, schematic, worst at fast_hot 70 C and slow_cold 0 C). We
+found three causes at typ 0 C:
+
+- PB must ride up with VDD, and P1 charges PB's capacitance to ground (mostly N1's 40 um drain) at
+  0.15 V/us. That is several times the loop current, so all mirrors carry more. A cascode cured it
+  at the cost of the start-up (above).
+- The start-up cap XCS couples SU up to about 0.6 V during the ramp, which turns XMS on again.
+- The comparator's M2 and the VREF test buffer have their gates on VREF, and their source and
+  well nodes follow VDIV up the ramp. We estimate 2 nA into VREF, against 19 nA in MB.
+
+With the cascode in, the reference alone with no loads moved 0.6 mV on the same ramp. This row is open. It needs a
+start-up that works without leakage through N1, so that the cascode can come back, more current in
+the self-cascode, or less gate area on VREF.
+
 ## Test path
 
 **10 pF hidden behind the transmission gate.** At 1.35 V and IN near 0.7 V the gate's on-resistance
@@ -51,6 +115,14 @@ bias resistor (0.8 Mohm) gives 0.52 uA.
 
 **TEST pull-down drew 2 uA at 3.0 V.** A single 0.3/40 device was replaced by four 0.3/50 devices
 in series and a keeper that is off once TEST is high, for 0.40 uA.
+
+**Test trip early when cold.** The test trip is -36 mV at typ 0 C and -270 mV at slow_cold 0 C,
+and within 16 mV elsewhere (`testmode` bench, schematic). On the 1 V/ms ramp, ATB_DIV sits above
+VSTOR/5 at low storage: at slow_cold 0 C it is 54 mV high at 1.4 V, where it crosses ATB_REF, and
+still 15 mV high at 1.8 V. At typ 0 C it stays flat near 0.316 V from 1.3 to 1.45 V and then catches
+up. We suspect the divider, whose diodes carry far less current when cold, so a disturbance of the tap
+would recover over hundreds of microseconds, the ramp's own time scale. VDIV itself has not been probed yet, so
+whether the tap or the buffer holds the error is still open.
 
 ## Rectifier
 
