@@ -88,20 +88,20 @@ tried for the same ramp and lengthened the start-up at slow_cold from 100 us to 
 (`refstart` bench), so it was taken out too.
 
 **VREF lifted by the start-up ramp.** From the settled 1.2 V preset, a 0.15 V/us ramp to 2.0 V
-moves VREF 10 to 33 mV away from its settled value, and PG asserts 0.8 to 8.1 us after the ramp
-crosses the static trip (`reframp` bench, schematic, worst at fast_hot 70 C and slow_cold 0 C). We
-found three causes at typ 0 C:
+moves VREF 10 to 33 mV away from its settled value (worst at fast_hot 70 C), and PG asserts 0.8 to
+12.6 us after the ramp crosses the static trip (worst at slow_cold 0 C, `reframp` bench, schematic).
+We found three causes at typ 0 C:
 
 - PB must ride up with VDD, and P1 charges PB's capacitance to ground (mostly N1's 40 um drain) at
-  0.15 V/us. That is several times the loop current, so all mirrors carry more. A cascode cured it
-  at the cost of the start-up (above).
+  0.15 V/us. That is several times the loop current, so all mirrors carry more. A cascode on N1's
+  drain kept VDD - PB within 3 mV of its settled value, at the cost of the start-up (above).
 - The start-up cap XCS couples SU up to about 0.6 V during the ramp, which turns XMS on again.
 - The comparator's M2 and the VREF test buffer have their gates on VREF, and their source and
   well nodes follow VDIV up the ramp. We estimate 2 nA into VREF, against 19 nA in MB.
 
-With the cascode in, the reference alone with no loads moved 0.6 mV on the same ramp. This row is open. It needs a
-start-up that works without leakage through N1, so that the cascode can come back, more current in
-the self-cascode, or less gate area on VREF.
+With the cascode in, the reference alone with no loads moved 0.6 mV on the same ramp. This row is
+open. It needs a start-up that works without leakage through N1, so that the cascode can come back,
+and more current in the self-cascode or less gate area on VREF.
 
 ## Test path
 
@@ -116,13 +116,13 @@ bias resistor (0.8 Mohm) gives 0.52 uA.
 **TEST pull-down drew 2 uA at 3.0 V.** A single 0.3/40 device was replaced by four 0.3/50 devices
 in series and a keeper that is off once TEST is high, for 0.40 uA.
 
-**Test trip early when cold.** The test trip is -36 mV at typ 0 C and -270 mV at slow_cold 0 C,
+**Test trip early when cold.** The test trip is -33 mV at typ 0 C and -270 mV at slow_cold 0 C,
 and within 16 mV elsewhere (`testmode` bench, schematic). On the 1 V/ms ramp, ATB_DIV sits above
 VSTOR/5 at low storage: at slow_cold 0 C it is 54 mV high at 1.4 V, where it crosses ATB_REF, and
 still 15 mV high at 1.8 V. At typ 0 C it stays flat near 0.316 V from 1.3 to 1.45 V and then catches
-up. We suspect the divider, whose diodes carry far less current when cold, so a disturbance of the tap
-would recover over hundreds of microseconds, the ramp's own time scale. VDIV itself has not been probed yet, so
-whether the tap or the buffer holds the error is still open.
+up. We suspect the divider, whose diodes carry far less current when cold, so a disturbance of
+the tap would recover over hundreds of microseconds, the ramp's own time scale. VDIV itself has not
+been probed yet, so whether the tap or the buffer holds the error is still open.
 
 ## Rectifier
 
