@@ -49,7 +49,8 @@ def main_string(path, name="rectifier"):
     """Nodes from VSS to VOUT along the longest chain of MOS channels.
 
     Auxiliary devices bridge two stages, so a shortest path would skip nodes;
-    the longest simple path follows every main device instead.
+    the longest simple path follows every main device instead. Only devices with
+    their well on one end of the channel count as steps.
     """
     ports, body = subcircuit(path, name)
     if len(ports) != 3:
@@ -58,8 +59,10 @@ def main_string(path, name="rectifier"):
     links = {}
     for _, nodes, model in body:
         if MOS.search(model) and len(nodes) == 4:
-            drain, _, source, _ = nodes
-            if drain != source and rf not in (drain, source):
+            drain, _, source, well = nodes
+            # an auxiliary sits in its main device's well, away from its own channel,
+            # and must not open a detour through a gate net
+            if drain != source and rf not in (drain, source) and well in (drain, source):
                 links.setdefault(drain, set()).add(source)
                 links.setdefault(source, set()).add(drain)
 
@@ -87,3 +90,26 @@ def main_string(path, name="rectifier"):
     if not best:
         raise NetlistError(f"{name}: no MOS path from {vss} to {vout}")
     return best
+
+
+def gate_nets(path, name="rectifier"):
+    """Map each main device's own gate net to the device's cathode, in string order.
+
+    A main device joins two neighbouring string nodes. Its gate is a net of its own
+    when it is neither of those nodes nor a port; diode-connected devices have none.
+    """
+    string = main_string(path, name)
+    ports, body = subcircuit(path, name)
+    steps = {frozenset(pair): pair[1] for pair in zip(string, string[1:])}
+    gates = {}
+    for instance, nodes, model in body:
+        if not (MOS.search(model) and len(nodes) == 4):
+            continue
+        drain, gate, source, _ = nodes
+        cathode = steps.get(frozenset((drain, source)))
+        if cathode is None or gate in (drain, source) or gate in ports or gate in string:
+            continue
+        if gate in gates:
+            raise NetlistError(f"{name}: gate net {gate} drives two main devices ({instance} and another)")
+        gates[gate] = cathode
+    return gates

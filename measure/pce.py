@@ -41,9 +41,7 @@ def extrapolate(centres, means, tau=None, span_limit=50.0):
         return final + amplitude * np.exp(-x / time_constant)
 
     if tau is not None:
-        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
-        (final, amplitude), *_ = np.linalg.lstsq(basis, means, rcond=None)
-        parameters = (final, amplitude, tau)
+        parameters = (*linear_fit(t, means, tau), tau)
     else:
         span = centres[-1] - centres[0]
         step = centres[1] - centres[0]
@@ -59,6 +57,20 @@ def extrapolate(centres, means, tau=None, span_limit=50.0):
         raise WaveformError(f"settling fit gave no usable final value ({final:g})")
     residual = float(np.sqrt(np.mean((model(t, *parameters) - means) ** 2)))
     return float(final), float(time_constant), residual
+
+
+def linear_fit(t, means, tau):
+    """Final value and amplitude of means = final + a*exp(-t/tau) for a known tau."""
+    basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return float(final), float(amplitude)
+
+
+def final_value(centres, means, tau):
+    """Extrapolated final value of any node's window means, for the time constant of the output."""
+    if len(means) < 2:
+        raise WaveformError(f"{len(means)} windows are too few to extrapolate a node")
+    return linear_fit(centres - centres[-1], means, tau)[0]
 
 
 def settled_gap(means, final):

@@ -1,9 +1,10 @@
 """Settled PCE and sensitivity runs of the rectifier, as sign-off command benches.
 
 Each settled run presets the chain's string nodes to their shares of an estimated
-VOUT, simulates six 200-cycle windows, and fits the window means of V(VOUT)^2.
-A run whose last mean lies more than 0.25 % from the fitted final value is
-restarted from the fitted state, three runs at most.
+VOUT and each main gate net one node step below its cathode, simulates 200-cycle
+windows, and fits the window means of V(VOUT)^2 with an exponential. A run whose
+last mean lies more than 0.25 % from the fitted final value is restarted with
+every node preset to its own extrapolated final value.
 """
 
 import argparse
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import pce
-from measure.netlist import NetlistError, main_string
+from measure.netlist import NetlistError, gate_nets, main_string
 from measure.waveform import WaveformError, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,8 +27,11 @@ LOAD = 1e6
 PAD = 50e-15
 FIRST_WINDOWS = 27
 WINDOWS = 6
-STEPS_PER_CYCLE = 40
-RUNS = 3
+# At 40 steps per RF cycle the integration error pumps the main gate nets down by about
+# 3 mV/us, more than their bias holds at slow_cold; 80 steps cut it to about 0.2 mV/us.
+STEPS_PER_CYCLE = 80
+RUNS = 5
+PRESET_TOLERANCE = 0.01
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -46,10 +50,12 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(dbm, string, preset, stop):
+def deck(dbm, preset, stop):
+    """`preset` maps VOUT and every inner net of the chain to its initial voltage."""
     amplitude = np.sqrt(8 * 50 * available_watts(dbm))
-    presets = " ".join(f"v(xdut.{node})={value:.6f}" for node, value in zip(string[1:-1], preset[1:-1]))
-    columns = " ".join(f"v(xdut.{node})" for node in string[1:-1])
+    inner = [node for node in preset if node != "vout"]
+    presets = " ".join(f"v(xdut.{node})={preset[node]:.6f}" for node in inner)
+    columns = " ".join(f"v(xdut.{node})" for node in inner)
     return f"""* rectifier settled run at {dbm:g} dBm
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -60,7 +66,7 @@ Xboard emf rf_board 0 board
 VSENSE rf_board rf 0
 Xdut rf vout 0 rectifier
 RLOAD vout 0 {LOAD:g}
-.ic v(vout)={preset[-1]:.6f} {presets}
+.ic v(vout)={preset['vout']:.6f} {presets}
 
 .options method=gear reltol=1e-4
 .control
@@ -90,74 +96,113 @@ def simulate(folder, text):
         raise BenchError(f"ngspice failed in {folder}: {trouble[0].strip()}")
 
 
-def settled(folder, dbm, string, vout_guess):
+def first_preset(string, gates, vout_guess):
+    """String nodes at their shares of VOUT, gate nets one node step below their cathodes."""
+    step = vout_guess / (len(string) - 1)
+    preset = {node: index * step for index, node in enumerate(string[1:-1], start=1)}
+    preset.update({gate: preset.get(cathode, vout_guess) - step for gate, cathode in gates.items()})
+    preset["vout"] = vout_guess
+    return preset
+
+
+def check_presets(first, preset, tolerance=PRESET_TOLERANCE):
+    """A failed operating point drops every .ic silently, so the first sample must match the presets."""
+    missed = {node: first[node] for node in preset if abs(first[node] - preset[node]) > tolerance}
+    if missed:
+        node = max(missed, key=lambda name: abs(missed[name] - preset[name]))
+        raise BenchError(f"presets did not take effect at {len(missed)} nets ({node} started at "
+                         f"{missed[node]:.4f} V, preset {preset[node]:.4f} V): the operating point failed")
+
+
+def fit_output(centres, means, tau, label):
+    """Return (final, tau) of the output's window means, or fail clearly."""
+    try:
+        if tau is None:
+            # the first third of the long first run holds the chain's fast redistribution
+            keep = slice(len(means) // 3, None)
+            final, tau, _ = pce.extrapolate(centres[keep], means[keep])
+        else:
+            final, tau, _ = pce.extrapolate(centres, means, tau=tau)
+    except WaveformError as error:
+        raise BenchError(f"{label}: {error}") from None
+    return final, tau
+
+
+def settled(folder, dbm, string, gates, vout_guess):
     """Run until settled; return a dict of figures of the last run."""
-    preset = np.arange(len(string)) / (len(string) - 1) * vout_guess
+    preset = first_preset(string, gates, vout_guess)
+    label = f"{dbm:g} dBm"
     history = []
     tau = None
     for run in range(1, RUNS + 1):
         run_folder = folder / f"run{run}"
         windows = FIRST_WINDOWS if run == 1 else WINDOWS
-        simulate(run_folder, deck(dbm, string, preset, windows * pce.CYCLES * PERIOD))
+        simulate(run_folder, deck(dbm, preset, windows * pce.CYCLES * PERIOD))
         try:
             out = read_table(run_folder / "out.txt", ["time", "v(vout)", "v(rf)", "i(vsense)"])
-            nodes = read_table(run_folder / "nodes.txt")
+            nodes = read_table(run_folder / "nodes.txt", [f"v(xdut.{node})" for node in preset if node != "vout"])
         except WaveformError as error:
             raise BenchError(str(error)) from None
+        first = {node: nodes[f"v(xdut.{node})"][0] for node in preset if node != "vout"}
+        first["vout"] = out["v(vout)"][0]
+        check_presets(first, preset)
+
         time, vout = out["time"], out["v(vout)"]
         centres, means = pce.window_means(time, vout ** 2, PERIOD)
-        last = time >= time[-1] - pce.CYCLES * PERIOD
-        inner = [float(np.mean(nodes[f"v(xdut.{node})"][last])) for node in string[1:-1]]
-        state = np.array([0.0] + inner + [float(np.sqrt(means[-1]))])
-        try:
-            if tau is None:
-                # the first third of the long first run holds the chain's fast redistribution
-                keep = slice(len(means) // 3, None)
-                final, tau, residual = pce.extrapolate(centres[keep], means[keep])
-            else:
-                final, tau, residual = pce.extrapolate(centres, means, tau=tau)
-        except WaveformError as error:
-            final = None
-            print(f"run {run} at {dbm:g} dBm: {error}", file=sys.stderr)
+        final, tau = fit_output(centres, means, tau, f"run {run} at {label}")
         gap = pce.settled_gap(means, final)
         history.append(gap)
-        print(f"run {run} at {dbm:g} dBm: last mean {np.sqrt(means[-1]):.4f} V, "
+        print(f"run {run} at {label}: last mean {np.sqrt(means[-1]):.4f} V, "
               f"fitted {np.sqrt(final):.4f} V, gap {100 * gap:.3f} %, tau {1e6 * tau:.2f} us", file=sys.stderr)
         if gap <= pce.SETTLED_GAP:
             voltage = pce.fundamental(time, out["v(rf)"], F_RF)
             current = pce.fundamental(time, out["i(vsense)"], F_RF)
             resistance, capacitance = pce.shunt_rc(voltage, current, F_RF)
+            last = time >= time[-1] - pce.CYCLES * PERIOD
+            waves = {node: nodes[f"v(xdut.{node})"] for node in preset if node != "vout"}
+            waves[string[-1]] = vout
+            offsets = {gate: float(np.mean(waves[gate][last] - waves[cathode][last])) for gate, cathode in gates.items()}
             return {
                 "mean_square": means[-1],
                 "vout": float(np.sqrt(means[-1])),
                 "residual_pct": 100 * gap,
-                "fit_rms_pct": 100 * residual / final,
                 "rp_kohm": resistance / 1e3,
                 "cp_ff": (capacitance + PAD) * 1e15,
                 "runs": run,
+                "offsets": offsets,
             }
-        # restart every string node from its last-window mean scaled to the fitted output
-        preset = state * np.sqrt(final / means[-1])
-    raise BenchError(f"not settled after {RUNS} runs at {dbm:g} dBm (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
+
+        # restart every net from its own extrapolated final value, so no new transient starts
+        keep = slice(len(means) // 3, None) if run == 1 else slice(None)
+        restart = {"vout": float(np.sqrt(final))}
+        for node in preset:
+            if node != "vout":
+                _, node_means = pce.window_means(time, nodes[f"v(xdut.{node})"], PERIOD)
+                restart[node] = pce.final_value(centres[keep], node_means[keep], tau)
+        preset = restart
+    raise BenchError(f"not settled after {RUNS} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
 
 
-def pce_bench(folder, string):
+def pce_bench(folder, string, gates):
     dbm = -15.0
-    figures = settled(folder / "pce", dbm, string, np.sqrt(0.2 * available_watts(dbm) * LOAD))
+    figures = settled(folder / "pce", dbm, string, gates, np.sqrt(0.2 * available_watts(dbm) * LOAD))
     emit("pce_pct", pce.pce_percent(figures["mean_square"], LOAD, available_watts(dbm)))
     emit("vout_v", figures["vout"])
     emit("rp_kohm", figures["rp_kohm"])
     emit("cp_ff", figures["cp_ff"])
     emit("residual_pct", figures["residual_pct"])
     emit("runs", figures["runs"])
+    if figures["offsets"]:
+        emit("gate_offset_min_v", min(figures["offsets"].values()))
+        emit("gate_offset_max_v", max(figures["offsets"].values()))
 
 
-def sens_bench(folder, string, target=1.0):
+def sens_bench(folder, string, gates, target=1.0):
     pairs = [(-19.0, -17.0), (-22.0, -19.0), (-17.0, -14.0)]
     guess = lambda dbm: np.sqrt(0.08 * available_watts(dbm) * LOAD)
     for index, (low, high) in enumerate(pairs):
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(settled, folder / f"sens{index}_{dbm:g}", dbm, string, guess(dbm)) for dbm in (low, high)]
+            jobs = [pool.submit(settled, folder / f"sens{index}_{dbm:g}", dbm, string, gates, guess(dbm)) for dbm in (low, high)]
             results = [job.result() for job in jobs]
         vlow, vhigh = results[0]["vout"], results[1]["vout"]
         if vlow <= target <= vhigh:
@@ -179,10 +224,11 @@ def main(argv=None):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         string = main_string(os.environ["SIGNOFF_NETLIST"])
+        gates = gate_nets(os.environ["SIGNOFF_NETLIST"])
         if args.bench == "pce":
-            pce_bench(folder, string)
+            pce_bench(folder, string, gates)
         else:
-            sens_bench(folder, string)
+            sens_bench(folder, string, gates)
     except KeyError as error:
         print(f"rectifier_bench: {error} is not set; run it from signoff", file=sys.stderr)
         return 2

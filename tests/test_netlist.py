@@ -1,6 +1,6 @@
 import pytest
 
-from measure.netlist import NetlistError, main_string
+from measure.netlist import NetlistError, gate_nets, main_string
 
 
 def test_string_follows_main_devices_not_auxiliaries(case):
@@ -15,3 +15,15 @@ def test_missing_subcircuit_fails(case):
 def test_missing_file_fails(case):
     with pytest.raises(NetlistError, match="no such netlist"):
         main_string(case("missing.spice"))
+
+
+def test_gate_nets_and_their_bias_stay_off_the_string(case):
+    assert main_string(case("rectifier_gates.spice")) == ["VSS", "n1", "n2", "n3", "VOUT"]
+
+
+def test_gate_nets_map_to_their_cathodes(case):
+    assert gate_nets(case("rectifier_gates.spice")) == {"g2": "n2", "g3": "n3"}
+
+
+def test_diode_connected_chain_has_no_gate_nets(case):
+    assert gate_nets(case("rectifier_small.spice")) == {}

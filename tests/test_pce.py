@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import pce
+from measure import rectifier_bench as bench
 from measure.waveform import WaveformError, read_table
 
 PERIOD = 1 / 915e6
@@ -75,3 +76,65 @@ def test_lsection_matches_50_ohm():
     assert z.real == pytest.approx(50, rel=1e-4)
     assert abs(z.imag) < 0.01
     assert 0.4 < share < 0.9
+
+
+STRING = ["VSS", "n1", "n2", "VOUT"]
+GATES = {"g2": "n2"}
+
+
+def fake_simulate(vout_of_time):
+    """Stand-in for ngspice that writes the two tables of a settled run, presets met."""
+    def simulate(folder, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = float(text.split("\ntran ")[1].split()[1])
+        time = np.linspace(0, stop, int(stop / bench.PERIOD) * 2 + 1)
+        vout = vout_of_time(time)
+        preset = dict(item.split("=") for item in text.split("\n.ic ")[1].split("\n")[0].split())
+        columns = ["v(xdut.n1)", "v(xdut.n2)", "v(xdut.g2)"]
+        nodes = [np.full_like(time, float(preset[name])) for name in columns]
+        rf = np.sin(2 * np.pi * bench.F_RF * time)
+        write(folder / "out.txt", ["time", "v(vout)", "v(rf)", "i(vsense)"], [time, vout, rf, rf / 1e4])
+        write(folder / "nodes.txt", ["time"] + columns, [time] + nodes)
+    return simulate
+
+
+def write(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_failed_settling_fit_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    # an output that falls straight on towards zero has no usable exponential final value
+    monkeypatch.setattr(bench, "simulate", fake_simulate(lambda time: 2.0 * (1 - time / 8e-6)))
+    with pytest.raises(bench.BenchError, match="run 1 at -15 dBm: settling fit"):
+        bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+
+
+def test_settled_output_passes_with_gate_offsets(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(bench, "simulate", fake_simulate(lambda time: 2.0 + 0.0 * time))
+    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+    assert figures["runs"] == 1
+    assert figures["vout"] == pytest.approx(2.0)
+    # gate preset one node step (2.0 V / 3) below its cathode
+    assert figures["offsets"]["g2"] == pytest.approx(-2.0 / 3, abs=1e-6)
+
+
+def test_first_preset_puts_gates_one_step_below_cathodes():
+    preset = bench.first_preset(STRING, GATES, 3.0)
+    assert preset == pytest.approx({"n1": 1.0, "n2": 2.0, "g2": 1.0, "vout": 3.0})
+
+
+def test_dropped_presets_fail():
+    preset = {"n1": 1.0, "g2": 1.0, "vout": 3.0}
+    with pytest.raises(bench.BenchError, match="presets did not take effect at 2 nets"):
+        bench.check_presets({"n1": 1.0, "g2": 0.0, "vout": 0.0}, preset)
+
+
+def test_node_extrapolation_borrows_the_output_time_constant():
+    centres = np.arange(6) * 0.2e-6
+    means = 1.5 - 0.1 * np.exp(-centres / 2e-6)
+    assert pce.final_value(centres, means, 2e-6) == pytest.approx(1.5, rel=1e-9)
