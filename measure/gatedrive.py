@@ -26,6 +26,23 @@ def peaks(time, signal, cycles):
     return np.array(found)
 
 
+def charges(time, current, anode, cathode, cycles=20):
+    """Mean charge per RF cycle carried forwards (anode to cathode) and backwards.
+
+    The kit's PSP reports the channel current without its direction, so the sign is
+    taken from the voltage across the channel.
+    """
+    start = time[-1] - cycles / F_RF
+    if start < time[0]:
+        raise WaveformError(f"run is shorter than {cycles} RF cycles")
+    inside = time >= start
+    t = time[inside]
+    i = np.abs(current[inside]) * np.sign(anode[inside] - cathode[inside])
+    forward = np.trapezoid(np.clip(i, 0, None), t) / cycles
+    reverse = -np.trapezoid(np.clip(i, None, 0), t) / cycles
+    return forward, reverse
+
+
 def drive(time, anode, cathode, gate, cycles=20):
     """Mean drive at the forward peaks (anode highest above cathode) and reverse peaks.
 
@@ -50,10 +67,14 @@ def main(argv=None):
     parser.add_argument("--anode", required=True)
     parser.add_argument("--cathode", required=True)
     parser.add_argument("--gate", required=True)
+    parser.add_argument("--current", required=True, help="channel current of the device, either sign")
     args = parser.parse_args(argv)
     try:
-        table = read_table(args.waveform, ["time", args.anode, args.cathode, args.gate])
+        table = read_table(args.waveform, ["time", args.anode, args.cathode, args.gate, args.current])
         figures = drive(table["time"], table[args.anode], table[args.cathode], table[args.gate])
+        forward, reverse = charges(table["time"], table[args.current], table[args.anode], table[args.cathode])
+        figures["forward_charge_fc"] = 1e15 * forward
+        figures["reverse_charge_fc"] = 1e15 * reverse
     except WaveformError as error:
         print(f"gatedrive: {error}", file=sys.stderr)
         return 1

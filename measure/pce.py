@@ -66,13 +66,6 @@ def linear_fit(t, means, tau):
     return float(final), float(amplitude)
 
 
-def final_value(centres, means, tau):
-    """Extrapolated final value of any node's window means, for the time constant of the output."""
-    if len(means) < 2:
-        raise WaveformError(f"{len(means)} windows are too few to extrapolate a node")
-    return linear_fit(centres - centres[-1], means, tau)[0]
-
-
 def settled_gap(means, final):
     """Relative distance of the last window mean from the extrapolated final value."""
     return abs(means[-1] - final) / final

@@ -30,7 +30,7 @@ WINDOWS = 6
 # At 40 steps per RF cycle the integration error pumps the main gate nets down by about
 # 3 mV/us, more than their bias holds at slow_cold; 80 steps cut it to about 0.2 mV/us.
 STEPS_PER_CYCLE = 80
-RUNS = 5
+RUNS = 8
 PRESET_TOLERANCE = 0.01
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -114,26 +114,26 @@ def check_presets(first, preset, tolerance=PRESET_TOLERANCE):
                          f"{missed[node]:.4f} V, preset {preset[node]:.4f} V): the operating point failed")
 
 
-def fit_output(centres, means, tau, label):
-    """Return (final, tau) of the output's window means, or fail clearly."""
+def fit_output(centres, means, label):
+    """Return the fitted final value of the output's window means, or fail clearly."""
     try:
-        if tau is None:
-            # the first third of the long first run holds the chain's fast redistribution
-            keep = slice(len(means) // 3, None)
-            final, tau, _ = pce.extrapolate(centres[keep], means[keep])
-        else:
-            final, tau, _ = pce.extrapolate(centres, means, tau=tau)
+        final, _, _ = pce.extrapolate(centres, means)
     except WaveformError as error:
         raise BenchError(f"{label}: {error}") from None
-    return final, tau
+    return final
 
 
 def settled(folder, dbm, string, gates, vout_guess):
-    """Run until settled; return a dict of figures of the last run."""
+    """Run until settled; return a dict of figures of the last run.
+
+    Each restart presets every net, gate nets included, to its own mean over the last
+    window, so the runs continue one another and their window means are fitted together.
+    """
     preset = first_preset(string, gates, vout_guess)
     label = f"{dbm:g} dBm"
     history = []
-    tau = None
+    all_centres, all_means = [], []
+    elapsed = 0.0
     for run in range(1, RUNS + 1):
         run_folder = folder / f"run{run}"
         windows = FIRST_WINDOWS if run == 1 else WINDOWS
@@ -149,17 +149,24 @@ def settled(folder, dbm, string, gates, vout_guess):
 
         time, vout = out["time"], out["v(vout)"]
         centres, means = pce.window_means(time, vout ** 2, PERIOD)
-        final, tau = fit_output(centres, means, tau, f"run {run} at {label}")
+        # the first third of the long first run holds the chain's fast redistribution
+        keep = slice(len(means) // 3, None) if run == 1 else slice(None)
+        all_centres.extend(centres[keep] + elapsed)
+        all_means.extend(means[keep])
+        elapsed += time[-1]
+        final = fit_output(np.array(all_centres), np.array(all_means), f"run {run} at {label}")
         gap = pce.settled_gap(means, final)
         history.append(gap)
         print(f"run {run} at {label}: last mean {np.sqrt(means[-1]):.4f} V, "
-              f"fitted {np.sqrt(final):.4f} V, gap {100 * gap:.3f} %, tau {1e6 * tau:.2f} us", file=sys.stderr)
+              f"fitted {np.sqrt(final):.4f} V, gap {100 * gap:.3f} %", file=sys.stderr)
+
+        last = time >= time[-1] - pce.CYCLES * PERIOD
+        waves = {node: nodes[f"v(xdut.{node})"] for node in preset if node != "vout"}
+        waves["vout"] = vout
         if gap <= pce.SETTLED_GAP:
             voltage = pce.fundamental(time, out["v(rf)"], F_RF)
             current = pce.fundamental(time, out["i(vsense)"], F_RF)
             resistance, capacitance = pce.shunt_rc(voltage, current, F_RF)
-            last = time >= time[-1] - pce.CYCLES * PERIOD
-            waves = {node: nodes[f"v(xdut.{node})"] for node in preset if node != "vout"}
             waves[string[-1]] = vout
             offsets = {gate: float(np.mean(waves[gate][last] - waves[cathode][last])) for gate, cathode in gates.items()}
             return {
@@ -171,15 +178,7 @@ def settled(folder, dbm, string, gates, vout_guess):
                 "runs": run,
                 "offsets": offsets,
             }
-
-        # restart every net from its own extrapolated final value, so no new transient starts
-        keep = slice(len(means) // 3, None) if run == 1 else slice(None)
-        restart = {"vout": float(np.sqrt(final))}
-        for node in preset:
-            if node != "vout":
-                _, node_means = pce.window_means(time, nodes[f"v(xdut.{node})"], PERIOD)
-                restart[node] = pce.final_value(centres[keep], node_means[keep], tau)
-        preset = restart
+        preset = {node: float(np.mean(wave[last])) for node, wave in waves.items()}
     raise BenchError(f"not settled after {RUNS} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
 
 

@@ -134,7 +134,19 @@ def test_dropped_presets_fail():
         bench.check_presets({"n1": 1.0, "g2": 0.0, "vout": 0.0}, preset)
 
 
-def test_node_extrapolation_borrows_the_output_time_constant():
-    centres = np.arange(6) * 0.2e-6
-    means = 1.5 - 0.1 * np.exp(-centres / 2e-6)
-    assert pce.final_value(centres, means, 2e-6) == pytest.approx(1.5, rel=1e-9)
+def test_gate_drive_at_forward_and_reverse_peaks():
+    from measure.gatedrive import charges, drive
+    time = np.arange(0, 40 * 64 + 1) * PERIOD / 64
+    phase = np.sin(2 * np.pi * time / PERIOD)
+    cathode = 1.0 + 0.5 * phase
+    gate = cathode - 0.2 - 0.05 * phase
+    figures = drive(time, np.full_like(time, 1.0), cathode, gate)
+    assert figures["vsg_forward_v"] == pytest.approx(0.65, abs=2e-3)
+    assert figures["vsg_forward_diode_v"] == pytest.approx(0.5, abs=2e-3)
+    assert figures["compensation_forward_v"] == pytest.approx(0.15, abs=2e-3)
+    assert figures["vsg_reverse_v"] == pytest.approx(0.25, abs=2e-3)
+    # the channel current comes without its sign, as the kit's PSP reports it
+    magnitude = 1e-6 * np.clip(-phase, 0, None) + 1e-8 * np.clip(phase, 0, None)
+    forward, reverse = charges(time, magnitude, np.full_like(time, 1.0), cathode)
+    assert forward == pytest.approx(1e-6 * PERIOD / np.pi, rel=1e-3)
+    assert reverse == pytest.approx(1e-8 * PERIOD / np.pi, rel=1e-3)

@@ -54,6 +54,100 @@ in series and a keeper that is off once TEST is high, for 0.40 uA.
 
 ## Rectifier
 
+The chain keeps the first cut's six doubler stages, capacitors and hv output blocker. Main devices 2 to 11
+each drive their gate from a net gK of their own. A 38 fF MIM keeps gK riding on its cathode nK, and a
+diode divider of two lv PMOS from nK to n(K-2) holds gK about one node step below nK at DC. Because nK and
+n(K-2) are both odd (RF-coupled) or both even (storage) nodes, the divider sees no RF across it and
+carries only DC: 0.8 nA at typ, 26 pA at slow_cold and 12 nA at fast_hot per device (operating point of
+one divider at its settled node step). The lower half (2.4/2) is four times wider and four times shorter
+than the upper half (0.6/8), which puts gK 20 to 30 mV past the midpoint. The auxiliary of the trials
+(lv 0.5/0.13 from gK to n(K-2), gate on nK) is kept.
+
+Settled figures of this wiring, from the schematic at -15 dBm into 1 Mohm on the stock board, each from a
+run of 30 us that continues a settled preset, at 80 steps per RF cycle:
+
+| corner | PCE | VOUT | Rp, Cp | gate offsets gK - nK | offset drift, last 10 us | PCE, last 10 us |
+|---|---|---|---|---|---|---|
+| typ | 19.63 % | 2.492 V | 6.90 k, 260 f | -0.184 (g2) to -0.270 V | at most 0.01 mV/us | 19.64 to 19.63 % |
+| slow_cold | 16.34 % | 2.273 V | 10.95 k, 268 f | -0.228 (g2) to -0.243 V | +0.11 to +0.43 mV/us, not still | 16.44 to 16.34 % |
+| fast_hot | 11.77 % | 1.929 V | 3.59 k, 256 f | -0.176 (g2) to -0.215 V | at most 0.01 mV/us | 11.77 to 11.77 % |
+
+At slow_cold the gate nets were still rising towards the divider's level (about -0.236 V, with a time
+constant near 37 us because the divider carries only 26 pA there), so the final PCE there will sit a little
+below 16.3 %. The chain misses the 15 % row at fast_hot, so the adaptive compensation is not finished. The
+attempts and the analysis follow.
+
+The whole-circuit `startup` bench at typ gives PG 5.69 us after RF on (first cut 6.0 us), PG at most
+0.097 V before that, and VSTOR at 1.96 V when PG asserts (schematic). The chain costs about 42 CPU seconds
+per simulated microsecond at 80 steps per RF cycle (one thread, typ, on a shared machine), twice the cost
+at 40 steps.
+
+### Attempts
+
+Each attempt is the first cut's chain with the trials' best wiring (gK with a 38 fF MIM to nK, auxiliary
+from gK to n(K-2) with its gate on nK) and a different way of holding gK. Figures are from the schematic
+at -15 dBm into 1 Mohm on the stock board, from transients of 3 to 30 us started from a preset.
+
+| wiring | typ | slow_cold | fast_hot | gate drift |
+|---|---|---|---|---|
+| diode-connected chain (first cut, from the trials) | 11.7 %, 1.93 V | 5.8 %, 1.36 V | 19.5 %, 2.48 V | none |
+| trials' best wiring, no bias (from the trials) | 18.8 % at best, 2.44 V | 8.7 % (preset -0.12 V) | 16.0 % and falling | -2.5 to -4 mV/us |
+| 1: hv 0.3/0.45 from nK to gK, gate on nK (an off device), 40 steps per cycle | 18.8 %, 2.44 V | | | -3.5 mV/us |
+| 2: the same device diode-connected, 40 steps per cycle | 18.8 %, 2.44 V | | | -3.3 mV/us |
+| 3: lv 0.5/1 diode-connected from nK to gK, 40 steps per cycle | 17.1 % and falling, 2.33 V | | | +12 mV/us, towards -0.15 V |
+| 4: matched lv 0.3/2 diode divider from nK to n(K-2), 80 steps per cycle | 19.2 %, 2.46 V | 11.1 %, 1.87 V, still rising | | below 0.1 mV/us at typ, -0.5 mV/us at slow_cold |
+| 5: ratioed divider, 0.6/8 over 2.4/2 (the chain as it stands) | 19.6 %, 2.49 V | 16.3 %, 2.27 V, falling by 0.01 %/us | 11.8 %, 1.93 V | at most 0.01 mV/us at typ and fast_hot, up to +0.43 mV/us at slow_cold |
+
+Main device 5 carries 3.36 fC forwards and 0.63 fC backwards per RF cycle at typ (`gatedrive` bench), so a
+fifth of what it passes flows back. In the diode chain the same device passed 2.27 fC forwards and no
+measurable charge backwards (a 2 us run at typ from the bench preset, not settled). The trials did not
+record this figure for their level-1 chains.
+
+At slow_cold the offset was also swept with floating gate nets held by their preset: -0.25 V gave 16.0 %
+and rising, and -0.35 V peaked at 17.1 % before the bottom of the chain emptied (n1 at 6 mV). At typ the
+trials put the peak near -0.23 V, and the diode chain's 19.5 % at fast_hot says the best offset there is
+near zero. A gate net held at a fixed share of the node step cannot serve both slow_cold and fast_hot.
+
+### Design failures and fixes
+
+**Gate nets pumped by the integration error.** The trials saw every floating gate net fall by 2.5 to
+4 mV/us. The drift was the same without the auxiliary (-3.0 mV/us with no device on gK but the main gate and
+the MIM), doubled with reltol at 1e-5, halved with trapezoidal integration, and dropped to -0.2 mV/us at 80
+steps per RF cycle instead of 40. About 0.2 nA of the apparent pumping is therefore integration error in
+the main device's gate charge, not a current of the circuit. The pce bench now takes 80 steps per cycle,
+and the divider gives each gK a DC path that holds it against what is left.
+
+**Auxiliary never conducts at -15 dBm.** With gK one step below nK and n(K-2) two steps below, the
+auxiliary's source stays at least 0.17 V below its gate through the whole RF cycle, so it carries fA. The
+compensation is static: at typ the `gatedrive` bench shows 0.41 V of source-gate drive on main device 5 at its forward peak against
+0.20 V for a diode-connected device, and 0.31 V at its reverse peak, where a diode-connected device has 0 V. The gate net follows its
+cathode less than fully (its gate capacitance to the anode pulls against the MIM), so the reverse drive is
+about 0.1 V larger than the forward compensation, the opposite of what the scheme wants. Moving gK by
+0.1 V on every cycle with an auxiliary would cost about C*dV*f = 64 fF * 0.1 V * 915 MHz = 5.9 uA per device,
+more than the 2.5 uA that the chain delivers, so the adaptive part must come from coupling rather than from
+charge that the auxiliary moves.
+
+**Chain collapses at fast_hot.** With lv thresholds near their lowest and 70 C, the -0.21 V offset opens
+the reverse path: Rp fell from 6.9 k (typ) to 3.6 k, VOUT settled at 1.93 V, and PCE at 11.8 % (diode chain
+19.5 %). The offset has to shrink with the threshold. Two ways are left to try: a divider whose upper half
+tracks the threshold more steeply than its lower half (an hv over lv pair moves the offset by only about
+25 mV per corner), and an auxiliary from nK to gK with its gate on the anode n(K-1), which pulls gK up during
+the reverse peak and conducts far more at fast_hot than at slow_cold.
+
+**L-section solved again.** For the chain's Rp and Cp at typ (6.89 k, 260 f) `measure/lsection.py` gives
+0.409 pF and 45.58 nH. That board delivers less power to Rp than the stock one (53.3 % against 53.7 % of the
+available power at typ, 41.5 % against 44.7 % at slow_cold), because the larger inductor loses less in its
+series resistance than the small mismatch costs. A search for the largest delivered power gives 0.346 pF and
+50.39 nH (54.6 % at typ, 43.8 % at slow_cold), within 2 % of the stock board, so the board is unchanged.
+
+**Bench did not settle and crashed on a failed fit.** Each restart scaled every node by one factor, which
+started a new transient, and a failed settling fit reached the gap check as `final=None` (TypeError). The
+bench now restarts every net, gate nets included, from its own extrapolated final value with the output's
+time constant, allows five runs, and stops with a clear message when the fit fails. It also checks that
+the first sample of every net matches its preset, because a failed operating point drops every `.ic`.
+
+### First cut
+
 **Solid-wired compensation collapses the chain.** The first cut wired the gate of each inner main
 device to the storage node two positions back, with one auxiliary from the device's cathode to that
 gate, driven from the RF-coupled node between them. Because that gate is a storage node with 1 pF on
