@@ -30,7 +30,7 @@ WINDOWS = 6
 # At 40 steps per RF cycle the integration error pumps the main gate nets down by about
 # 3 mV/us, more than their bias holds at slow_cold; 80 steps cut it to about 0.2 mV/us.
 STEPS_PER_CYCLE = 80
-RUNS = 8
+RUNS = 12
 PRESET_TOLERANCE = 0.01
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -114,6 +114,18 @@ def check_presets(first, preset, tolerance=PRESET_TOLERANCE):
                          f"{missed[node]:.4f} V, preset {preset[node]:.4f} V): the operating point failed")
 
 
+def monotonic_tail(means, shortest=4):
+    """First index of the windows after the last turn of the means.
+
+    The chain first redistributes charge between its stages, which can carry the
+    output past its final value, so only the tail after that turn is fitted.
+    """
+    steps = np.sign(np.diff(means))
+    turns = np.nonzero(steps[1:] * steps[:-1] < 0)[0]
+    start = turns[-1] + 1 if len(turns) else 0
+    return min(start, len(means) - shortest)
+
+
 def fit_output(centres, means, label):
     """Return the fitted final value of the output's window means, or fail clearly."""
     try:
@@ -126,8 +138,8 @@ def fit_output(centres, means, label):
 def settled(folder, dbm, string, gates, vout_guess):
     """Run until settled; return a dict of figures of the last run.
 
-    Each restart presets every net, gate nets included, to its own mean over the last
-    window, so the runs continue one another and their window means are fitted together.
+    Each restart presets every net, gate nets included, to its last sample, so the runs
+    continue one another and their window means are fitted together.
     """
     preset = first_preset(string, gates, vout_guess)
     label = f"{dbm:g} dBm"
@@ -149,8 +161,7 @@ def settled(folder, dbm, string, gates, vout_guess):
 
         time, vout = out["time"], out["v(vout)"]
         centres, means = pce.window_means(time, vout ** 2, PERIOD)
-        # the first third of the long first run holds the chain's fast redistribution
-        keep = slice(len(means) // 3, None) if run == 1 else slice(None)
+        keep = slice(monotonic_tail(means), None) if run == 1 else slice(None)
         all_centres.extend(centres[keep] + elapsed)
         all_means.extend(means[keep])
         elapsed += time[-1]
@@ -178,7 +189,9 @@ def settled(folder, dbm, string, gates, vout_guess):
                 "runs": run,
                 "offsets": offsets,
             }
-        preset = {node: float(np.mean(wave[last])) for node, wave in waves.items()}
+        # every run ends on a whole number of RF cycles, where the source's phase is zero again,
+        # so the last sample of every net continues the run exactly; window means would not
+        preset = {node: float(wave[-1]) for node, wave in waves.items()}
     raise BenchError(f"not settled after {RUNS} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
 
 

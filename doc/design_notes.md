@@ -100,7 +100,7 @@ at -15 dBm into 1 Mohm on the stock board, from transients of 3 to 30 us started
 
 Main device 5 carries 3.36 fC forwards and 0.63 fC backwards per RF cycle at typ (`gatedrive` bench), so a
 fifth of what it passes flows back. In the diode chain the same device passed 2.27 fC forwards and no
-measurable charge backwards (a 2 us run at typ from the bench preset, not settled). The trials did not
+measurable charge backwards (a 2 us run at typ from a linear preset to 1.93 V, not settled). The trials did not
 record this figure for their level-1 chains.
 
 At slow_cold the offset was also swept with floating gate nets held by their preset: -0.25 V gave 16.0 %
@@ -141,9 +141,17 @@ series resistance than the small mismatch costs. A search for the largest delive
 50.39 nH (54.6 % at typ, 43.8 % at slow_cold), within 2 % of the stock board, so the board is unchanged.
 
 **Bench did not settle and crashed on a failed fit.** Each restart scaled every node by one factor, which
-started a new transient, and a failed settling fit reached the gap check as `final=None` (TypeError). The
-bench now restarts every net, gate nets included, from its own extrapolated final value with the output's
-time constant, allows five runs, and stops with a clear message when the fit fails. It also checks that
+started a new transient, and a failed settling fit reached the gap check as `final=None` (TypeError).
+Restarting every net from its own extrapolation, with the time constant that the first run found, was
+tried first: at typ that time constant came out at 186 us and sent the inner nodes to -0.2 V and then to
+tens of volts. The output also rises past its final value while the stages redistribute charge
+(2.511 V at 3 us, then a slow fall towards 2.49 V at typ), so one exponential over the first run's last two
+thirds extrapolated to 2.30 V. The bench now fits only the windows after the last turn of the means,
+continues each run from the state of every net, gate nets included, fits the window means of all runs
+together, allows twelve runs, and stops with a clear message when the fit fails. Continuing from the
+last-window means lost about 1.3 mV of VOUT on every restart, because the RF-coupled nodes are not at their
+means at the source's zero phase, and at typ the gap stalled between 0.30 and 0.45 % for twelve runs. Every
+run ends on a whole number of RF cycles, so the bench now presets each net to its last sample instead. It also checks that
 the first sample of every net matches its preset, because a failed operating point drops every `.ic`.
 
 ### First cut
