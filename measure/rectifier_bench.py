@@ -138,8 +138,8 @@ def fit_output(centres, means, label):
 def settled(folder, dbm, string, gates, vout_guess):
     """Run until settled; return a dict of figures of the last run.
 
-    Each restart presets every net, gate nets included, to its last sample, so the runs
-    continue one another and their window means are fitted together.
+    Each restart presets every net, gate nets included, to its own mean over the last
+    window, so the runs continue one another and their window means are fitted together.
     """
     preset = first_preset(string, gates, vout_guess)
     label = f"{dbm:g} dBm"
@@ -189,9 +189,7 @@ def settled(folder, dbm, string, gates, vout_guess):
                 "runs": run,
                 "offsets": offsets,
             }
-        # every run ends on a whole number of RF cycles, where the source's phase is zero again,
-        # so the last sample of every net continues the run exactly; window means would not
-        preset = {node: float(wave[-1]) for node, wave in waves.items()}
+        preset = {node: float(np.mean(wave[last])) for node, wave in waves.items()}
     raise BenchError(f"not settled after {RUNS} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
 
 

@@ -147,11 +147,14 @@ tried first: at typ that time constant came out at 186 us and sent the inner nod
 tens of volts. The output also rises past its final value while the stages redistribute charge
 (2.511 V at 3 us, then a slow fall towards 2.49 V at typ), so one exponential over the first run's last two
 thirds extrapolated to 2.30 V. The bench now fits only the windows after the last turn of the means,
-continues each run from the state of every net, gate nets included, fits the window means of all runs
-together, allows twelve runs, and stops with a clear message when the fit fails. Continuing from the
-last-window means lost about 1.3 mV of VOUT on every restart, because the RF-coupled nodes are not at their
-means at the source's zero phase, and at typ the gap stalled between 0.30 and 0.45 % for twelve runs. Every
-run ends on a whole number of RF cycles, so the bench now presets each net to its last sample instead. It also checks that
+continues each run from the last-window mean of every net, gate nets included, fits the window means of
+all runs together, allows twelve runs, and stops with a clear message when the fit fails. This does not settle yet.
+At typ every restart from the last-window means lost about 1.3 mV of VOUT (the board's series capacitor
+and inductor are not preset, and the RF-coupled nodes start away from their periodic state), so the gap
+stalled between 0.30 and 0.45 % over twelve runs and the bench fails. Presetting each net to its last
+sample was worse (VOUT jumped to 2.63 V), because the RF node lags the source and restarts at 0 V. A
+restart needs the board's state as well, or the gate nets a stiffer bias so that the chain's slow tail
+(about 10 us at typ, 37 us at slow_cold) is shorter. It also checks that
 the first sample of every net matches its preset, because a failed operating point drops every `.ic`.
 
 ### First cut
