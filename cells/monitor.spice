@@ -15,6 +15,9 @@ Xmux VSTOR TEST buffered_div buffered_ref ATB_DIV ATB_REF VSS test_mux
 * load release
 Xswitch VSTOR PG VLOAD VSS load_switch
 
+* storage limit
+Xlimiter VSTOR vref vbn VSS limiter
+
 * estimated wire loads, until the monitor is drawn
 XCW_VREF vref VSS cparasitic c=5f
 XCW_VBN vbn VSS cparasitic c=5f
