@@ -25,8 +25,9 @@ VHOLD_OFF hold_off 0 pwl(0 0 10u 3.0)
 RHOLD_OFF hold_off vout_off 1k
 
 * monitor at 3.0 V
+* The source is stiff because the limiter clamps near 2.75 V, and 1 kohm would let it pull VSTOR down to its clamp.
 VSUPPLY supply 0 pwl(0 0 10u 3.0)
-RSUPPLY supply vstor 1k
+RSUPPLY supply vstor 10
 CSTOR vstor 0 10p
 VTEST test 0 0
 RTEST test test_pin 10k
@@ -48,5 +49,9 @@ alter @vrf_loaded[sin] = [ 0 0 915meg ]
 alter @vrf_open[sin] = [ 0 0 915meg ]
 tran 10u 40m 39m 100u
 write soa_dc.raw
+meas tran vstor_monitor_v avg v(vstor) from=39.5m to=40m
+meas tran isupply_monitor_a avg i(vsupply) from=39.5m to=40m
+let monitor_current_ma = -1000 * isupply_monitor_a
+echo "monitor_current_ma = $&monitor_current_ma"
 .endc
 .end

@@ -133,6 +133,32 @@ def settling_cases():
     write("settling_reference.txt", [time, vref], ["time", "v(vref)"])
 
 
+def unloaded_waveform(peak, settled, end=30e-6, points=6001):
+    """VSTOR held at 2.4 V until RF on at 10 us, up at 0.15 V/us to `peak`, then down to `settled` (tau 1 us).
+
+    A 3.1 V spike at 5 us, before RF on, must never count as the peak. A 5 mV ripple rides on top.
+    """
+    time = np.linspace(0, end, points)
+    t_peak = 10e-6 + (peak - 2.4) / 0.15e6
+    vstor = np.where(time < 10e-6, 2.4, 2.4 + 0.15e6 * (time - 10e-6))
+    falling = time >= t_peak
+    vstor[falling] = settled + (peak - settled) * np.exp(-(time[falling] - t_peak) / 1e-6)
+    vstor = vstor + 5e-3 * np.sin(2 * np.pi * 50e6 * time) * (time >= 10e-6)
+    vstor[np.abs(time - 5e-6) < 0.1e-6] = 3.1
+    return time, vstor, np.where(time >= 0, 2.4, 0.0)
+
+
+def unloaded_cases():
+    names = ["time", "v(vstor)", "v(pg)"]
+    write("unloaded_clamp.txt", unloaded_waveform(2.95, 2.80), names)
+    write("unloaded_clamp_low.txt", unloaded_waveform(2.70, 2.55), names)
+
+    # still 30 mV/us on its way up when the run ends
+    time, vstor, pg = unloaded_waveform(2.95, 2.80)
+    vstor = np.where(time >= 10e-6, 2.4 + 0.03e6 * (time - 10e-6), vstor)
+    write("unloaded_rising.txt", [time, vstor, pg], names)
+
+
 def broken_cases():
     clean = (HERE / "trip_clean.txt").read_text().splitlines()
     garbled = clean[:50] + [clean[50].replace("e-0", "e-O", 1)] + clean[51:100]
@@ -150,4 +176,5 @@ if __name__ == "__main__":
     pce_cases()
     testmode_cases()
     settling_cases()
+    unloaded_cases()
     broken_cases()
