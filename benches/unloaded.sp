@@ -8,9 +8,10 @@
 .param amplitude={sqrt(8 * 50 * 1e-3 * pwr(10, pav_dbm / 10))}
 
 * RF-off charge of the 10 pF, released at RF on
-* The charge stops at 1.2 V until the reference has started, then goes on to 2.4 V and waits for VREF to settle
-* there, so the RF part only has to cover the last 0.4 V below the clamp.
-VCHARGE charge 0 pwl(0 0 2u 1.2 150u 1.2 158u 2.4)
+* The charge stops at 1.2 V until the reference has started, then goes on to 2.5 V and waits 82 us for VREF to
+* settle there. Each microsecond of RF costs over a minute of CPU, and from 1.2 V the chain would need about
+* 20 us to reach the clamp.
+VCHARGE charge 0 pwl(0 0 2u 1.2 150u 1.2 158u 2.5)
 SCHARGE charge vstor release 0 charger
 VRELEASE release 0 pwl(0 1 {t_rf - 10n} 1 {t_rf} 0)
 .model charger sw vt=0.5 vh=0.1 ron=1k roff=1e13
@@ -28,7 +29,7 @@ Xpads pg atb_div atb_ref 0 pads_normal
 set wr_singlescale
 set wr_vecnames
 save v(vstor) v(pg)
-tran 10n 265u
+tran 10n 256u
 wrdata unloaded.txt v(vstor) v(pg)
 .endc
 .end

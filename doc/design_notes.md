@@ -86,3 +86,67 @@ capacitors are being tried.
 stopped with 'timestep too small' at the PG edge in 4 of the 9 trip runs (typ 0 C among them) and in 23
 of the 50 mismatch samples. The 0.5 us step ceiling and the solver options above no longer cover it.
 The cause is not found yet. The rows stay in `signoff/pending`.
+
+## Limiter and load switch
+
+The limiter is a shunt on VSTOR that holds it near 17/2 of VREF (2.71 V at typ, 2.78 V at slow_cold,
+2.80 V at fast_hot with 10 uA to absorb, `clamp` bench, schematic). It is there for the radio's sleep
+in a strong field, when the chain delivers more than the radio takes and nothing else would stop VSTOR
+below the 3.3 V rating of the hv devices.
+
+| part | what it does |
+|---|---|
+| sense divider | 17 equal diode-connected hv PMOS, each in its own well, with the tap two diodes up (TAP = 2/17 of VSTOR). The diodes carry pA and set the DC ratio by count, and 17 equal MIMs (2 above the tap, 15 below) hold the same ratio while VSTOR moves. |
+| bias stack | four diode-connected hv PMOS from VSTOR, each at VSTOR/4, so the stack current is subthreshold at 2.0 V and grows about 90 times by 2.85 V at typ. The error amplifier's tail is four times the stack current. |
+| error amplifier | PMOS pair comparing TAP with VREF, NMOS diode loads, and a current-mirror output stage that drives GATE with eight times the pair's current difference. |
+| shunt | a small hv NMOS from VSTOR with GATE on its gate, in series with an enable device driven by READY. |
+| supply ready | READY is pulled up by four times a quarter-unit copy of the reference current (VBN) and down by a pA device from the bottom of the sense divider, so the shunt path is open whenever the reference current is absent. |
+
+The window has to absorb the spread of VREF as well as the limiter's own offset times 8.5, so the
+clamp is centred near 2.75 V rather than just under 3.0 V. The limiter takes 3.7 nA at 2.0 V at
+typ (`iq` bench, 87.9 nA with the limiter against 84.2 nA without, schematic), within its 5 nA
+share of the iq budget.
+
+The load switch is unchanged. Its drop at 100 uA is taken at each corner's falling trip plus 20 mV,
+reached from above, by the `header` bench, which also checks that VLOAD stays below 0.1 V across
+1 Mohm once PG has fallen.
+
+### Design failures and fixes
+
+Figures in this section come from a scratch testbench unless a project bench is named: the
+reference and the limiter on a 16 pF storage node (10 pF plus an estimate of the chain's own
+capacitance), charged to 2.4 V by a source that then lets go, and fed by an ideal current source
+of 4 uA (0.25 V/us) or 10 uA (0.6 V/us). Every figure is from the schematic.
+
+**Hold-off that fired on the approach.** The first cut held the shunt gate low through an NMOS
+whose gate was coupled to VSTOR by a MIM and pulled down by a copy of the reference current. On a
+0.6 V/us approach the MIM lifted that gate faster than the nA copy could discharge it, so the
+hold-off closed just as the clamp was needed, and VSTOR ran to 7.5 V at typ. The hold-off is now an
+enable device in series with the shunt, driven by READY, which is pulled up to VSTOR by a copy of
+the reference current. Once READY is at VSTOR it follows any ramp, and without the reference it is
+pulled down, so the shunt path stays open.
+
+**Shunt gate floating up at low VSTOR.** At slow_cold the tail is a few pA below 2 V, so nothing
+held the shunt gate low and it drifted to 0.7 V at VSTOR = 2.0 V, drawing 170 nA. A quarter-unit
+keeper from VBN now holds the gate low. It costs nothing at rest, because the gate sits at 0 V.
+
+**Clamp too slow with a comparator-style first stage.** With a mirror load and the shunt on the
+mirror output, the gate can only be charged with the tail current times the pair's steering,
+which is a few nA at the start of the approach. VSTOR peaked at 3.6 V at typ (10 uA). The
+current-mirror output stage gives eight times that current, and the shunt was made small
+(2/0.5 um instead of 10/1 um) because GATE can now swing nearly to VSTOR. A feed-forward MIM from
+VSTOR to GATE was tried and dropped: it raised the peak at typ by 20 to 40 mV and lifted GATE
+during the start-up ramp.
+
+**Bias spread between corners.** The stack current at a fixed voltage differs by about 15 times
+between fast_hot and slow_cold at 2.85 V, and by about 200 times at 2.0 V. Sizing it for speed at
+slow_cold leaves fast_hot with 66 nA at 2.0 V (`clamp` bench), and a bias limit from the reference
+current made both corners slow (peak 4.6 V at slow_cold), so it was dropped. The 5 nA share holds
+at typ. A three-diode stack was tried and took 11 nA at typ at 2.0 V.
+
+**VREF moves during the approach.** On a 0.25 V/us ramp VREF rises by 9 mV at slow_cold through the
+reference's own supply coupling, and by about 3 mV more through the pair's gate when the tail node
+follows TAP. Because the limiter senses at 8.5 times VREF, that is 100 mV of late clamp, and it is
+the main part of the slow_cold peak (3.04 V at 4 uA, 3.18 V at 10 uA, from 2.4 V). A smaller pair
+(4/1 um instead of 4/2 um) removed part of the kickback. A filter between VREF and the pair was
+not used, because its capacitor would load VREF at start-up.
