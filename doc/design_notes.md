@@ -89,8 +89,8 @@ The cause is not found yet. The rows stay in `signoff/pending`.
 
 ## Limiter and load switch
 
-The limiter is a shunt on VSTOR that holds it near 17/2 of VREF (2.71 V at typ, 2.78 V at slow_cold,
-2.80 V at fast_hot with 10 uA to absorb, `clamp` bench, schematic). It is there for the radio's sleep
+The limiter is a shunt on VSTOR that holds it near 17/2 of VREF (2.71 V at typ, 2.83 V at slow_cold,
+2.79 V at fast_hot with 10 uA to absorb, `clamp` bench, schematic). It is there for the radio's sleep
 in a strong field, when the chain delivers more than the radio takes and nothing else would stop VSTOR
 below the 3.3 V rating of the hv devices.
 
@@ -100,7 +100,7 @@ below the 3.3 V rating of the hv devices.
 | bias stack | four diode-connected hv PMOS from VSTOR, each at VSTOR/4, so the stack current is subthreshold at 2.0 V and grows about 90 times by 2.85 V at typ. The error amplifier's tail is four times the stack current. |
 | error amplifier | PMOS pair comparing TAP with VREF, NMOS diode loads, and a current-mirror output stage that drives GATE with eight times the pair's current difference. |
 | shunt | a small hv NMOS from VSTOR with GATE on its gate, in series with an enable device driven by READY. |
-| supply ready | READY is pulled up by four times a quarter-unit copy of the reference current (VBN) and down by a pA device from the bottom of the sense divider, so the shunt path is open whenever the reference current is absent. |
+| supply ready | READY is pulled up by four times a quarter-unit copy of the reference current (VBN) and down by a pA device from the bottom of the sense divider, so the shunt path is open while the reference current is absent and VSTOR moves slowly. |
 
 The window has to absorb the spread of VREF as well as the limiter's own offset times 8.5, so the
 clamp is centred near 2.75 V rather than just under 3.0 V. The limiter takes 3.7 nA at 2.0 V at
@@ -110,6 +110,31 @@ share of the iq budget.
 The load switch is unchanged. Its drop at 100 uA is taken at each corner's falling trip plus 20 mV,
 reached from above, by the `header` bench, which also checks that VLOAD stays below 0.1 V across
 1 Mohm once PG has fallen.
+
+### Results
+
+Every figure is from the schematic, at each corner's own temperature.
+
+| figure | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| VSTOR held against 10 uA | 2.715 V | 2.827 V | 2.793 V | `clamp` |
+| limiter current at VSTOR = 2.0 V | 3.7 nA | 0.1 nA | 66 nA | `clamp` |
+| VSTOR peak, 10 uA from 2.0 V into 16 pF | 2.95 V | 3.36 V | 2.87 V | `clamp` (printed only) |
+| unloaded VSTOR peak after RF on | 2.703 V | not settled | 2.493 V | `unloaded` |
+| unloaded VSTOR settled | 2.700 V | not settled | 2.136 V | `unloaded` |
+| falling trip | 1.473 V | 1.513 V | 1.345 V | `header` |
+| header drop at 100 uA, falling trip plus 20 mV | 33.1 mV | 35.0 mV | 35.7 mV | `header` |
+| VLOAD below the falling trip, 1 Mohm | 0.3 uV | -1.2 uV | 118 uV | `header` |
+
+The first-cut diode chain cannot lift an unloaded VSTOR to the clamp at fast_hot. After the
+pump-up dip it settles at 2.14 V, because the monitor takes about 0.7 uA there (0.6 uA of it in the
+reference), so the unloaded rows are met there without the limiter acting. At typ VSTOR creeps up
+to the clamp and settles at 2.70 V. At slow_cold the dip lasts 6 us and VSTOR is still rising by
+17 mV/us at 2.64 V when the 16 us run ends, so that run fails its settling check. The limiter is sized for the adaptive chain, and the `clamp`
+bench shows that it holds 10 uA below 2.83 V at every corner.
+
+At VSTOR held at 3.0 V by a stiff source (`soa` bench, monitor case, typ) every limiter device sees
+at most 2.99 V, and the shunt takes 0.68 mA.
 
 ### Design failures and fixes
 
@@ -123,8 +148,8 @@ whose gate was coupled to VSTOR by a MIM and pulled down by a copy of the refere
 0.6 V/us approach the MIM lifted that gate faster than the nA copy could discharge it, so the
 hold-off closed just as the clamp was needed, and VSTOR ran to 7.5 V at typ. The hold-off is now an
 enable device in series with the shunt, driven by READY, which is pulled up to VSTOR by a copy of
-the reference current. Once READY is at VSTOR it follows any ramp, and without the reference it is
-pulled down, so the shunt path stays open.
+the reference current. Once READY is at VSTOR it follows any ramp. Without the reference it is held
+low only by pA, which a fast ramp can overcome (see the last note).
 
 **Shunt gate floating up at low VSTOR.** At slow_cold the tail is a few pA below 2 V, so nothing
 held the shunt gate low and it drifted to 0.7 V at VSTOR = 2.0 V, drawing 170 nA. A quarter-unit
@@ -140,7 +165,8 @@ during the start-up ramp.
 
 **Bias spread between corners.** The stack current at a fixed voltage differs by about 15 times
 between fast_hot and slow_cold at 2.85 V, and by about 200 times at 2.0 V. Sizing it for speed at
-slow_cold leaves fast_hot with 66 nA at 2.0 V (`clamp` bench), and a bias limit from the reference
+slow_cold leaves fast_hot with 66 nA at 2.0 V against 3.7 nA at typ and 0.1 nA at slow_cold (`clamp`
+bench), and a bias limit from the reference
 current made both corners slow (peak 4.6 V at slow_cold), so it was dropped. The 5 nA share holds
 at typ. A three-diode stack was tried and took 11 nA at typ at 2.0 V.
 
@@ -150,3 +176,14 @@ follows TAP. Because the limiter senses at 8.5 times VREF, that is 100 mV of lat
 the main part of the slow_cold peak (3.04 V at 4 uA, 3.18 V at 10 uA, from 2.4 V). A smaller pair
 (4/1 um instead of 4/2 um) removed part of the kickback. A filter between VREF and the pair was
 not used, because its capacitor would load VREF at start-up.
+
+**Shunt path closed without the reference on a fast ramp (open).** READY is pulled up by a copy of
+the reference current and has no other pull-down than pA. When VSTOR rises at 0.6 V/us with VREF
+and VBN at 0 V (scratch testbench), the drain junction of the READY pull-up couples READY to 0.7
+to 0.95 V, the enable device half conducts, and the amplifier, which reads VREF = 0 as an
+overvoltage, drives GATE high. VSTOR is then held at 2.0 V (fast_hot) to 2.4 V (slow_cold) against
+10 uA. A 24 to 54 fF MIM from READY to VSS keeps READY below 0.3 to 0.5 V in that case, but the
+reference's unit current is only tens of pA at 1.2 V at slow_cold (and about 50 nA at fast_hot),
+so READY then no longer rises at slow_cold once the reference runs. The fix needs a reference
+current that is at least about 1 nA at slow_cold, or a readiness signal from the monitor's own
+supply-ready condition.
