@@ -4,15 +4,15 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run soa cases layout clean
+.PHONY: test pytest signoff pending run soa cases layout layout-png clean
 
-test: pending pytest signoff
+test: pending pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; OPEN (all failures pending) exits 0, FAIL exits 1
-signoff:
+signoff: layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -36,6 +36,10 @@ layout: build/gds/rectifier.gds
 
 build/gds/rectifier.gds: layout/rectifier.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout RECTIFIER_GDS=$@ klayout -zz -r layout/rectifier.py
+
+# the layout picture in the datasheet, drawn from the built GDS
+layout-png: build/gds/rectifier.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
 
 # regenerates the known-answer waveforms in tests/cases
 cases:

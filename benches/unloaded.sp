@@ -29,7 +29,7 @@ Xpads pg atb_div atb_ref 0 pads_normal
 set wr_singlescale
 set wr_vecnames
 save v(vstor) v(pg)
-tran 10n 256u
+tran 10n 256u 0 1u
 wrdata unloaded.txt v(vstor) v(pg)
 .endc
 .end

@@ -10,21 +10,19 @@
 * chain capacitors
 *   coupling caps of 1.01 pF on the odd nodes keep C_eff and the RF plate load down
 *   storage caps of 0.49 pF on the even nodes, half of that, shorten start-up
-*   XP are bottom-plate estimates on RF, 7 fF per pF, until the chain is drawn
 
 * input diode, uncompensated
-XM1 n1 n1 VSS n1 sg13_lv_pmos w=20u l=0.13u ng=4  ; 20 um for the current of six stages
+XM1 n1 n1 VSS n1 sg13_lv_pmos w=20u l=0.13u ng=2  ; 20 um for the current of six stages
 XC1 n1 RF cap_cmim w=26u l=26u
-XP1 RF VSS cparasitic c=7.10f
 
 * compensated main devices 2 to 11, each with a gate net gK of its own
-*   XM   main device, 20/0.13 in four fingers for the current of six stages
+*   XM   main device, 20/0.13 in two fingers for the current of six stages
 *   XG   38 fF MIM that keeps gK riding on nK
 *   XA   auxiliary, gate on nK, from gK to n(K-2)
 *   XBU, XBD  diode divider from nK to n(K-2) that holds gK about one node step below nK.
 *        The lower half is four times wider and four times shorter, which puts gK 20 to 30 mV
 *        past the midpoint. Long devices keep the pair's current in the nA range at fast_hot.
-XM2 n2 g2 n1 n2 sg13_lv_pmos w=20u l=0.13u ng=4
+XM2 n2 g2 n1 n2 sg13_lv_pmos w=20u l=0.13u ng=2
 XG2 g2 n2 cap_cmim w=5u l=5u
 XA2 g2 n2 VSS n2 sg13_lv_pmos w=0.5u l=0.13u
 XBU2 g2 g2 n2 n2 sg13_lv_pmos w=0.6u l=8u
@@ -32,16 +30,15 @@ XBD2 VSS VSS g2 n2 sg13_lv_pmos w=2.4u l=2u
 XC2 n2 VSS cap_cmim w=18u l=18u
 
 * compensated main device 3
-XM3 n3 g3 n2 n3 sg13_lv_pmos w=20u l=0.13u ng=4
+XM3 n3 g3 n2 n3 sg13_lv_pmos w=20u l=0.13u ng=2
 XG3 g3 n3 cap_cmim w=5u l=5u
 XA3 g3 n3 n1 n3 sg13_lv_pmos w=0.5u l=0.13u
 XBU3 g3 g3 n3 n3 sg13_lv_pmos w=0.6u l=8u
 XBD3 n1 n1 g3 n3 sg13_lv_pmos w=2.4u l=2u
 XC3 n3 RF cap_cmim w=26u l=26u
-XP3 RF VSS cparasitic c=7.10f
 
 * compensated main device 4
-XM4 n4 g4 n3 n4 sg13_lv_pmos w=20u l=0.13u ng=4
+XM4 n4 g4 n3 n4 sg13_lv_pmos w=20u l=0.13u ng=2
 XG4 g4 n4 cap_cmim w=5u l=5u
 XA4 g4 n4 n2 n4 sg13_lv_pmos w=0.5u l=0.13u
 XBU4 g4 g4 n4 n4 sg13_lv_pmos w=0.6u l=8u
@@ -49,16 +46,15 @@ XBD4 n2 n2 g4 n4 sg13_lv_pmos w=2.4u l=2u
 XC4 n4 VSS cap_cmim w=18u l=18u
 
 * compensated main device 5
-XM5 n5 g5 n4 n5 sg13_lv_pmos w=20u l=0.13u ng=4
+XM5 n5 g5 n4 n5 sg13_lv_pmos w=20u l=0.13u ng=2
 XG5 g5 n5 cap_cmim w=5u l=5u
 XA5 g5 n5 n3 n5 sg13_lv_pmos w=0.5u l=0.13u
 XBU5 g5 g5 n5 n5 sg13_lv_pmos w=0.6u l=8u
 XBD5 n3 n3 g5 n5 sg13_lv_pmos w=2.4u l=2u
 XC5 n5 RF cap_cmim w=26u l=26u
-XP5 RF VSS cparasitic c=7.10f
 
 * compensated main device 6
-XM6 n6 g6 n5 n6 sg13_lv_pmos w=20u l=0.13u ng=4
+XM6 n6 g6 n5 n6 sg13_lv_pmos w=20u l=0.13u ng=2
 XG6 g6 n6 cap_cmim w=5u l=5u
 XA6 g6 n6 n4 n6 sg13_lv_pmos w=0.5u l=0.13u
 XBU6 g6 g6 n6 n6 sg13_lv_pmos w=0.6u l=8u
@@ -66,16 +62,15 @@ XBD6 n4 n4 g6 n6 sg13_lv_pmos w=2.4u l=2u
 XC6 n6 VSS cap_cmim w=18u l=18u
 
 * compensated main device 7
-XM7 n7 g7 n6 n7 sg13_lv_pmos w=20u l=0.13u ng=4
+XM7 n7 g7 n6 n7 sg13_lv_pmos w=20u l=0.13u ng=2
 XG7 g7 n7 cap_cmim w=5u l=5u
 XA7 g7 n7 n5 n7 sg13_lv_pmos w=0.5u l=0.13u
 XBU7 g7 g7 n7 n7 sg13_lv_pmos w=0.6u l=8u
 XBD7 n5 n5 g7 n7 sg13_lv_pmos w=2.4u l=2u
 XC7 n7 RF cap_cmim w=26u l=26u
-XP7 RF VSS cparasitic c=7.10f
 
 * compensated main device 8
-XM8 n8 g8 n7 n8 sg13_lv_pmos w=20u l=0.13u ng=4
+XM8 n8 g8 n7 n8 sg13_lv_pmos w=20u l=0.13u ng=2
 XG8 g8 n8 cap_cmim w=5u l=5u
 XA8 g8 n8 n6 n8 sg13_lv_pmos w=0.5u l=0.13u
 XBU8 g8 g8 n8 n8 sg13_lv_pmos w=0.6u l=8u
@@ -83,16 +78,15 @@ XBD8 n6 n6 g8 n8 sg13_lv_pmos w=2.4u l=2u
 XC8 n8 VSS cap_cmim w=18u l=18u
 
 * compensated main device 9
-XM9 n9 g9 n8 n9 sg13_lv_pmos w=20u l=0.13u ng=4
+XM9 n9 g9 n8 n9 sg13_lv_pmos w=20u l=0.13u ng=2
 XG9 g9 n9 cap_cmim w=5u l=5u
 XA9 g9 n9 n7 n9 sg13_lv_pmos w=0.5u l=0.13u
 XBU9 g9 g9 n9 n9 sg13_lv_pmos w=0.6u l=8u
 XBD9 n7 n7 g9 n9 sg13_lv_pmos w=2.4u l=2u
 XC9 n9 RF cap_cmim w=26u l=26u
-XP9 RF VSS cparasitic c=7.10f
 
 * compensated main device 10
-XM10 n10 g10 n9 n10 sg13_lv_pmos w=20u l=0.13u ng=4
+XM10 n10 g10 n9 n10 sg13_lv_pmos w=20u l=0.13u ng=2
 XG10 g10 n10 cap_cmim w=5u l=5u
 XA10 g10 n10 n8 n10 sg13_lv_pmos w=0.5u l=0.13u
 XBU10 g10 g10 n10 n10 sg13_lv_pmos w=0.6u l=8u
@@ -100,13 +94,12 @@ XBD10 n8 n8 g10 n10 sg13_lv_pmos w=2.4u l=2u
 XC10 n10 VSS cap_cmim w=18u l=18u
 
 * compensated main device 11
-XM11 n11 g11 n10 n11 sg13_lv_pmos w=20u l=0.13u ng=4
+XM11 n11 g11 n10 n11 sg13_lv_pmos w=20u l=0.13u ng=2
 XG11 g11 n11 cap_cmim w=5u l=5u
 XA11 g11 n11 n9 n11 sg13_lv_pmos w=0.5u l=0.13u
 XBU11 g11 g11 n11 n11 sg13_lv_pmos w=0.6u l=8u
 XBD11 n9 n9 g11 n11 sg13_lv_pmos w=2.4u l=2u
 XC11 n11 RF cap_cmim w=26u l=26u
-XP11 RF VSS cparasitic c=7.10f
 
 * output device: hv leakage blocker, wide for a small forward drop, about 0.4 nA off at fast_hot
 XM12 VOUT VOUT n11 VOUT sg13_hv_pmos w=100u l=0.45u ng=10

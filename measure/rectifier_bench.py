@@ -208,7 +208,7 @@ def pce_bench(folder, string, gates):
 
 
 def sens_bench(folder, string, gates, target=1.0):
-    pairs = [(-19.0, -17.0), (-22.0, -19.0), (-17.0, -14.0)]
+    pairs = [(-22.0, -19.0), (-19.0, -17.0), (-25.0, -22.0)]
     guess = lambda dbm: np.sqrt(0.08 * available_watts(dbm) * LOAD)
     for index, (low, high) in enumerate(pairs):
         with ThreadPoolExecutor(max_workers=2) as pool:
