@@ -262,7 +262,43 @@ capacitors are being tried.
 **Solver stops at the PG edge came back.** After the divider was made stronger, the whole sign-off run
 stopped with 'timestep too small' at the PG edge in 4 of the 9 trip runs (typ 0 C among them) and in 23
 of the 50 mismatch samples. The 0.5 us step ceiling and the solver options above no longer cover it.
-The cause is not found yet. The rows stay in `signoff/pending`.
+The cause was found later in the comparator's logic nodes and the charge tolerance (Monitor, "Solver stops
+at the PG edge, found").
+
+## Rectifier layout
+
+`layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
+coupling caps above on a Metal5 RF trunk and the storage caps below on a Metal5 VSS trunk. Odd nodes
+run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track by a
+Metal4 drop. The first drawing of the diode chain passed DRC and LVS at 15,563 um2; the compensated
+chain with its small devices and gate caps takes 28,344 um2 (`signoff run signoff/rectifier.toml`).
+
+**Gate contact off the poly bar.** The first gate bar was drawn from the first finger's edge, so the
+contact at the finger's centre stuck out by 15 nm (Cnt.g). The bar now extends 0.15 um past the
+outer contacts.
+
+**Fingers drawn at full width.** The first script took the PCell's total width as the finger height,
+so every finger was four times too tall, latch-up distance (LU.a) failed and pin stacks landed on the
+tracks. The finger height is now w/ng.
+
+**Drops that shorted the tracks.** With the small devices added, two Metal4 drops of one column lay
+0.4 um apart, one ending on the near track and one passing it, and their stacks merged every odd node
+into one net (LVS). The small devices' drops now run in five lanes 1.2 um apart, right of the widest
+device.
+
+**VSS drop ending in the air.** The auxiliary of device 2 goes to VSS, and its drop ended on a Metal5
+stub between two storage caps, away from any plate. VSS drops now run to the trunk itself.
+
+**Extracted chain twice as slow.** Magic extracts every finger as a device of its own, so the chain with
+four-finger main devices simulated at 46 CPU s per us against 26 for the schematic (1 us of RF at
+typ, ngspice alone). The main devices are now drawn, and listed in the schematic, in two fingers of
+10 um, which keeps every point within the latch-up distance of the one tap and brings the extracted
+chain to 34 CPU s per us. A single 20 um finger with a second tap beyond the gate bar failed NBL.a
+in the kit's deck, so it was dropped.
+
+**Extracted chain detuned from the board.** On the diode chain the extracted netlist added about 20 fF
+at RF, and the pce run at typ fell to 0.55 V (Rp 34 k, Cp 286 f) on the board tuned on the schematic.
+The board has to be chosen again on the extracted chain.
 
 ## Limiter and load switch
 
