@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run soa cases layout layout-png clean
+.PHONY: test pytest signoff pending run soa gatedrive cases layout layout-png clean
 
 test: pending pytest layout signoff
 
@@ -40,6 +40,10 @@ build/gds/rectifier.gds: layout/rectifier.py
 # the layout picture in the datasheet, drawn from the built GDS
 layout-png: build/gds/rectifier.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
+
+# source-gate drive of main device 5 at typ; no row, and it probes a device, so it runs on the schematic
+gatedrive:
+	signoff sim signoff/smidgen-wake.toml gatedrive --corner typ --samples 0 --schematic
 
 # regenerates the known-answer waveforms in tests/cases
 cases:

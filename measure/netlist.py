@@ -97,6 +97,8 @@ def gate_nets(path, name="rectifier"):
 
     A main device joins two neighbouring string nodes. Its gate is a net of its own
     when it is neither of those nodes nor a port; diode-connected devices have none.
+    An extracted netlist lists each finger as a device, so one gate net may drive
+    several devices across the same pair of nodes.
     """
     string = main_string(path, name)
     ports, body = subcircuit(path, name)
@@ -109,7 +111,7 @@ def gate_nets(path, name="rectifier"):
         cathode = steps.get(frozenset((drain, source)))
         if cathode is None or gate in (drain, source) or gate in ports or gate in string:
             continue
-        if gate in gates:
-            raise NetlistError(f"{name}: gate net {gate} drives two main devices ({instance} and another)")
+        if gates.get(gate, cathode) != cathode:
+            raise NetlistError(f"{name}: gate net {gate} drives main devices at {gates[gate]} and {cathode}")
         gates[gate] = cathode
     return gates

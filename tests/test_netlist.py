@@ -27,3 +27,13 @@ def test_gate_nets_map_to_their_cathodes(case):
 
 def test_diode_connected_chain_has_no_gate_nets(case):
     assert gate_nets(case("rectifier_small.spice")) == {}
+
+
+def test_extracted_fingers_count_as_one_main_device(case):
+    assert main_string(case("rectifier_fingers.spice")) == ["VSS", "n1", "n2", "n3", "VOUT"]
+    assert gate_nets(case("rectifier_fingers.spice")) == {"g2": "n2", "g3": "n3"}
+
+
+def test_gate_net_on_two_main_devices_fails(case):
+    with pytest.raises(NetlistError, match="g2 drives main devices at n2 and n3"):
+        gate_nets(case("rectifier_gate_shared.spice"))
