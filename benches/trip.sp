@@ -16,7 +16,7 @@ RLOAD vload 0 1meg
 set wr_singlescale
 set wr_vecnames
 save v(vstor) v(pg)
-tran 5u 60m 0 0.5u
+tran 5u 60m 0 5u
 wrdata trip.txt v(vstor) v(pg)
 .endc
 .end
