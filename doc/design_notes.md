@@ -75,6 +75,7 @@ run of 30 us that continues a settled preset, at 80 steps per RF cycle:
 At slow_cold the gate nets were still rising towards the divider's level (about -0.236 V, with a time
 constant near 37 us because the divider carries only 26 pA there), so the final PCE there will sit a little
 below 16.3 %. The chain misses the 15 % row at fast_hot, so the adaptive compensation is not finished. The
+clamp auxiliary of the solid-wired scheme was tried as attempts 6 to 8 and does not land. The
 attempts and the analysis follow.
 
 The whole-circuit `startup` bench at typ gives PG 5.69 us after RF on (first cut 6.0 us), PG at most
@@ -97,6 +98,9 @@ at -15 dBm into 1 Mohm on the stock board, from transients of 3 to 30 us started
 | 3: lv 0.5/1 diode-connected from nK to gK, 40 steps per cycle | 17.1 % and falling, 2.33 V | | | +12 mV/us, towards -0.15 V |
 | 4: matched lv 0.3/2 diode divider from nK to n(K-2), 80 steps per cycle | 19.2 %, 2.46 V | 11.1 %, 1.87 V, still rising | | below 0.1 mV/us at typ, -0.5 mV/us at slow_cold |
 | 5: ratioed divider, 0.6/8 over 2.4/2 (the chain as it stands) | 19.6 %, 2.49 V | 16.3 %, 2.27 V, falling by 0.01 %/us | 11.8 %, 1.93 V | at most 0.01 mV/us at typ and fast_hot, up to +0.43 mV/us at slow_cold |
+| 6: clamp lv 0.5/0.13 from nK to gK, gate on n(K-1) | 5.6 %, 1.33 V | | 10.2 %, 1.80 V | below 0.01 mV/us |
+| 7: as 6, MIM from gK to RF on the odd devices | | | 10.9 % and falling after 1.5 us, 1.86 V | offsets near zero within 0.5 us |
+| 8: weak clamp lv 0.15/4 | 9.0 % and falling after 3 us, 1.69 V | 4.4 % and falling after 3 us, 1.18 V | 15.5 %, 2.21 V (13 us, 0.01 % over the last 5 us) | up to +81 mV/us at typ and +76 mV/us at slow_cold, below 0.2 mV/us at fast_hot |
 
 Main device 5 carries 3.36 fC forwards and 0.63 fC backwards per RF cycle at typ (`gatedrive` bench), so a
 fifth of what it passes flows back. In the diode chain the same device passed 2.27 fC forwards and no
@@ -107,6 +111,67 @@ At slow_cold the offset was also swept with floating gate nets held by their pre
 and rising, and -0.35 V peaked at 17.1 % before the bottom of the chain emptied (n1 at 6 mV). At typ the
 trials put the peak near -0.23 V, and the diode chain's 19.5 % at fast_hot says the best offset there is
 near zero. A gate net held at a fixed share of the node step cannot serve both slow_cold and fast_hot.
+
+### Clamp auxiliary
+
+Attempts 6 to 8 replace the auxiliary by the clamp that the solid-wired scheme describes: a PMOS from nK to
+gK with its gate on the anode n(K-1), in the n-well on nK. While main device K is reverse-biased its anode
+sits below its cathode, so the clamp turns on and pulls gK towards the source nK, and in forward bias it
+is off. The 38 fF MIM and the ratioed divider stay, and the main devices are drawn in two fingers (ng=2)
+as the layout will have them. The table gives main device 5 (anode n4, cathode n5) as means over the last
+20 RF cycles of each run, from the schematic at -15 dBm into 1 Mohm on the stock board. The short runs
+continue the settled state of the chain as it stands, so they show the direction and not the end point.
+
+| wiring | corner, run | PCE, VOUT | gK - nK, g2 to g11 | source-gate at forward peak (against cathode) | source-gate at reverse peak | charge forwards, backwards per cycle |
+|---|---|---|---|---|---|---|
+| 5: chain as it stands, ng=2 | fast_hot, 1.5 us | 11.7 %, 1.92 V | -0.178 to -0.214 V | 0.325 V (-0.168 V) | 0.255 V | 4.65 fC, 2.53 fC |
+| 6: clamp lv 0.5/0.13 | typ, 3 us | 7.1 % and falling, 1.50 V | +0.017 to +0.053 V | 0.314 V (+0.114 V) | 0.010 V | 1.26 fC, 0.00 fC |
+| 6 | fast_hot, 1.5 us | 10.7 % and falling, 1.84 V | -0.006 to +0.028 V | 0.256 V (+0.079 V) | 0.024 V | 2.74 fC, 0.01 fC |
+| 6 | typ, 33 us | 5.57 %, 1.327 V | +0.024 to +0.055 V, below 0.01 mV/us | 0.319 V (+0.118 V) | 0.008 V | 1.52 fC, 0.00 fC |
+| 6 | fast_hot, 31.5 us | 10.23 %, 1.799 V | -0.004 to +0.028 V, below 0.01 mV/us | 0.256 V (+0.080 V) | 0.023 V | 2.80 fC, 0.01 fC |
+| 7: as 6, MIM to RF on odd devices | fast_hot, 1.5 us | 10.9 % and falling, 1.86 V | -0.005 to +0.026 V | 0.259 V (+0.069 V) | 0.022 V | 2.79 fC, 0.01 fC |
+| 8: clamp hv 0.3/4 | fast_hot, 3 us | 11.3 %, 1.89 V | -0.169 to -0.205 V | 0.317 V (-0.158 V) | 0.246 V | 4.12 fC, 2.05 fC |
+| 8: clamp lv 0.15/4 | fast_hot, 3 us | 15.3 % and rising, 2.20 V | -0.133 to -0.167 V | 0.301 V (-0.105 V) | 0.210 V | 3.45 fC, 0.87 fC |
+| 8: clamp lv 0.15/4 | typ, 3 us | 9.0 % and falling, 1.69 V | -0.115 to +0.023 V | 0.337 V (-0.005 V) | 0.129 V | 1.29 fC, 0.00 fC |
+| 8: clamp lv 0.15/4 | slow_cold, 3 us | 4.4 % and falling, 1.18 V | -0.080 to +0.019 V | 0.346 V (+0.075 V) | 0.046 V | 0.15 fC, 0.00 fC |
+| 8: clamp lv 0.15/4 | fast_hot, 13 us | 15.49 %, 2.213 V | -0.134 to -0.167 V, -0.06 to -0.19 mV/us | 0.301 V (-0.107 V) | 0.212 V | 3.45 fC, 0.91 fC |
+The column in parentheses is gK - nK at the forward peak, so a negative value is forward compensation.
+The runs of 31.5 and 33 us continue the short ones, and their PCE moved by less than 0.01 % over the last
+10 us. Attempt 6 settles below the diode chain at both corners. Its Rp rose to 18.5 k at typ and 9.6 k at
+fast_hot (6.9 k and 3.6 k in the chain as it stands), so the stock board no longer matches it. The board was
+not tuned again, because the chain already drives its devices less than a diode chain does.
+
+**The clamp cancels the forward compensation (attempts 6 and 7).** The lv 0.5/0.13 clamp peaks at 2.3 uA
+and moves 0.46 fC per RF cycle at fast_hot, about 0.4 uA on average against the divider's 12 nA. On every
+reverse half cycle it charges gK to the top of nK, and the MIM then holds gK there for the rest of the
+cycle. The reverse path closes (0.01 fC backwards against 2.53 fC), but the forward drive goes with it.
+The gate net follows its cathode only about 90 % of the way (n5 swings 1.03 V and g5 0.92 V peak to peak
+at fast_hot) because the main device's gate capacitance to its anode pulls against the MIM. With its top
+pinned to nK, gK therefore sits 0.08 V above nK at the forward peak, and the device is driven less than a
+diode-connected one. Coupling gK to RF instead of nK on the odd devices changes almost nothing, because an
+odd cathode already follows RF to within 4 % (the coupling capacitor moves only a few femtocoulombs per
+cycle). No node of a single-ended chain swings further than RF or against it, so a clamp that pins the top
+of gK to nK leaves no forward compensation, whatever gK is coupled to.
+
+**A weak clamp moves the offset in the wrong direction across corners (attempt 8).** A clamp that only
+partly undoes the divider trades reverse charge against forward drive. At fast_hot the lv 0.15/4 clamp
+(0.19 uA peak) took the inner offsets from -0.21 V to about -0.16 V and cut the reverse charge of device 5
+from 2.53 fC to 0.87 fC, and PCE settled at 15.5 % (13 us). At typ and at slow_cold the same clamp emptied
+the chain (9.0 % and 4.4 % after 3 us, both still falling). The offset is set by the ratio of the clamp's
+current at the reverse peak to the divider's current, and that ratio runs the wrong way. The divider works
+in deep subthreshold and its current spreads about 460 times from slow_cold to fast_hot. The clamp is
+driven 0.5 to 0.7 V at its reverse peak, near or above threshold, and spreads far less: at 0.6 V
+source-gate and 0.12 V across it, an lv 0.15/8 carries 33 nA at slow_cold and 69 nA at fast_hot, an hv
+0.3/4 0.30 nA and 12.6 nA (DC operating points). The reverse swing is also larger where the chain delivers
+less, because Rp rises and the RF node swings further (0.52 V across device 5 at fast_hot in the chain as
+it stands, against 0.69 V at typ from the `gatedrive` bench), and once the chain starts to empty the swing
+grows further, so the collapse feeds itself. A clamp strong enough to help at fast_hot therefore overwhelms
+the divider at typ and slow_cold, while the hv 0.3/4 clamp (4 nA peak), already far above the divider's 26
+pA at slow_cold, moved the offsets at fast_hot by only 10 mV in 3 us. A gate bias whose current is the same
+at every corner would need rhigh of millimetres. Even with one, the clamp would still pull harder at typ
+than at fast_hot, because the 0.17 V of extra reverse swing at typ is larger than the threshold shift
+between the two corners (about 0.1 V for an lv 0.5/0.13, DC operating points). On this board and at -15 dBm
+the clamp cannot supply the corner trend that the chain needs.
 
 ### Design failures and fixes
 
@@ -129,10 +194,9 @@ charge that the auxiliary moves.
 
 **Chain collapses at fast_hot.** With lv thresholds near their lowest and 70 C, the -0.21 V offset opens
 the reverse path: Rp fell from 6.9 k (typ) to 3.6 k, VOUT settled at 1.93 V, and PCE at 11.8 % (diode chain
-19.5 %). The offset has to shrink with the threshold. Two ways are left to try: a divider whose upper half
-tracks the threshold more steeply than its lower half (an hv over lv pair moves the offset by only about
-25 mV per corner), and an auxiliary from nK to gK with its gate on the anode n(K-1), which pulls gK up during
-the reverse peak and conducts far more at fast_hot than at slow_cold.
+19.5 %). The offset has to shrink with the threshold. A divider whose upper half tracks the threshold more
+steeply than its lower half moves the offset by only about 25 mV per corner (an hv over lv pair). The clamp
+auxiliary from nK to gK with its gate on the anode was tried as attempts 6 to 8 above and does not fix it.
 
 **L-section solved again.** For the chain's Rp and Cp at typ (6.89 k, 260 f) `measure/lsection.py` gives
 0.409 pF and 45.58 nH. That board delivers less power to Rp than the stock one (53.3 % against 53.7 % of the
