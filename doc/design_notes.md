@@ -156,7 +156,7 @@ of gK to nK leaves no forward compensation, whatever gK is coupled to.
 **A weak clamp moves the offset in the wrong direction across corners (attempt 8).** A clamp that only
 partly undoes the divider trades reverse charge against forward drive. At fast_hot the lv 0.15/4 clamp
 (0.19 uA peak) took the inner offsets from -0.21 V to about -0.16 V and cut the reverse charge of device 5
-from 2.53 fC to 0.87 fC, and PCE settled at 15.5 % (13 us). At typ and at slow_cold the same clamp emptied
+from 2.53 fC to 0.91 fC, and PCE settled at 15.5 % (13 us). At typ and at slow_cold the same clamp emptied
 the chain (9.0 % and 4.4 % after 3 us, both still falling). The offset is set by the ratio of the clamp's
 current at the reverse peak to the divider's current, and that ratio runs the wrong way. The divider works
 in deep subthreshold and its current spreads about 460 times from slow_cold to fast_hot. The clamp is
