@@ -1,53 +1,81 @@
 # smidgen-wake
 
 Harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2. A PMOS doubler
-chain charges the radio's storage capacitor (VSTOR), and a nanowatt power-good and brown-out monitor
-closes the load switch (VLOAD) once VSTOR passes the rising trip. With TEST high, buffered copies of
-the divided node and the reference appear on the pads ATB_DIV and ATB_REF.
+chain with compensated main devices charges the radio's storage capacitor (VSTOR), and a nanowatt
+power-good and brown-out monitor closes the load switch (VLOAD) once VSTOR passes the rising trip. A
+shunt limiter holds VSTOR below 3.0 V when the radio sleeps in a strong field. With TEST high,
+buffered copies of the divided node and the reference appear on the pads ATB_DIV and ATB_REF.
 
 ```
 RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_switch --> VLOAD
                           +--> reference -VREF-+
+                          +--> limiter (shunt, referred to VREF)
                           +--> 2 x test_buffer (TEST) --> test_mux --> ATB_DIV, ATB_REF
 ```
 
-This is the first cut on transistors at the typical corner. It is work in progress: the rectifier is a
-plain diode-connected six-stage chain without its threshold compensation, and several rows are still open. What is
-open, and why, is listed in `signoff/pending`.
+The rectifier has six doubler stages. Each inner main device drives its gate from a net of its own,
+held about one node step below its cathode by a small diode divider and coupled to the cathode by a
+38 fF MIM, with one auxiliary PMOS beside it. The rectifier is drawn (`layout/rectifier.py`), passes
+DRC and LVS, and every rectifier bench simulates its extracted netlist. This is work in progress: the
+auxiliaries do not switch at -15 dBm, so the compensation is static, the board has not yet been tuned
+on the extracted chain, and the model is not built. What is open, and why, is listed in
+`signoff/pending`, which `make test` prints.
 
-## Results so far
+## Results
 
-Every figure is from the schematic. "CI" is the whole `signoff run` of `.ci/run` on a clean clone. "sim" is a
-`signoff sim ... --corner typ` run made while designing.
+"CI" is the whole `signoff run` of `.ci/run` on a clean clone of the commit before the last pending
+and time-out changes (2026-12-22). "sim" is a `signoff sim` run made while designing. "30 us run" is a
+transient of 30 us continuing a settled preset, made while designing the chain. Figures marked
+extracted come from the drawn rectifier; all others from the schematic.
 
-| row | figure | corner | run |
+| row | figure | corners | run |
 |---|---|---|---|
-| startup_time_typ | 6.01 us from RF on to PG, VSTOR 1.91 V at PG | typ | CI |
-| startup_pg_low | 0.097 V | typ | sim |
-| iq | 84.2 nA | typ | CI |
-| leakage | 0.41 nA | fast_hot | CI |
-| ref_startup | 20.4 / 131 / 7.1 us | typ / slow_cold / fast_hot | CI |
-| ref_settle | 12.9 / 38.9 / 6.1 us | typ / slow_cold / fast_hot | CI |
+| pce | 19.6 / 16.3 / 11.8 % (four-finger mains, plate estimates), limit 15 % | typ / slow_cold / fast_hot | 30 us run |
+| pce | 16.4 %, VOUT 2.28 V, Rp 8.25 k, Cp 236 fF (two-finger mains, no plate estimates) | typ | sim |
+| pce | collapses towards 0.8 V on the stock board, extracted | typ | sim |
+| leakage | 0.40 nA, extracted | fast_hot | CI |
+| trip_rise | 1.575 to 1.677 V over 0/27/70 C | all three | CI |
+| trip_rise_mismatch | 1.594 to 1.648 V, sigma 12 mV, 50 samples | typ | CI |
+| hysteresis | 166 to 210 mV over 0/27/70 C | all three | CI |
+| iq | 85.8 nA (limiter 3.7 nA of it) | typ | CI |
+| test_trip | -32.7 mV at typ 0 C, -270 mV at slow_cold 0 C, within 16 mV elsewhere | all three | CI |
+| ref_startup, ref_settle | 18.3 / 99.6 / 6.5 us and 11.6 / 44.2 / 5.0 us | typ / slow_cold / fast_hot | CI |
 | test_buffer_pm | 89.7 to 90.0 deg at 1.35 and 3.0 V | all three | CI |
-| sensitivity | -17.5 dBm | typ | CI |
-| pce | 11.7 % (VOUT 1.93 V); the third run ended 0.26 % from settled, so the bench fails | typ | sim |
-| test_trip | -32 / 0.04 / 8.4 mV at 0 / 27 / 70 C | typ | sim |
-| trip_rise, hysteresis | 1.628 V and 162 mV at 27 C; runs at 0 C stop at the PG edge in CI | typ | sim |
+| supply_ready_pg, supply_ready_vload | PG at most 18 mV, VLOAD at most 0.16 mV while VSTOR rises to 1.0 V | all, 0/27/70 C | CI |
+| ref_ramp, pg_ramp_lag | VREF moves 10.7 to 32.6 mV, PG 0.8 to 12.7 us late on the 0.15 V/us ramp | all, 0/27/70 C | CI |
+| limiter_clamp | 2.715 / 2.827 / 2.793 V against 10 uA | typ / slow_cold / fast_hot | CI |
+| header_drop | 33.9 / 30.7 mV at 100 uA; not taken at slow_cold | typ / fast_hot | CI |
+| startup_time_typ | 5.69 us from RF on to PG, four-finger mains | typ | sim |
+
+The `gatedrive` bench (`make gatedrive`, no row, schematic, typ, -15 dBm) prints for main device 5 a
+source-gate voltage of 0.410 V at its forward peak, against 0.201 V for a diode-connected device,
+and 0.313 V at its reverse peak, where a diode-connected device has 0 V. The device carries 3.36 fC
+forwards and 0.63 fC backwards per RF cycle.
+
+The drawn rectifier takes 28,344 um2 (`signoff run signoff/rectifier.toml`, which passes DRC, LVS,
+the leakage row on the extracted netlist and its planted layout fault). The picture is
+`doc/rectifier_layout.png`, drawn by `make layout-png`.
 
 ## Simulation time
 
-The chain costs about 12.6 CPU seconds per simulated microsecond at 40 steps per RF cycle (12-stage
-chain, one thread, measured while designing). At typ, on one core, one startup run takes 11.3 min
-(250 us RF-off hold, then 12 us of RF), one soa run 2.7 min, one trip run about 70 s, and one
-testmode run about 20 s. `.ci/run` on a clean clone took 1361 s (22.7 min) on 8 cores and ended
-SIGNOFF OPEN, with every failing row listed in `signoff/pending`. The `soa` bench is run by `make soa`,
-because the sign-off skips benches that no row uses, and it has not been run on the six-stage chain yet.
+| run | CPU time |
+|---|---|
+| chain alone, schematic, 80 steps per RF cycle | about 26 to 42 s per simulated us |
+| chain alone, extracted, two-finger mains | about 34 s per simulated us at 40 steps per cycle |
+| whole circuit at slow_cold, schematic | about 107 s per simulated us |
+| trip run (60 ms ramp, 5 us step ceiling) | about 20 s |
+| unloaded run (16 us of RF) | about 22 min |
+
+A whole-circuit run costs this much because every monitor device is evaluated at the chain's RF time
+step. The first clean-clone run of this design took over an hour on 8 cores, well over the 30 minute
+aim; its whole-circuit runs dominate. Each bench's time-out bounds the whole run below CI's limit.
 
 ## Commands
 
 `make run` simulates the whole circuit charging from the 1.2 V preset at typ and then the rectifier's
-settled PCE. `make test` runs the measurement tests, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+settled PCE. `make test` runs the measurement tests, builds the rectifier's GDS, then runs `signoff run`
+on every configuration in `signoff/`, and prints `signoff/pending`. `make soa` and `make gatedrive` run
+the two benches that no row uses.
 
 `signoff` is a tool that this project needs; it is installed on the design machines and judges the
-benches. Only a run whose last line is SIGNOFF PASS is signed off.
+benches and the layout. Only a run whose last line is SIGNOFF PASS is signed off.
