@@ -362,7 +362,19 @@ in the kit's deck, so it was dropped.
 
 **Extracted chain detuned from the board.** On the diode chain the extracted netlist added about 20 fF
 at RF, and the pce run at typ fell to 0.55 V (Rp 34 k, Cp 286 f) on the board tuned on the schematic.
-The board has to be chosen again on the extracted chain.
+The compensated chain is hit harder. Its extraction puts 62 fF from RF to VSS (plates and trunk) and
+16 fF from RF to the odd nodes, against the 43 fF of plate estimates that the schematic carried, and on
+the stock board the pce run at typ fell from a 2.5 V preset to 0.85 V within 6 us, with every gate net
+pulled below the node two back (g5 at 0.20 V with n5 at 0.48 V and n3 at 0.26 V). The same 1.5 us run
+with every extracted capacitor removed held 2.06 V, and one with only the gate-net capacitors removed
+fell as the full netlist did, so it is the RF node's capacitance, not the gate nets' wiring. For
+Rp = 8.25 k and Cp near 306 fF the stock board passes 39 % of the available power to Rp, against 49 % for
+0.332 pF and 47.8 nH. The board has to be chosen again on the extracted chain (pending).
+
+**Netlist reader refused the extracted chain.** The extracted netlist lists each finger as a device, so
+gate net g7 appeared on two main devices and the pce and sens benches stopped before simulating in the
+first clean-clone run. The reader now accepts several devices across the same pair of string nodes and
+still refuses a gate net on two different main devices (`tests/test_netlist.py`).
 
 ## Limiter and load switch
 
