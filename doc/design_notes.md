@@ -476,3 +476,21 @@ reference's unit current is only tens of pA at 1.2 V at slow_cold (and about 50 
 so READY then no longer rises at slow_cold once the reference runs. The fix needs a reference
 current that is at least about 1 nA at slow_cold, or a readiness signal from the monitor's own
 supply-ready condition.
+
+## Whole circuit and sign-off runs
+
+**Header bench fails at slow_cold after the merge.** With the repaired comparator in, the `header` bench
+at slow_cold found PG already low when VSTOR was held at the ramp's falling trip plus 20 mV (first
+clean-clone run, schematic), so the drop was not taken. The limiter's own runs, made with the first
+cut's comparator, took it at 35.0 mV. The cause has not been looked at yet; the rows stay pending.
+
+**Trip runs at a 0.5 us step ceiling.** The ceiling was the first cut's cure for the solver stops. With
+the charge tolerance at 1e-17 C the cause is gone, and at typ 27 C a 5 us ceiling gives the same rising
+trip (1.6224 V) and hysteresis (172.85 against 172.88 mV) in a seventh of the CPU time; eight mismatch
+samples at typ all finished (1.594 to 1.648 V, `signoff sim ... trip --samples 8`).
+
+**Whole-circuit runs are slow.** At slow_cold the whole circuit costs about 107 CPU s per simulated us
+and twice that with the charge tolerance at 1e-17 C (2 us of RF, ngspice alone, schematic), because all
+the monitor's devices are evaluated at the chain's RF step. The RF-off hold of 250 us costs 1.4 s with
+a 1 us step ceiling, so the whole-circuit decks now take that ceiling and keep the default charge
+tolerance. In the first clean-clone run the three startup runs were still going after 40 minutes.
