@@ -32,7 +32,7 @@ extracted come from the drawn rectifier; all others from the schematic.
 |---|---|---|---|
 | pce | 19.6 / 16.3 / 11.8 % (four-finger mains, plate estimates), limit 15 % | typ / slow_cold / fast_hot | 30 us run |
 | pce | 16.4 %, VOUT 2.28 V, Rp 8.25 k, Cp 236 fF (two-finger mains, no plate estimates) | typ | sim |
-| pce | collapses towards 0.8 V on the stock board, extracted | typ | sim |
+| pce | collapses towards 0.85 V on the stock board and 1.04 V on a retuned one, extracted | typ | sim |
 | leakage | 0.40 nA, extracted | fast_hot | CI |
 | trip_rise | 1.575 to 1.677 V over 0/27/70 C | all three | CI |
 | trip_rise_mismatch | 1.594 to 1.648 V, sigma 12 mV, 50 samples | typ | CI |

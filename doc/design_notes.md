@@ -365,11 +365,14 @@ at RF, and the pce run at typ fell to 0.55 V (Rp 34 k, Cp 286 f) on the board tu
 The compensated chain is hit harder. Its extraction puts 62 fF from RF to VSS (plates and trunk) and
 16 fF from RF to the odd nodes, against the 43 fF of plate estimates that the schematic carried, and on
 the stock board the pce run at typ fell from a 2.5 V preset to 0.85 V within 6 us, with every gate net
-pulled below the node two back (g5 at 0.20 V with n5 at 0.48 V and n3 at 0.26 V). The same 1.5 us run
-with every extracted capacitor removed held 2.06 V, and one with only the gate-net capacitors removed
-fell as the full netlist did, so it is the RF node's capacitance, not the gate nets' wiring. For
-Rp = 8.25 k and Cp near 306 fF the stock board passes 39 % of the available power to Rp, against 49 % for
-0.332 pF and 47.8 nH. The board has to be chosen again on the extracted chain (pending).
+pulled below the node two back (g5 at 0.20 V with n5 at 0.48 V and n3 at 0.26 V). A 1.5 us run with
+every extracted capacitor removed held 2.06 V, against 1.36 V for the full netlist and 1.47 V with only
+the gate nets' capacitors removed, so the capacitance at RF matters most. For Rp = 8.25 k and Cp near
+306 fF the stock board passes 39 % of the available power to Rp, against 49 % for 0.332 pF and 47.8 nH.
+That board did not rescue it: the pce run at typ on the extracted chain still fell to 1.04 V after two
+runs. The cause is not found yet. The extracted main devices differ from the schematic ones in their
+diffusion areas as well as in their wiring, and the chain was not yet run from a state that the
+extracted netlist itself settles to.
 
 **Netlist reader refused the extracted chain.** The extracted netlist lists each finger as a device, so
 gate net g7 appeared on two main devices and the pce and sens benches stopped before simulating in the
