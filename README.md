@@ -17,8 +17,8 @@ The rectifier has six doubler stages. Each inner main device drives its gate fro
 held about one node step below its cathode by a small diode divider and coupled to the cathode by a
 38 fF MIM, with one auxiliary PMOS beside it. The rectifier is drawn (`layout/rectifier.py`), passes
 DRC and LVS, and every rectifier bench simulates its extracted netlist. This is work in progress: the
-auxiliaries do not switch at -15 dBm, so the compensation is static, the board has not yet been tuned
-on the extracted chain, and the model is not built. What is open, and why, is listed in
+auxiliaries do not switch at -15 dBm, so the compensation is static, the extracted chain's output
+collapses at -15 dBm for a reason not found yet, and the model is not built. What is open, and why, is listed in
 `signoff/pending`, which `make test` prints.
 
 ## Results
