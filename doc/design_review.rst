@@ -23,8 +23,9 @@ says why none does yet.
      - high
      - The output device is an sg13_hv_pmos that blocks the leakage and holds
        up to 3.0 V. Its extra forward drop is carried in the PCE budget.
-     - ``leak`` bench at fast_hot (row leakage), and the planted fault that
-       ties the blocker's well to its anode. The ``soa`` bench has a case with
+     - ``leak`` bench at fast_hot on the extracted rectifier (row leakage, in
+       both configurations), and the planted fault that ties the blocker's
+       well to its anode in the schematic and the layout script. The ``soa`` bench has a case with
        RF off and 3.0 V; the sign-off skips it because no row uses it, so it is
        run by ``make soa``.
    * - 2
@@ -55,8 +56,9 @@ says why none does yet.
      - w*Rp*Cp is kept at or below 8, coupling caps are 1 to 2 pF, the
        bottom-plate estimate is carried as ``cparasitic`` in the schematic,
        and the L-section is chosen again on the extracted rectifier.
-     - ``pce`` bench prints Rp and Cp from the fundamentals at RF. The
-       extracted rectifier does not exist yet (``signoff/pending``).
+     - ``pce`` bench prints Rp and Cp from the fundamentals at RF and runs
+       on the extracted rectifier. The board has not been chosen again on
+       it, and the extracted chain collapses at -15 dBm (``signoff/pending``).
    * - 5
      - The start-up budget leaves out the chain's own capacitance, which rides
        up with VSTOR, and a nA divider lags a fast storage ramp. At slow_cold
@@ -90,7 +92,7 @@ says why none does yet.
      - pg_low is the highest PG before the last time PG was at or below 0.1 V
        ahead of assertion, and an edge that falls back by more than 50 mV on
        its way up fails the run.
-     - ``tests/test_startup.py``: a slow clean edge, early excursions in both
+     - ``tests/test_startup.py``: a clean edge, early excursions in both
        orders of size, and an edge that falls back
    * - 9
      - CPU time. At an estimated 30 s of CPU per simulated microsecond a serial
