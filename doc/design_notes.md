@@ -362,17 +362,46 @@ in the kit's deck, so it was dropped.
 
 **Extracted chain detuned from the board.** On the diode chain the extracted netlist added about 20 fF
 at RF, and the pce run at typ fell to 0.55 V (Rp 34 k, Cp 286 f) on the board tuned on the schematic.
-The compensated chain is hit harder. Its extraction puts 62 fF from RF to VSS (plates and trunk) and
-16 fF from RF to the odd nodes, against the 43 fF of plate estimates that the schematic carried, and on
-the stock board the pce run at typ fell from a 2.5 V preset to 0.85 V within 6 us, with every gate net
-pulled below the node two back (g5 at 0.20 V with n5 at 0.48 V and n3 at 0.26 V). A 1.5 us run with
-every extracted capacitor removed held 2.06 V, against 1.36 V for the full netlist and 1.47 V with only
-the gate nets' capacitors removed, so the capacitance at RF matters most. For Rp = 8.25 k and Cp near
-306 fF the stock board passes 39 % of the available power to Rp, against 49 % for 0.332 pF and 47.8 nH.
-That board did not rescue it: the pce run at typ on the extracted chain still fell to 1.04 V after two
-runs. The cause is not found yet. The extracted main devices differ from the schematic ones in their
-diffusion areas as well as in their wiring, and the chain was not yet run from a state that the
-extracted netlist itself settles to.
+The compensated chain is hit harder. Its extraction puts 62 fF from RF to VSS (plates and trunk), 13 to
+21 fF from every chain node to VSS, and 3 to 7 fF between neighbouring nodes. On the stock board the pce
+run at typ fell from a 2.5 V preset to 0.85 V within 6 us. A board of 0.332 pF and 47.8 nH, chosen from
+the Rp and Cp of that falling run, did not stop it (1.04 V after two runs).
+
+The cause is the match, not the gate nets. We drove RF straight from a 0.478 V sine (the amplitude that
+the schematic settles to on the stock board) and read the fundamental of the RF current over the last
+ten cycles of a 1.5 us run at typ:
+
+| netlist | Rp | Cp at RF, without the pad | VOUT |
+|---|---|---|---|
+| schematic | 8.43 k | 185 fF | 2.274 V |
+| extracted | 7.75 k | 354 fF | 2.270 V |
+
+At the same drive the extracted chain delivers the same output, but it presents 169 fF more at RF. The
+stock board was tuned for 217 fF, so on the board the RF swing on the odd nodes halved (0.46 V against
+0.92 V peak to peak), the chain fell, and as it fell its Cp rose further (356 fF at 1.24 V out), so the
+fall fed itself. The board chosen last time came from Rp and Cp read on such a falling run. Two checks
+agree. Removing the extracted capacitors one group at a time (2 us runs at typ on the stock board) gave
+2.56 V with only the RF-to-VSS capacitance kept, 2.01 V with only the node capacitances kept, and 1.24 V
+with all of them. A larger gate MIM (8 by 8 or 11 by 11 um) or a divider four times stiffer changed the
+fall by less than 30 mV, because the gate offsets stayed near 0.25 V while the stage steps shrank.
+
+`measure/lsection.py` gives 0.419 pF and 37.03 nH for 7.75 k and 354 fF plus the pad, and that is now the
+board. The pce bench at typ on the extracted chain then settles in one run at 16.19 % (VOUT 2.263 V),
+and reads Rp 7.87 k and Cp 404 fF with the pad, for which the same script gives 0.417 pF and 37.06 nH, so
+the board is at its own fixed point. The loaded Q is 18.3 against the 8 of the budget, and the inductor
+takes 55 % of the power delivered, because the layout nearly doubled Cp.
+
+**Gate-net level resolved only to tens of millivolts.** The gate nets settle through their dividers with
+a time constant near 1 us at typ, and their level depends on the simulator's settings by more than the
+row can afford. From the same preset at typ on the extracted chain, the offset n5 - g5 after 0.6 us read
+0.250 V at 80 steps per RF cycle, 0.290 V at 160, 0.283 V at 320, and 0.226 V at 80 or 160 steps with
+six 0 V probes in series with g5's terminals. At 160 steps per cycle the chain then fell to 2.08 V
+within 1.5 us, while at 80 it settled. The probes show why. At typ g5's lower diode pulls 2.4 nA down,
+its upper diode gives 0.8 nA, and each finger of the main device leaks 0.2 to 0.3 nA of gate current into
+g5, while the gate MIM carries a displacement current near 0.2 mA peak on every RF cycle. A gate net held
+by a few nanoamps against that is at the limit of what the solver resolves at reltol 1e-4, and at
+slow_cold, where the divider carries 26 pA, the main device's gate current sets the level. This is open.
+A stiffer hold costs its current at fast_hot, where the same divider already carries 12 nA.
 
 **Netlist reader refused the extracted chain.** The extracted netlist lists each finger as a device, so
 gate net g7 appeared on two main devices and the pce and sens benches stopped before simulating in the
