@@ -5,34 +5,40 @@
 * current mirror
 * long channel for output resistance, unit current I
 XP1 PB PB VDD VDD sg13_hv_pmos w=1u l=10u
-* eight units into the self-cascode, so VREF settles fast at slow_cold
-XP2 G PB VDD VDD sg13_hv_pmos w=8u l=10u
+* 32 units into the self-cascode, so VREF holds against the charge that its loads couple in on a supply ramp
+XP2 G PB VDD VDD sg13_hv_pmos w=32u l=10u
 * one unit into the VBN diode
 XP3 VBN PB VDD VDD sg13_hv_pmos w=1u l=10u
-* holds the mirror gate to VDD during fast supply ramps
+* holds the mirror gate to VDD during fast supply steps
 XCPB VDD PB cap_cmim w=10u l=10u
 
 * loop current set by VREF on a wide hv NMOS
-* W/L of 20 gives about 2 nA at VREF near 320 mV at typ
-XN1 PB VREF VSS VSS sg13_hv_nmos w=40u l=2u
+* W/L of 20 gives about 1.5 nA at VREF near 330 mV at typ
+XN1 NS VREF VSS VSS sg13_hv_nmos w=40u l=2u
+* The cascode keeps N1's 40 um drain off PB, which must ride up with VDD on the start-up ramp.
+* Ten times the density of the VBN diode, so NS sits near 3 UT and N1 stays saturated.
+XNC PB VBN NS VSS sg13_hv_nmos w=20u l=10u
 
 * self-cascode: VREF is the hv/lv gate-source voltage difference
-* width trims VREF for a 1.6 V trip, area for VREF mismatch
-XMB VREF G VSS VSS sg13_hv_nmos w=8u l=10u
-* lv device never sees more than G, below 0.7 V, area for mismatch
-XMT G G VREF VSS sg13_lv_nmos w=4u l=10u
-* about 0.5 pF to ride through supply ramps and comparator kickback
-XCREF VREF VSS cap_cmim w=18u l=18u
+* MT width trims VREF for a 1.6 V trip, area for VREF mismatch
+XMB VREF G VSS VSS sg13_hv_nmos w=32u l=10u
+* lv device never sees more than G, below 0.7 V
+XMT G G VREF VSS sg13_lv_nmos w=10u l=10u
+* about 3 pF against comparator kickback and the charge of the input gates whose wells follow VDIV
+XCREF VREF VSS cap_cmim w=44u l=44u
 
 * comparator tail bias
 * unit NMOS that the comparator mirrors copy
 XNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=10u
 
 * start-up
-* couples SU to VDD on power-up
-XCS VDD SU cap_cmim w=7u l=7u
-* wide enough to clear SU within microseconds once VBN is up
-XMPD SU VBN VSS VSS sg13_hv_nmos w=2u l=1u
+* With the cascode off at zero current nothing leaks from PB, so SU alone must start the loop.
+* The cap kicks SU on supply steps and the off-current pull-up lifts it on slow ramps when hot,
+* where the pull-down leaks picoamps.
+XCS VDD SU cap_cmim w=4.5u l=4.5u
+XPSU SU VDD VDD VDD sg13_hv_pmos w=30u l=0.5u
+* strong, so SU stays low against the coupling on a 0.15 V/us ramp
+XMPD SU VBN VSS VSS sg13_hv_nmos w=10u l=0.5u
 * narrow and long to cap the start-up kick current
 XMS PB SU VSS VSS sg13_hv_nmos w=0.3u l=4u
 
