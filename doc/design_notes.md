@@ -103,6 +103,65 @@ With the cascode in, the reference alone with no loads moved 0.6 mV on the same 
 open. It needs a start-up that works without leakage through N1, so that the cascode can come back,
 and more current in the self-cascode or less gate area on VREF.
 
+**Start-up that needs no leakage through N1.** We first took the start-up cap XCS out to stop the
+coupling into SU, and the reference then never started on the 0 to 1.2 V step at typ 0 C (VREF
+stayed at 46 mV, `reframp` deck in a scratch copy, schematic). The kick on SU is what starts the
+loop on a fast step, so it stays at 40 % of its old area (30 fF). A strong pull-down on VBN (10/0.5)
+now holds SU low on the ramp, and a 30/0.5 hv PMOS with its gate on VDD pulls SU up by its
+off-current. That pull-up matters only when hot, where the pull-down leaks picoamps and the small
+cap alone gives 3 pA on the 0.1 V/ms trip ramp. With it, the cascode is back on N1's drain and the
+reference starts on that ramp from 0 V at VSTOR = 0.45 V at typ 70 C and fast_hot 70 C, 0.49 V at
+slow_cold 70 C, 0.63 V at typ 0 C and 0.69 V at slow_cold 0 C (scratch ramp deck to 1.5 V,
+schematic). The planted open start-up device now leaves the reference dead at 10 to 25 mV, which
+the settling rows read as settled (24 us and 38 us at typ, `refstart` deck in a scratch copy,
+schematic). A dead level cannot be told from a settled one by time alone, so the new `reflevel`
+bench takes VREF at the preset, and the fault is aimed at its row.
+
+**Loads on VREF outweigh the self-cascode current.** With the cascode and the strong pull-down,
+VREF still rose 11 mV on the ramp at typ 0 C. Ammeters in series with the VREF inputs read 1.0 to
+1.5 nA from the comparator, 0.5 nA from the VREF test buffer and 0.15 nA from the limiter while
+VSTOR ramps, against 2.1 nA in MB (`reframp` deck in a scratch copy, schematic). The unit current
+is only 0.32 nA at typ 0 C, 0.12 nA at slow_cold 0 C, 1.5 nA at typ 27 C and 47 nA at fast_hot
+70 C. P2 now feeds 32 units into the self-cascode instead of 8, and the VREF cap is 3 pF
+(44 x 44 um) instead of 0.5 pF. The inputs were left as they are.
+
+**Cascode that starved N1.** The first cascode for the new start-up was a 4/1 hv NMOS on VBN. Its
+threshold is higher than the 10 um long VBN diode's, so NS sat at 34 mV at typ 0 C, N1 ran in
+triode and VREF rose from 325 mV to 357 mV. A 20/10 device, ten times the diode's density, keeps
+NS near 3 UT.
+
+**VREF trimmed with MT.** Scaling MB and MT by four along with P2 kept the current density but
+still moved VREF from 325 mV to 361 mV at typ 27 C. Widening MB to 76 um brought it back to 324 mV
+but tilted VREF from 329 mV at 0 C to 315 mV at 70 C. With MB at 32 um and MT at 10 um, VREF reads
+331, 329 and 326 mV at typ 0, 27 and 70 C (`reframp` bench, settled at 2.0 V, schematic).
+
+Results with this reference, from the schematic:
+
+| bench | corner | 0 C | 27 C | 70 C | limit |
+|---|---|---|---|---|---|
+| `reframp` dvref_mv | typ | 3.24 | 3.16 | 3.97 | 5 |
+| | slow_cold | 4.01 | 3.04 | 4.39 | |
+| | fast_hot | 3.05 | 4.49 | 6.67 | |
+| `reframp` pg_lag_us | typ | 3.08 | 2.05 | 1.17 | 1.5 |
+| | slow_cold | 4.93 | 2.73 | 1.58 | |
+| | fast_hot | 2.24 | 1.45 | 0.86 | |
+| `reframp` vtrip_static_v | typ | 1.659 | 1.643 | 1.627 | |
+| | slow_cold | 1.712 | 1.688 | 1.664 | |
+| | fast_hot | 1.594 | 1.585 | 1.575 | |
+
+`refstart` gives 32.2 us to start and 8.0 us to settle at typ, 119.6 us and 114.8 us at slow_cold
+and 9.6 us and 1.6 us at fast_hot (limit 200 us). The extra units raise `iq` at typ from 85.8 nA
+to 128.6 nA (limit 150 nA). At fast_hot 70 C the excursion that remains comes as VDIV meets VREF
+and the comparator's M2 turns on. VREF climbs 6.7 mV above its settled value in the 0.4 us before
+PG rises, so it is charge from the input pair rather than the start-up.
+
+**PG still late on the ramp.** With VREF held, PG now lags because of the comparator itself. At
+slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from 30 mV to the
+0.6 V that the second stage needs, because the tail carries 20 units of 0.12 nA (scratch `reframp`
+deck, schematic). The lag follows the unit current, from 4.9 us at slow_cold 0 C to 0.86 us at
+fast_hot 70 C. Raising VBN would speed up every comparator mirror, and raise the comparator's
+share of `iq` with it, while only 21 nA of that row is left. This row is open.
+
 ## Test path
 
 **10 pF hidden behind the transmission gate.** At 1.35 V and IN near 0.7 V the gate's on-resistance
