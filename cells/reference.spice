@@ -16,16 +16,21 @@ XCPB VDD PB cap_cmim w=10u l=10u
 * W/L of 20 gives about 1.5 nA at VREF near 330 mV at typ
 XN1 NS VREF VSS VSS sg13_hv_nmos w=40u l=2u
 * The cascode keeps N1's 40 um drain off PB, which must ride up with VDD on the start-up ramp.
-* Ten times the density of the VBN diode, so NS sits near 3 UT and N1 stays saturated.
-XNC PB VBN NS VSS sg13_hv_nmos w=20u l=10u
+* Its gate is on G rather than VBN because G rises first, so the loop closes at a lower VSTOR
+* and the comparator has its bias before the supply-ready latch lets go.
+XNC PB G NS VSS sg13_hv_nmos w=20u l=10u
 
 * self-cascode: VREF is the hv/lv gate-source voltage difference
 * MT width trims VREF for a 1.6 V trip, area for VREF mismatch
 XMB VREF G VSS VSS sg13_hv_nmos w=32u l=10u
 * lv device never sees more than G, below 0.7 V
 XMT G G VREF VSS sg13_lv_nmos w=10u l=10u
-* about 3 pF against comparator kickback and the charge of the input gates whose wells follow VDIV
-XCREF VREF VSS cap_cmim w=44u l=44u
+* About 7 pF in four plates. The comparator's input pair kicks about 24 fC into VREF as it switches
+* at fast_hot, and its input gates couple charge in while their wells follow VDIV up a ramp.
+XCREF1 VREF VSS cap_cmim w=34u l=34u
+XCREF2 VREF VSS cap_cmim w=34u l=34u
+XCREF3 VREF VSS cap_cmim w=34u l=34u
+XCREF4 VREF VSS cap_cmim w=34u l=34u
 
 * comparator tail bias
 * unit NMOS that the comparator mirrors copy
@@ -39,7 +44,7 @@ XCS VDD SU cap_cmim w=4.5u l=4.5u
 XPSU SU VDD VDD VDD sg13_hv_pmos w=30u l=0.5u
 * strong, so SU stays low against the coupling on a 0.15 V/us ramp
 XMPD SU VBN VSS VSS sg13_hv_nmos w=10u l=0.5u
-* narrow and long to cap the start-up kick current
-XMS PB SU VSS VSS sg13_hv_nmos w=0.3u l=4u
+* strong enough to pull PB down on a slow ramp while SU is lifted only by off-current
+XMS PB SU VSS VSS sg13_hv_nmos w=1u l=1u
 
 .ends reference
