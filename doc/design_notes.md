@@ -106,61 +106,84 @@ and more current in the self-cascode or less gate area on VREF.
 **Start-up that needs no leakage through N1.** We first took the start-up cap XCS out to stop the
 coupling into SU, and the reference then never started on the 0 to 1.2 V step at typ 0 C (VREF
 stayed at 46 mV, `reframp` deck in a scratch copy, schematic). The kick on SU is what starts the
-loop on a fast step, so it stays at 40 % of its old area (30 fF). A strong pull-down on VBN (10/0.5)
-now holds SU low on the ramp, and a 30/0.5 hv PMOS with its gate on VDD pulls SU up by its
+loop on a fast step, so it stays at 40 % of its old area (30 fF). A strong pull-down on VBN
+(10/0.5) now holds SU low on the ramp, and a 30/0.5 hv PMOS with its gate on VDD pulls SU up by its
 off-current. That pull-up matters only when hot, where the pull-down leaks picoamps and the small
-cap alone gives 3 pA on the 0.1 V/ms trip ramp. With it, the cascode is back on N1's drain and the
-reference starts on that ramp from 0 V at VSTOR = 0.45 V at typ 70 C and fast_hot 70 C, 0.49 V at
-slow_cold 70 C, 0.63 V at typ 0 C and 0.69 V at slow_cold 0 C (scratch ramp deck to 1.5 V,
-schematic). The planted open start-up device now leaves the reference dead at 10 to 25 mV, which
-the settling rows read as settled (24 us and 38 us at typ, `refstart` deck in a scratch copy,
-schematic). A dead level cannot be told from a settled one by time alone, so the new `reflevel`
-bench takes VREF at the preset, and the fault is aimed at its row.
+cap alone gives 3 pA on the 0.1 V/ms trip ramp. With it, the cascode is back on N1's drain. On
+that ramp from 0 V the reference now starts (VREF through 0.25 V) at VSTOR = 0.39 V at fast_hot
+70 C, 0.44 V at typ 70 C, 0.48 V at slow_cold 70 C, 0.52 V at fast_hot 0 C, 0.58 V at typ 0 C and
+0.63 V at slow_cold 0 C (scratch ramp deck to 1.5 V, schematic).
+
+The planted open start-up device now leaves the reference dead below 25 mV, which the settling
+rows read as settled (40.4 us and 52.6 us at typ, `refstart` bench on a patched copy, schematic). A dead
+level cannot be told from a settled one by time alone, so the new `reflevel` bench takes VREF at
+the preset, and the fault is aimed at its row. With the fault, `reflevel` reads 5.9 mV at typ and
+6.5 mV at fast_hot against a lower limit of 0.27 V.
 
 **Loads on VREF outweigh the self-cascode current.** With the cascode and the strong pull-down,
 VREF still rose 11 mV on the ramp at typ 0 C. Ammeters in series with the VREF inputs read 1.0 to
 1.5 nA from the comparator, 0.5 nA from the VREF test buffer and 0.15 nA from the limiter while
 VSTOR ramps, against 2.1 nA in MB (`reframp` deck in a scratch copy, schematic). The unit current
 is only 0.32 nA at typ 0 C, 0.12 nA at slow_cold 0 C, 1.5 nA at typ 27 C and 47 nA at fast_hot
-70 C. P2 now feeds 32 units into the self-cascode instead of 8, and the VREF cap is 3 pF
-(44 x 44 um) instead of 0.5 pF. The inputs were left as they are.
+70 C. P2 now feeds 32 units into the self-cascode instead of 8. The inputs were left as they are.
 
-**Cascode that starved N1.** The first cascode for the new start-up was a 4/1 hv NMOS on VBN. Its
-threshold is higher than the 10 um long VBN diode's, so NS sat at 34 mV at typ 0 C, N1 ran in
-triode and VREF rose from 325 mV to 357 mV. A 20/10 device, ten times the diode's density, keeps
-NS near 3 UT.
+**Cascode that starved N1.** The first cascode for the new start-up was a 4/1 hv NMOS on VBN. NS
+sat at 34 mV at typ 0 C, so N1 ran in triode and VREF rose from 325 mV to 357 mV. A 20/10 device
+keeps N1 saturated.
 
 **VREF trimmed with MT.** Scaling MB and MT by four along with P2 kept the current density but
 still moved VREF from 325 mV to 361 mV at typ 27 C. Widening MB to 76 um brought it back to 324 mV
 but tilted VREF from 329 mV at 0 C to 315 mV at 70 C. With MB at 32 um and MT at 10 um, VREF reads
-331, 329 and 326 mV at typ 0, 27 and 70 C (`reframp` bench, settled at 2.0 V, schematic).
+331, 329 and 327 mV at typ 0, 27 and 70 C (`reframp` bench, settled at 2.0 V, schematic).
+
+**Comparator kick at fast_hot.** With 3 pF on VREF, the row read 3.0 to 4.5 mV everywhere except
+fast_hot 70 C, where it read 6.7 mV (`reframp` bench, schematic). There the comparator's VREF input
+drives up to 200 nA into VREF for about 0.12 us as its input pair switches, about 24 fC, and VREF
+climbs in the 0.4 us before PG rises. VREF now carries about 7 pF in four 34 x 34 um plates. The
+start-up at slow_cold barely moved (120 us with 3 pF, 129 us with 7 pF, `refstart` deck in a
+scratch copy), because the loop current there, not the VREF cap, sets the time.
+
+**False PG at fast_hot 70 C.** With the cascode gate on VBN, PG followed VSTOR at 0.44 V on the
+0.1 V/ms trip ramp at fast_hot 70 C, so `trip` read a rising trip of 0.435 V (schematic). The
+reference closed its loop only near 0.38 V, and VBN trailed VREF (0.15 V at VSTOR = 0.42 V, where
+the old reference had 0.29 V). The supply-ready latch let go at 0.42 V, and 20 mV later the starved
+second stage left C at 50 mV, which the buffers read as PG high. The cascode gate is now on G, which
+rises first, and XMS is 1/1 instead of 0.3/4 so that it pulls PB down while SU is lifted by
+off-current alone. PG then stays at or below 13 mV up to 1.0 V at fast_hot 70 C (scratch ramp deck),
+and `supply_ready` passes at every corner and temperature (at most 18 mV on PG, schematic).
 
 Results with this reference, from the schematic:
 
 | bench | corner | 0 C | 27 C | 70 C | limit |
 |---|---|---|---|---|---|
-| `reframp` dvref_mv | typ | 3.24 | 3.16 | 3.97 | 5 |
-| | slow_cold | 4.01 | 3.04 | 4.39 | |
-| | fast_hot | 3.05 | 4.49 | 6.67 | |
-| `reframp` pg_lag_us | typ | 3.08 | 2.05 | 1.17 | 1.5 |
-| | slow_cold | 4.93 | 2.73 | 1.58 | |
-| | fast_hot | 2.24 | 1.45 | 0.86 | |
-| `reframp` vtrip_static_v | typ | 1.659 | 1.643 | 1.627 | |
-| | slow_cold | 1.712 | 1.688 | 1.664 | |
-| | fast_hot | 1.594 | 1.585 | 1.575 | |
+| `reframp` dvref_mv | typ | 1.89 | 2.33 | 2.59 | 5 |
+| | slow_cold | 2.40 | 1.87 | 3.16 | |
+| | fast_hot | 2.26 | 3.36 | 4.07 | |
+| `reframp` pg_lag_us | typ | 2.94 | 2.01 | 1.17 | 1.5 |
+| | slow_cold | 4.91 | 2.62 | 1.57 | |
+| | fast_hot | 2.19 | 1.44 | 0.86 | |
+| `trip` vrise_v | typ | 1.660 | 1.644 | 1.628 | 1.35 to 1.85 |
+| | slow_cold | 1.713 | 1.689 | 1.665 | |
+| | fast_hot | 1.595 | 1.586 | 1.577 | |
+| `trip` hyst_mv | typ | 183.1 | 174.0 | 166.4 | 100 to 300 |
+| | slow_cold | 209.9 | 181.3 | 173.6 | |
+| | fast_hot | 169.5 | 165.7 | 157.3 | |
 
-`refstart` gives 32.2 us to start and 8.0 us to settle at typ, 119.6 us and 114.8 us at slow_cold
-and 9.6 us and 1.6 us at fast_hot (limit 200 us). The extra units raise `iq` at typ from 85.8 nA
-to 128.6 nA (limit 150 nA). At fast_hot 70 C the excursion that remains comes as VDIV meets VREF
-and the comparator's M2 turns on. VREF climbs 6.7 mV above its settled value in the 0.4 us before
-PG rises, so it is charge from the input pair rather than the start-up.
+| bench | typ | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| `refstart` t_start_us | 32.2 | 127.9 | 9.4 | 200 |
+| `refstart` t_settle_us | 10.1 | 123.9 | 1.6 | 200 |
+| `reflevel` vref_preset_v | 0.329 | 0.341 | 0.317 | 0.27 to 0.37 |
+| `iq` iq_na | 132.3 | | | 150 |
+
+The extra units raise `iq` at typ from 85.8 nA to 132.3 nA.
 
 **PG still late on the ramp.** With VREF held, PG now lags because of the comparator itself. At
 slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from 30 mV to the
 0.6 V that the second stage needs, because the tail carries 20 units of 0.12 nA (scratch `reframp`
 deck, schematic). The lag follows the unit current, from 4.9 us at slow_cold 0 C to 0.86 us at
 fast_hot 70 C. Raising VBN would speed up every comparator mirror, and raise the comparator's
-share of `iq` with it, while only 21 nA of that row is left. This row is open.
+share of `iq` with it, while only 18 nA of that row is left. This row is open.
 
 ## Test path
 
