@@ -25,12 +25,13 @@ XNC PB G NS VSS sg13_hv_nmos w=20u l=10u
 XMB VREF G VSS VSS sg13_hv_nmos w=32u l=10u
 * lv device never sees more than G, below 0.7 V
 XMT G G VREF VSS sg13_lv_nmos w=10u l=10u
-* About 7 pF in four plates. The comparator's input pair kicks about 24 fC into VREF as it switches
+* About 9 pF in five plates. The comparator's input pair kicks about 24 fC into VREF as it switches
 * at fast_hot, and its input gates couple charge in while their wells follow VDIV up a ramp.
 XCREF1 VREF VSS cap_cmim w=34u l=34u
 XCREF2 VREF VSS cap_cmim w=34u l=34u
 XCREF3 VREF VSS cap_cmim w=34u l=34u
 XCREF4 VREF VSS cap_cmim w=34u l=34u
+XCREF5 VREF VSS cap_cmim w=34u l=34u
 
 * comparator tail bias
 * unit NMOS that the comparator mirrors copy
