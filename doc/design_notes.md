@@ -115,10 +115,10 @@ that ramp from 0 V the reference now starts (VREF through 0.25 V) at VSTOR = 0.3
 0.63 V at slow_cold 0 C (scratch ramp deck to 1.5 V, schematic).
 
 The planted open start-up device now leaves the reference dead below 25 mV, which the settling
-rows read as settled (40.4 us and 52.6 us at typ, `refstart` bench on a patched copy, schematic). A dead
-level cannot be told from a settled one by time alone, so the new `reflevel` bench takes VREF at
-the preset, and the fault is aimed at its row. With the fault, `reflevel` reads 5.9 mV at typ and
-6.5 mV at fast_hot against a lower limit of 0.27 V.
+rows read as settled (40.9 us and 54.2 us at typ, `refstart` bench on a patched copy, schematic).
+A dead level cannot be told from a settled one by time alone, so the new `reflevel` bench takes
+VREF at the preset, and the fault is aimed at its row. With the fault, `reflevel` reads 4.9 mV at typ,
+4.5 mV at slow_cold and 5.4 mV at fast_hot against a lower limit of 0.27 V.
 
 **Loads on VREF outweigh the self-cascode current.** With the cascode and the strong pull-down,
 VREF still rose 11 mV on the ramp at typ 0 C. Ammeters in series with the VREF inputs read 1.0 to
@@ -139,9 +139,11 @@ but tilted VREF from 329 mV at 0 C to 315 mV at 70 C. With MB at 32 um and MT at
 **Comparator kick at fast_hot.** With 3 pF on VREF, the row read 3.0 to 4.5 mV everywhere except
 fast_hot 70 C, where it read 6.7 mV (`reframp` bench, schematic). There the comparator's VREF input
 drives up to 200 nA into VREF for about 0.12 us as its input pair switches, about 24 fC, and VREF
-climbs in the 0.4 us before PG rises. VREF now carries about 7 pF in four 34 x 34 um plates. The
-start-up at slow_cold barely moved (120 us with 3 pF, 129 us with 7 pF, `refstart` deck in a
-scratch copy), because the loop current there, not the VREF cap, sets the time.
+climbs in the 0.4 us before PG rises. VREF now carries about 9 pF in five 34 x 34 um plates, and
+four would do for this comparator (4.1 mV at fast_hot 70 C). The fifth plate is for a faster tail
+(below), whose larger kick reads 5.3 mV at fast_hot 0 C with four. The start-up at slow_cold barely
+moved (120 us with 3 pF, 132 us with 9 pF, `refstart` bench), because the loop current there, not
+the VREF cap, sets the time.
 
 **False PG at fast_hot 70 C.** With the cascode gate on VBN, PG followed VSTOR at 0.44 V on the
 0.1 V/ms trip ramp at fast_hot 70 C, so `trip` read a rising trip of 0.435 V (schematic). The
@@ -156,27 +158,32 @@ Results with this reference, from the schematic:
 
 | bench | corner | 0 C | 27 C | 70 C | limit |
 |---|---|---|---|---|---|
-| `reframp` dvref_mv | typ | 1.89 | 2.33 | 2.59 | 5 |
-| | slow_cold | 2.40 | 1.87 | 3.16 | |
-| | fast_hot | 2.26 | 3.36 | 4.07 | |
-| `reframp` pg_lag_us | typ | 2.94 | 2.01 | 1.17 | 1.5 |
-| | slow_cold | 4.91 | 2.62 | 1.57 | |
-| | fast_hot | 2.19 | 1.44 | 0.86 | |
+| `reframp` dvref_mv | typ | 1.60 | 2.06 | 2.31 | 5 |
+| | slow_cold | 2.17 | 1.58 | 2.84 | |
+| | fast_hot | 2.00 | 3.06 | 3.52 | |
+| `reframp` pg_lag_us | typ | 2.93 | 2.01 | 1.17 | 1.5 |
+| | slow_cold | 4.88 | 2.62 | 1.56 | |
+| | fast_hot | 2.18 | 1.44 | 0.86 | |
 | `trip` vrise_v | typ | 1.660 | 1.644 | 1.628 | 1.35 to 1.85 |
 | | slow_cold | 1.713 | 1.689 | 1.665 | |
 | | fast_hot | 1.595 | 1.586 | 1.577 | |
 | `trip` hyst_mv | typ | 183.1 | 174.0 | 166.4 | 100 to 300 |
 | | slow_cold | 209.9 | 181.3 | 173.6 | |
 | | fast_hot | 169.5 | 165.7 | 157.3 | |
+| `testmode` dtrip_mv | typ | -18.2 | 3.5 | 6.8 | 25 |
+| | slow_cold | -269.6 | -8.3 | 5.3 | |
+| | fast_hot | 3.0 | 5.7 | 8.1 | |
 
 | bench | typ | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| `refstart` t_start_us | 32.2 | 127.9 | 9.4 | 200 |
-| `refstart` t_settle_us | 10.1 | 123.9 | 1.6 | 200 |
+| `refstart` t_start_us | 33.2 | 132.0 | 9.5 | 200 |
+| `refstart` t_settle_us | 10.7 | 128.3 | 1.5 | 200 |
 | `reflevel` vref_preset_v | 0.329 | 0.341 | 0.317 | 0.27 to 0.37 |
 | `iq` iq_na | 132.3 | | | 150 |
 
-The extra units raise `iq` at typ from 85.8 nA to 132.3 nA.
+The `trip`, `iq` and `reflevel` figures were taken with four VREF plates, and a copy with five read
+the same. The extra units raise `iq` at typ from 85.8 nA to 132.3 nA. The test trip at typ 0 C moved
+from -32.7 mV to -18.2 mV, while slow_cold 0 C is as it was.
 
 **PG still late on the ramp.** With VREF held, PG now lags because of the comparator itself. At
 slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from 30 mV to the
@@ -184,6 +191,15 @@ slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from
 deck, schematic). The lag follows the unit current, from 4.9 us at slow_cold 0 C to 0.86 us at
 fast_hot 70 C. Raising VBN would speed up every comparator mirror, and raise the comparator's
 share of `iq` with it, while only 18 nA of that row is left. This row is open.
+
+A tail that grows with the ramp costs no quiescent current. The comparator's 0.15 pF MIM from VDD to
+PBC holds the tail steady on supply ramps. Moved to the other side, as a 6 x 6 um MIM (about
+54 fF) from PBC to VSS, it makes PBC lag VDD, so XPD draws about 8 nA more at 0.15 V/us and the
+tail copies twenty times that. On a patched copy of the tree with this change and the five-plate
+reference, `reframp` reads 0.82 to 1.40 us of lag and 2.9 to 4.6 mV of VREF excursion at the three
+corners and three temperatures, and `trip`, `supply_ready`, `refstart`, `reflevel` and `iq` pass
+as above (schematic). The test trip at slow_cold 0 C becomes -393 mV instead of -270 mV, though,
+and -17.1 mV at typ 0 C. The comparator is not changed here.
 
 ## Test path
 
