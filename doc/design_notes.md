@@ -181,9 +181,18 @@ Results with this reference, from the schematic:
 | `reflevel` vref_preset_v | 0.329 | 0.341 | 0.317 | 0.27 to 0.37 |
 | `iq` iq_na | 132.3 | | | 150 |
 
-The `trip`, `iq` and `reflevel` figures were taken with four VREF plates, and a copy with five read
-the same. The extra units raise `iq` at typ from 85.8 nA to 132.3 nA. The test trip at typ 0 C moved
+The `trip`, `iq` and `reflevel` figures were taken with four VREF plates. The copy with five plates
+and the faster tail described below read the same. The extra units raise `iq` at typ from 85.8 nA to 132.3 nA. The test trip at typ 0 C moved
 from -32.7 mV to -18.2 mV, while slow_cold 0 C is as it was.
+
+The new sizes spread VREF wider over the corners. At the preset it reads 341 mV at slow_cold 0 C
+and 317 mV at fast_hot 70 C, where the old reference read 332 mV at both (`reflevel` bench and the
+old `reframp` runs, schematic). The limiter follows VREF, so `clamp` now holds VSTOR at 2.749 V at
+typ, 2.928 V at slow_cold and 2.643 V at fast_hot, against 2.827 V and 2.793 V at slow_cold and
+fast_hot before (schematic). Its peak at slow_cold fell from 3.364 V to 3.214 V. Other MB and MT
+widths with the same typ VREF gave 19 to 28 mV of spread between slow_cold 0 C and fast_hot
+70 C (scratch level deck), so the spread comes with the higher current density rather than with
+one trim. The mismatch run of the trip was not repeated.
 
 **PG still late on the ramp.** With VREF held, PG now lags because of the comparator itself. At
 slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from 30 mV to the
