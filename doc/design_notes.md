@@ -189,10 +189,9 @@ The new sizes spread VREF wider over the corners. At the preset it reads 341 mV 
 and 317 mV at fast_hot 70 C, where the old reference read 332 mV at both (`reflevel` bench and the
 old `reframp` runs, schematic). The limiter follows VREF, so `clamp` now holds VSTOR at 2.749 V at
 typ, 2.928 V at slow_cold and 2.643 V at fast_hot, against 2.827 V and 2.793 V at slow_cold and
-fast_hot before (schematic). Its peak at slow_cold fell from 3.364 V to 3.214 V. Other MB and MT
-widths with the same typ VREF gave 19 to 28 mV of spread between slow_cold 0 C and fast_hot
-70 C (scratch level deck), so the spread comes with the higher current density rather than with
-one trim. The mismatch run of the trip was not repeated.
+fast_hot before (schematic). Its peak at slow_cold fell from 3.364 V to 3.214 V. Four other MB and MT
+pairs, with VREF between 327 and 345 mV at typ, gave 13 to 28 mV between slow_cold 0 C and
+fast_hot 70 C (scratch level deck), the smallest spread with VREF 12 mV above the present one. The mismatch run of the trip was not repeated.
 
 **PG still late on the ramp.** With VREF held, PG now lags because of the comparator itself. At
 slow_cold 0 C VDIV crosses VREF at 402.9 us, and B then takes 5 us to climb from 30 mV to the
