@@ -2,14 +2,13 @@
 
 .subckt divider VDD VDIV VSS
 
-* equal diodes in own wells, 24 um2 each for the mismatch budget
-* W/L of 96 for about 32 nA at 2.0 V (typ, 27 C). The comparator and the test buffer put their gate charge on the tap
-* as they turn on, and at slow_cold 0 C this width is what lets the tap shed it within the 1 V/ms test ramp.
-XD5 N4 N4 VDD VDD sg13_hv_pmos w=48u l=0.5u
-XD4 N3 N3 N4 N4 sg13_hv_pmos w=48u l=0.5u
-XD3 N2 N2 N3 N3 sg13_hv_pmos w=48u l=0.5u
-XD2 VDIV VDIV N2 N2 sg13_hv_pmos w=48u l=0.5u
-XD1 VSS VSS VDIV VDIV sg13_hv_pmos w=48u l=0.5u
+* equal diodes in own wells, 12 um2 each for the mismatch budget
+* W/L of 48, about 16 nA at 2.0 V (typ, 27 C)
+XD5 N4 N4 VDD VDD sg13_hv_pmos w=24u l=0.5u
+XD4 N3 N3 N4 N4 sg13_hv_pmos w=24u l=0.5u
+XD3 N2 N2 N3 N3 sg13_hv_pmos w=24u l=0.5u
+XD2 VDIV VDIV N2 N2 sg13_hv_pmos w=24u l=0.5u
+XD1 VSS VSS VDIV VDIV sg13_hv_pmos w=24u l=0.5u
 
 * about 0.94 pF each, ten times the tap load (comparator gate, buffer, wire)
 XC5 VDD N4 cap_cmim w=25u l=25u

@@ -8,6 +8,7 @@ Xdivider VSTOR vdiv VSS divider
 Xcomparator VSTOR vdiv vref vbn PG VSS comparator
 
 * test path, one buffer per signal so each draws its own mismatch
+Xtest_divider VSTOR TEST vdiv VSS test_divider
 Xbuffer_div VSTOR TEST vdiv buffered_div VSS test_buffer
 Xbuffer_ref VSTOR TEST vref buffered_ref VSS test_buffer
 Xmux VSTOR TEST buffered_div buffered_ref ATB_DIV ATB_REF VSS test_mux

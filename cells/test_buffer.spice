@@ -11,8 +11,8 @@ XPOFF bias EN VDD VDD sg13_hv_pmos w=0.5u l=0.5u       $ pulls the bias gate to 
 
 * tail and input pair
 XPTAIL tail bias VDD VDD sg13_hv_pmos w=16u l=2u       $ 1:1 copy of the reference, wide for a small Vsd at 0.9 V in
-XPINP mirror INP tail tail sg13_hv_pmos w=10u l=0.5u   $ small gate, its charge lands on the divider tap at turn-on; W/L 20 keeps weak inversion
-XPINN OUT INN tail tail sg13_hv_pmos w=10u l=0.5u     $ matched to XPINP
+XPINP mirror INP tail tail sg13_hv_pmos w=40u l=2u     $ weak inversion for headroom at 1.35 V, well tied to tail so Cgb is bootstrapped
+XPINN OUT INN tail tail sg13_hv_pmos w=40u l=2u        $ matched to XPINP
 
 * mirror load
 XNMD mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u      $ large area for offset
