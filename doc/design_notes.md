@@ -8,8 +8,9 @@ the schematic at the typical corner unless a corner is named.
 **Test-mode trip 466 mV low at 27 C.** The first divider carried 0.33 nA at 2.0 V. When the test
 buffers turn on, their input pairs inject charge into VDIV, and a divider of that strength needs
 milliseconds to restore the tap, so ATB_DIV crossed ATB_REF at 1.16 V. The diodes were made
-24/0.5 (W/L of 48, about 6 nA at 2.0 V), which gives 0.04 mV at 27 C and 8.4 mV at 70 C
-(`testmode` bench). At 0 C it is still -32 mV, which is open.
+24/0.5 (W/L of 48, 16 nA at 2.0 V at typ 27 C), which gives 0.04 mV at 27 C and 8.4 mV at 70 C
+(`testmode` bench). At 0 C it was still -33 mV, which the test divider fixed (Test path, "Test trip
+early when cold").
 
 **Divider ratio 1/4.67 instead of 1/5.** With pA in the diodes, the comparator's gate leakage was
 comparable to the divider current. Wider and shorter diodes fixed it, and the later change above
@@ -116,13 +117,79 @@ bias resistor (0.8 Mohm) gives 0.52 uA.
 **TEST pull-down drew 2 uA at 3.0 V.** A single 0.3/40 device was replaced by four 0.3/50 devices
 in series and a keeper that is off once TEST is high, for 0.40 uA.
 
-**Test trip early when cold.** The test trip is -33 mV at typ 0 C and -270 mV at slow_cold 0 C,
-and within 16 mV elsewhere (`testmode` bench, schematic). On the 1 V/ms ramp, ATB_DIV sits above
-VSTOR/5 at low storage: at slow_cold 0 C it is 54 mV high at 1.4 V, where it crosses ATB_REF, and
-still 15 mV high at 1.8 V. At typ 0 C it stays flat near 0.316 V from 1.3 to 1.45 V and then catches
-up. We suspect the divider, whose diodes carry far less current when cold, so a disturbance of
-the tap would recover over hundreds of microseconds, the ramp's own time scale. VDIV itself has not
-been probed yet, so whether the tap or the buffer holds the error is still open.
+**Test trip early when cold.** The test trip read -33 mV at typ 0 C and -270 mV at slow_cold 0 C
+(`testmode` bench, schematic). We probed a copy of the testmode deck (test half only, schematic) with
+ammeters in the divider and on each of its loads. The tap itself was high, not the buffer: at
+slow_cold 0 C and VSTOR = 1.4 V, VDIV sat 53 mV above VSTOR/5, while ATB_DIV was within 0.7 mV of
+VDIV and ATB_REF within 1 mV of VREF.
+
+The error is gate charge. With TEST tied to VSTOR, the DIV buffer's bias switches on near
+VSTOR = 0.55 V, and its tail, which is also the input pair's well, jumps from 0.05 V to VSTOR and
+then rides about 0.68 V above VDIV. The 40/2 input device then holds about 93 fC, and all of it comes
+out of VDIV (53 fC by VSTOR = 0.6 V, 93 fC by 1.4 V). The comparator adds its own as its tail
+starts: 2 fC by 1.4 V at slow_cold 0 C, and 38 fC at 1.1 to 1.2 V at typ 0 C. Against the tap's
+1.2 pF that is 60 to 80 mV, and only the diodes can take it away. At slow_cold 0 C and 1.4 V they
+carried 25 pA (XD2) and 123 pA (XD1) and had removed 24 fC. In normal mode the buffer stays off and
+the ramp is ten times slower, so the same divider keeps up.
+
+The fix is `test_divider`, a second string of five equal diodes, each eight times as wide as a main
+diode, with an NMOS enable at its bottom and an NMOS switch from its tap to VDIV, both gated by TEST.
+While TEST is high it carries 8/9 of the tap's conductance and pulls the charge out within the ramp
+(35 to 123 pA through its tap switch between 0.8 and 1.4 V at slow_cold 0 C), and at slow_cold 0 C the
+tap is 1.2 mV high at the crossing. With TEST low it draws nothing and its tap is open, so the normal-mode trip and
+iq are those of the first cut. In test mode the two strings draw 0.78 uA at 1.67 V and 98 uA at 3.0 V
+at fast_hot 70 C (18.5 uA at 3.0 V at typ 27 C, operating points), which the tester supplies. The
+buffer's mirror was also made 8/8 (from 4/4). The figures below
+are from the schematic, at each corner's own temperatures.
+
+| bench, figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| `testmode`, test trip minus normal trip at 0 / 27 / 70 C | -0.5 / 3.7 / 10.3 mV | -10.1 / 0.4 / 5.5 mV | 3.2 / 5.9 / 11.4 mV |
+| `trip`, rising trip at 0 / 27 / 70 C | 1.6312 / 1.6224 / 1.6476 V | 1.6772 / 1.6570 / 1.6556 V | not run |
+| `trip`, hysteresis at 0 / 27 / 70 C | 181.8 / 172.9 / 169.3 mV | 211.2 / 179.5 / 172.6 mV | not run |
+| `iq`, monitor at 2.0 V | 85.8 nA | 5.5 nA | 2406.6 nA |
+| `tbuf`, phase margin at 1.35 / 3.0 V | 89.0 / 88.3 deg | 89.1 / 88.4 deg | 88.9 / 88.3 deg |
+| `supply_ready`, highest PG over 0 / 27 / 70 C | 14.0 to 16.5 mV | 14.1 to 17.9 mV | 12.7 to 13.3 mV |
+
+The rising trips and iq match the first cut to within 0.1 mV and 0.1 nA. What is left at slow_cold
+0 C is mostly the normal-mode comparator, which trips 5 mV above 5 VREF on the 0.1 V/ms ramp, and the
+1.2 mV of tap error, which is 6 mV in VSTOR. At fast_hot 70 C the tap crosses VREF at 1.6628 V and PG
+rises at 1.6629 V. The edge's kick pulls VDIV back below VREF, so the last crossing on the pads comes
+at 1.6654 V (probed deck).
+
+Note that in test mode the tap's DC ratio is mostly the test divider's, so the test trip no longer
+sees the main divider's own mismatch. A 40-sample mismatch run of the two strings (scratch deck,
+operating point at 1.67 V, typ 27 C, schematic) gives a tap sigma of 1.44 mV for the main divider and
+a test-mode minus normal-mode tap sigma of 1.49 mV, that is 7.5 mV at VSTOR. The offset difference
+between the two buffers (40 samples, same conditions, 0.333 V in) has a sigma of 2.5 mV with the 4/4
+mirror and 1.6 mV with 8/8, so 12.5 and 8.1 mV at VSTOR. Together the test then reads the trip with
+about 11 mV of random error against the first cut's 12.5 mV, which is why the mirror grew. No row
+covers these figures.
+
+Two plainer fixes were tried first, a smaller buffer input pair and a wider main divider. Together they
+meet the row, but each costs elsewhere. We swept them in the probed deck (test half, schematic), taking the difference to the first cut's normal trip
+(1.6771 V at slow_cold 0 C, 1.6312 V at typ 0 C):
+
+| change | slow_cold 0 C | typ 0 C | cost |
+|---|---|---|---|
+| first cut: input pair 40/2, diodes 24/0.5 | -270 mV | -33 mV | |
+| diodes 48/0.5 | -162 mV | -3.1 mV | iq 101.8 nA at typ (`iq` bench) |
+| diodes 96/0.5 | -45 mV | -0.5 mV | divider current four times the first cut's |
+| input pair 10/0.5 | -28.5 mV | -15.1 mV | buffer offset difference sigma 4.8 mV (8/8 mirror) |
+| input pair 1/0.5, almost no gate | -15.6 mV | -12.8 mV | |
+| input pair 10/0.5, diodes 48/0.5 | -19.5 mV | -1.3 mV | both of the above |
+| same, with 35 by 35 um divider MIMs | -17.0 mV | -8.2 mV | twice the MIM area |
+| test divider, four times the main diodes | -32.0 mV | -1.0 mV | none in normal mode |
+| test divider, eight times | -11.1 mV | -0.8 mV | none in normal mode |
+| test divider, sixteen times | -6.2 mV | -0.7 mV | none in normal mode |
+
+The small input pair with the doubled divider gives -17.5 to +12.0 mV on the `testmode` bench
+(schematic, all three corners), but iq rises from 85.8 to 101.8 nA, and the short pair doubles the
+buffers' offset difference (sigma 4.8 mV, 24 mV at VSTOR). The pair's gate charge and its offset
+are tied by area, and the divider's recovery current shows up one for one in iq at typ. Larger MIMs
+hurt at typ, because the charge then takes longer to leave. The comparator alone still leaves
+-15.6 mV at slow_cold 0 C with the first-cut divider. The comparator's own input pair puts its
+charge on the tap too, so the answer had to be more conductance on the tap while TEST is high.
 
 ## Rectifier
 
