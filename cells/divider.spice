@@ -3,7 +3,7 @@
 .subckt divider VDD VDIV VSS
 
 * equal diodes in own wells, 12 um2 each for the mismatch budget
-* W/L of 48 for about 6 nA at 2 V, so the tap recovers in microseconds from charge that the test buffers inject when they turn on
+* W/L of 48, about 16 nA at 2.0 V (typ, 27 C)
 XD5 N4 N4 VDD VDD sg13_hv_pmos w=24u l=0.5u
 XD4 N3 N3 N4 N4 sg13_hv_pmos w=24u l=0.5u
 XD3 N2 N2 N3 N3 sg13_hv_pmos w=24u l=0.5u

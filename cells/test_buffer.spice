@@ -15,8 +15,8 @@ XPINP mirror INP tail tail sg13_hv_pmos w=40u l=2u     $ weak inversion for head
 XPINN OUT INN tail tail sg13_hv_pmos w=40u l=2u        $ matched to XPINP
 
 * mirror load
-XNMD mirror mirror VSS VSS sg13_hv_nmos w=4u l=4u      $ large area for offset, pole stays near 10 MHz
-XNMO OUT mirror VSS VSS sg13_hv_nmos w=4u l=4u         $ matched to XNMD
+XNMD mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u      $ large area for offset
+XNMO OUT mirror VSS VSS sg13_hv_nmos w=8u l=8u         $ matched to XNMD
 
 * output capacitor
 * Keeps the dominant pole on chip when the TG on-resistance isolates the 10 pF tester load near the top of the range.
