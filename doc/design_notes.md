@@ -564,6 +564,28 @@ and reads Rp 7.87 k and Cp 404 fF with the pad, for which the same script gives 
 the board is at its own fixed point. The loaded Q is 18.3 against the 8 of the budget, and the inductor
 takes 55 % of the power delivered, because the layout nearly doubled Cp.
 
+**Well junctions that the extraction leaves out.** Every PMOS of position K sits in one n-well on nK,
+drawn as a rectangle of 16.3 by 22.8 um (372 um2) around the four PMOS of each of columns 2 to 11.
+The kit's extraction rules give no capacitance from the n-well to the substrate (their section on well
+capacitance is marked as still to be done), and the MOS models do not carry that junction either, so
+neither the schematic nor the extracted netlist sees it. By the kit's model of the n-well to substrate
+junction (the outer diode of its isolation box, 70 aF/um2 and about 0.47 fF/um of edge at zero bias)
+each inner well holds about 63 fF at 0 V and 37 fF at 1 V. The wells of the odd nodes follow RF, so
+together with the small well of n1 they put about 190 fF at RF. We added one such diode per drawn well to
+the extracted netlist in scratch runs at typ (80 steps per cycle):
+
+| netlist | RF at 0.478 V: Rp, Cp, VOUT | on the board, 2.5 us from a 2.5 V preset |
+|---|---|---|
+| extracted | 7.75 k, 354 fF, 2.270 V | settles near 2.26 V |
+| extracted, wells as drawn | 24.7 k, 566 fF, 2.412 V | falls to 0.97 V |
+| extracted, odd devices' wells on n(K+1) | 21.6 k, 403 fF, 1.624 V | falls to 1.41 V |
+
+With the wells as drawn the chain collapses on the board, and an L-section for 24.7 k and 616 fF would
+have a loaded Q of 87 and pass 18 % of the power to the chain. Moving the wells of the odd devices to the
+next even node takes them off RF, but the odd devices then see one to two node steps of body bias and
+the chain delivers far less at the same drive. Smaller wells, one per device and drawn tight, would
+cut the junction to about a third. This is open.
+
 **Gate-net level resolved only to tens of millivolts.** The gate nets settle through their dividers with
 a time constant near 1 us at typ, and their level depends on the simulator's settings by more than the
 row can afford. From the same preset at typ on the extracted chain, the offset n5 - g5 after 0.6 us read
