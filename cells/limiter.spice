@@ -73,12 +73,15 @@ XSH VDD GATE SOURCE VSS sg13_hv_nmos w=2u l=0.5u
 * enable in series, fully on once READY is at VDD
 XEN SOURCE READY VSS VSS sg13_hv_nmos w=4u l=0.5u
 
-* supply ready: READY rises only once the reference current flows
-* A quarter-unit copy of the reference current, mirrored four times into READY.
-XNR PD VBN VSS VSS sg13_hv_nmos w=0.5u l=10u
-XPD PD PD VDD VDD sg13_hv_pmos w=1u l=10u
-XPR READY PD VDD VDD sg13_hv_pmos w=4u l=10u
-* pA pull-down from the bottom of the sense divider, so READY falls when the reference stops
-XNL READY N1 VSS VSS sg13_hv_nmos w=1u l=1u
+* supply ready
+* HOLD rests at VDD and follows any rise through XCH until the reference current pulls it down, so READY
+* stays low on a fast rise while the bias is absent. Once HOLD is low, XCH can lift it by at most 0.85 of
+* a rise, and XNH takes away what a 0.6 V/us rise couples in.
+XPH HOLD VDD VDD VDD sg13_hv_pmos w=10u l=0.5u          $ off-current pull-up, needs no bias and outleaks XNH when hot
+XCH VDD HOLD cap_cmim w=5u l=5u                         $ about 40 fF, five times what HOLD has to VSS
+XNH HOLD VBN VSS VSS sg13_hv_nmos w=2u l=0.6u           $ about sixteen units with a small gate, in triode once HOLD is low
+* inverter with a low threshold, so a HOLD that lags a fast rise still reads as not ready
+XIRP READY HOLD VDD VDD sg13_hv_pmos w=0.3u l=4u
+XIRN READY HOLD VSS VSS sg13_hv_nmos w=1u l=1u
 
 .ends limiter
