@@ -63,6 +63,10 @@ XKB B VBN VSS VSS sg13_hv_nmos w=8u l=10u
 * second stage
 * wide enough to pull C near 0 V at every corner, so the skewed buffer reads it as low when hot
 XN2 C B VSS VSS sg13_hv_nmos w=4u l=1u
+* B clamp
+* The same length as XL2 and about one unit at B's balance, so B rests about 80 mV above it instead of near T,
+* and a falling trip on a slow ramp no longer waits for nA to pull B down from there. It is off where C turns over.
+XCLB B B VSS VSS sg13_hv_nmos w=0.6u l=10u
 * two units of pull-up
 XP2 C PBC VDD VDD sg13_hv_pmos w=2u l=10u
 
