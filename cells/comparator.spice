@@ -39,16 +39,18 @@ XH4 H3 H3 H4 H4 sg13_hv_pmos w=24u l=0.5u
 XH3 HDIV HDIV H3 H3 sg13_hv_pmos w=24u l=0.5u
 XH2 H1 H1 HDIV HDIV sg13_hv_pmos w=24u l=0.5u
 XH1 VSS VSS H1 H1 sg13_hv_pmos w=24u l=0.5u
-* about 1 pF each, so HDIV follows the start-up ramp in step with VDIV while PG is high
-XCH9 VDD H8 cap_cmim w=26u l=26u
-XCH8 H8 H7 cap_cmim w=26u l=26u
-XCH7 H7 H6 cap_cmim w=26u l=26u
-XCH6 H6 H5 cap_cmim w=26u l=26u
-XCH5 H5 H4 cap_cmim w=26u l=26u
-XCH4 H4 H3 cap_cmim w=26u l=26u
-XCH3 H3 HDIV cap_cmim w=26u l=26u
-XCH2 HDIV H1 cap_cmim w=26u l=26u
-XCH1 H1 VSS cap_cmim w=26u l=26u
+* about 1 pF each, two above HDIV and seven below, so HDIV follows any ramp at 2/9 of VDD
+* The diodes carry pA when cold, so the MIMs hold the ratio. Across each diode they gave HDIV only 0.64 pF,
+* and M1H's gate then coupled it to T, which put HDIV at 0.246 of VDD at slow_cold.
+XCH9 VDD HDIV cap_cmim w=26u l=26u
+XCH8 VDD HDIV cap_cmim w=26u l=26u
+XCH7 HDIV VSS cap_cmim w=26u l=26u
+XCH6 HDIV VSS cap_cmim w=26u l=26u
+XCH5 HDIV VSS cap_cmim w=26u l=26u
+XCH4 HDIV VSS cap_cmim w=26u l=26u
+XCH3 HDIV VSS cap_cmim w=26u l=26u
+XCH2 HDIV VSS cap_cmim w=26u l=26u
+XCH1 HDIV VSS cap_cmim w=26u l=26u
 
 * mirror load
 * 40 um2 each for the offset budget, small enough for A to settle in 1 us
@@ -64,7 +66,7 @@ XKB B VBN VSS VSS sg13_hv_nmos w=8u l=10u
 * wide enough to pull C near 0 V at every corner, so the skewed buffer reads it as low when hot
 XN2 C B VSS VSS sg13_hv_nmos w=4u l=1u
 * B clamp
-* The same length as XL2 and about one unit at B's balance, so B rests about 80 mV above it instead of near T,
+* The same length as XL2 and about one unit at B's balance, so B rests about 0.1 V above it instead of near T,
 * and a falling trip on a slow ramp no longer waits for nA to pull B down from there. It is off where C turns over.
 XCLB B B VSS VSS sg13_hv_nmos w=0.6u l=10u
 * two units of pull-up
