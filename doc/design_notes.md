@@ -392,12 +392,12 @@ below the 3.3 V rating of the hv devices.
 | bias stack | four diode-connected hv PMOS from VSTOR, each at VSTOR/4, so the stack current is subthreshold at 2.0 V and grows about 90 times by 2.85 V at typ. The error amplifier's tail is four times the stack current. |
 | error amplifier | PMOS pair comparing TAP with VREF, NMOS diode loads, and a current-mirror output stage that drives GATE with eight times the pair's current difference. |
 | shunt | a small hv NMOS from VSTOR with GATE on its gate, in series with an enable device driven by READY. |
-| supply ready | READY is pulled up by four times a quarter-unit copy of the reference current (VBN) and down by a pA device from the bottom of the sense divider, so the shunt path is open while the reference current is absent and VSTOR moves slowly. |
+| supply ready | HOLD is pulled up by the off-current of a wide PMOS and held at VSTOR through a 40 fF MIM, and pulled down by about sixteen units of the reference current (VBN). An inverter with a low threshold drives READY from it, so the shunt path stays off while the reference current is absent, however fast VSTOR rises. |
 
 The window has to absorb the spread of VREF as well as the limiter's own offset times 8.5, so the
-clamp is centred near 2.75 V rather than just under 3.0 V. The limiter takes 3.7 nA at 2.0 V at
-typ (`iq` bench, 87.9 nA with the limiter against 84.2 nA without, schematic), within its 5 nA
-share of the iq budget.
+clamp is centred near 2.75 V rather than just under 3.0 V. The limiter takes 3.3 nA at 2.0 V at
+typ (`clamp` bench, schematic), within its 5 nA share of the iq budget, and the whole monitor takes
+85.5 nA (`iq` bench, typ, schematic).
 
 The load switch is unchanged. Its drop at 100 uA is taken at each corner's falling trip plus 20 mV,
 reached from above, by the `header` bench, which also checks that VLOAD stays below 0.1 V across
@@ -409,14 +409,20 @@ Every figure is from the schematic, at each corner's own temperature.
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| VSTOR held against 10 uA | 2.715 V | 2.827 V | 2.793 V | `clamp` |
-| limiter current at VSTOR = 2.0 V | 3.7 nA | 0.1 nA | 66 nA | `clamp` |
-| VSTOR peak, 10 uA from 2.0 V into 16 pF | 2.95 V | 3.36 V | 2.87 V | `clamp` (printed only) |
+| VSTOR held against 10 uA | 2.716 V | 2.828 V | 2.794 V | `clamp` |
+| limiter current at VSTOR = 2.0 V | 3.3 nA | 0.07 nA | 53 nA | `clamp` |
+| VSTOR peak, 10 uA from 2.0 V into 16 pF | 2.95 V | 3.33 V | 2.87 V | `clamp` (printed only) |
+| harvest taken by the limiter, 0 to 2.9 V at 0.6 V/us, no reference | 1.9 % | 1.9 % | 5.1 % | `readyramp` |
+| highest READY in that rise | 40 mV | 50 mV | 27 mV | `readyramp` |
 | unloaded VSTOR peak after RF on | 2.703 V | not settled | 2.493 V | `unloaded` |
 | unloaded VSTOR settled | 2.700 V | not settled | 2.136 V | `unloaded` |
-| falling trip | 1.473 V | 1.513 V | 1.345 V | `header` |
-| header drop at 100 uA, falling trip plus 20 mV | 33.1 mV | 35.0 mV | 35.7 mV | `header` |
-| VLOAD below the falling trip, 1 Mohm | 0.3 uV | -1.2 uV | 118 uV | `header` |
+| falling trip | 1.444 V | 1.463 V | 1.491 V | `header` |
+| header drop at 100 uA, falling trip plus 20 mV | 34.2 mV | 36.9 mV | 30.7 mV | `header` |
+| VLOAD below the falling trip, 1 Mohm | 0.3 uV | -1.2 uV | 121 uV | `header` |
+
+The two unloaded rows come from the readiness circuit and comparator before the fixes below, and
+have not been run again. At fast_hot the readyramp figure is mostly the amplifier's own bias, which
+grows steeply with VSTOR by design, while READY stays at 27 mV.
 
 The first-cut diode chain cannot lift an unloaded VSTOR to the clamp at fast_hot. After the
 pump-up dip it settles at 2.14 V, because the monitor takes about 0.7 uA there (0.6 uA of it in the
@@ -469,23 +475,81 @@ the main part of the slow_cold peak (3.04 V at 4 uA, 3.18 V at 10 uA, from 2.4 V
 (4/1 um instead of 4/2 um) removed part of the kickback. A filter between VREF and the pair was
 not used, because its capacitor would load VREF at start-up.
 
-**Shunt path closed without the reference on a fast ramp (open).** READY is pulled up by a copy of
-the reference current and has no other pull-down than pA. When VSTOR rises at 0.6 V/us with VREF
-and VBN at 0 V (scratch testbench), the drain junction of the READY pull-up couples READY to 0.7
-to 0.95 V, the enable device half conducts, and the amplifier, which reads VREF = 0 as an
-overvoltage, drives GATE high. VSTOR is then held at 2.0 V (fast_hot) to 2.4 V (slow_cold) against
-10 uA. A 24 to 54 fF MIM from READY to VSS keeps READY below 0.3 to 0.5 V in that case, but the
-reference's unit current is only tens of pA at 1.2 V at slow_cold (and about 50 nA at fast_hot),
-so READY then no longer rises at slow_cold once the reference runs. The fix needs a reference
-current that is at least about 1 nA at slow_cold, or a readiness signal from the monitor's own
-supply-ready condition.
+**Shunt path closed without the reference on a fast ramp.** READY was pulled up by a copy of the
+reference current and had no other pull-down than pA. When VSTOR rose at 0.6 V/us with VREF and VBN
+at 0 V (scratch testbench), the drain junction of the READY pull-up coupled READY to 0.7 to 0.95 V,
+the enable device half conducted, and the amplifier, which reads VREF = 0 as an overvoltage, drove
+GATE high. VSTOR was then held at 2.0 V (fast_hot) to 2.4 V (slow_cold) against 10 uA. A 24 to 54 fF
+MIM from READY to VSS kept READY below 0.3 to 0.5 V, but the quarter-unit copy of the reference
+current is only tens of pA at 1.2 V at slow_cold, so READY then no longer rose once the reference ran.
+
+We turned the node around, as in the comparator's supply-ready latch. HOLD is high when the limiter is
+not ready. Its pull-up is the off-current of a wide PMOS, which needs no bias, and a 40 fF MIM to
+VSTOR makes it follow any rise while the bias is absent. About sixteen units of VBN pull it down once
+the reference runs, and READY is HOLD inverted. Once HOLD is low, the MIM can lift it by at most 0.85
+of a rise, which stays below the inverter's threshold, and the pull-down removes the rest. Neither
+state draws more than leakage, so the limiter takes 0.4 nA less at typ than before. The readiness stays
+inside the limiter, so the limiter has no new port and the `clamp` bench needs no comparator.
+
+The `readyramp` bench is the fast-ramp case: 10 uA into 16 pF from 0 V, VREF and VBN held at 0 V
+through 100 kohm, up to VSTOR = 2.9 V. With the old pull-up VSTOR never reaches 2.9 V at typ and
+fast_hot, and READY reaches 0.80 V at slow_cold. With HOLD, READY stays at or below 50 mV and the
+limiter takes 1.9 to 5.1 % of the harvest (Results). The first sizing failed on the same bench. A
+strong PMOS and weak NMOS in the inverter (threshold near 0.6 VDD) with 25 fF on HOLD let READY reach
+0.37 V at fast_hot, where HOLD followed only 0.68 of VSTOR because the 8/2.5 um pull-down's gate
+loaded it. A 2/0.6 um pull-down, a 40 fF MIM and a low-threshold inverter fixed it.
+
+**Header drop not taken at slow_cold.** At slow_cold the `header` bench took the falling trip at
+1.324 V on the 0.1 V/ms ramp down, but PG fell 220 us into the hold at 1.344 V, before the drop
+could be measured (schematic). The load is not involved, and two faults in the comparator add up.
+
+The first is delay. At the hold, HDIV was already 1.5 mV below VREF (0.3306 V against 0.3320 V),
+because the comparator's static falling point was 1.350 V, and the ramp read it 26.2 mV late. The
+tail is 20 units of 0.14 nA there (VBN 0.455 V at 1.34 V), so the first stage needed about 260 us to
+pull B from its rest near the tail node (1.0 V) down to about 0.4 V, where C turns over. In the hold,
+B fell at about 2 mV/us. The architecture gives the comparator 5 mV of delay at 0.1 V/ms.
+
+The second is the hysteresis tap. HDIV sat at 0.246 of VSTOR instead of 2/9, so the falling point
+was 1.350 V instead of 4.5 VREF = 1.494 V. With a MIM across each diode, HDIV had only 0.64 pF to
+the rails, and the gate of M1H (40 um2) couples it to the tail node T, which rises by about 0.7 V as
+the reference starts. After the 0 to 1.2 V step HDIV started at 0.219 of VSTOR and drifted to 0.265
+within 100 us. The hysteresis diodes carry only 0.6 pA at 0.14 V each at slow_cold, so they cannot
+restore the DC ratio within milliseconds, and the falling trip depended on the storage history. This
+also cost header margin, since the drop was taken about 0.15 V lower than at the intended trip.
+
+Two changes fix it:
+
+- A clamp diode on B (0.6/10 um, the same length as the mirror XL2) carries about one unit at B's
+  balance, so while PG is high B rests near 0.59 V instead of 1.0 V (slow_cold). It is off where C
+  turns over, so the trip itself does not move.
+- The nine hysteresis MIMs are placed two from VDD to HDIV and seven from HDIV to VSS. The ratio is
+  the same 2/9, HDIV now has 9 pF to the rails, and the gate coupling moves it 14 times less.
+
+On a scratch copy of the `header` deck at slow_cold, HDIV sits at 0.2246 of VSTOR and the ramp reads
+the falling point 14.8 mV late (schematic). The drop is taken at every corner (Results), the rising
+trip moved by 2 to 4 mV where we compared it (typ 27 C, slow_cold 0 C, fast_hot 70 C), and the
+hysteresis reads 167 to 213 mV over the three corners at 0, 27 and 70 C (`trip` bench, schematic).
+With PG low the clamp carries no current, and the whole monitor's iq at typ stays at 85.5 nA.
+
+Four other versions failed:
+
+| change | result |
+|---|---|
+| XN2 at 2/0.5 um instead of 4/1 um, less gate on B | delay 22.8 mV at slow_cold, and a false PG at VSTOR = 0.43 V at fast_hot 70 C (`trip` bench) |
+| a short clamp (0.3/2.25 um) with XN2 at 1/2 um | delay 7.9 mV at slow_cold, but at fast_hot the clamp held B at 0.45 V, 0.14 V below A. C, D and E settled mid-rail with both hysteresis switches half on, and PG followed VSTOR down to 1.0 V (`header` bench) |
+| the same clamp with XN2 at 2/0.5 um | the same mid-rail state at fast_hot |
+| the split MIMs with the short clamp and XN2 at 1/2 um | while D fell and E rose, both A-side switches were off for about 10 us, A lost its current and B returned high, so PG fell, rose again and fell for good 100 us later (slow_cold). With the 0.6/10 um clamp B cannot return that far, and PG falls once |
+
+The remaining delay comes from the first stage's current, 20 units of a reference unit that falls
+from 0.82 nA at 2.0 V to 0.14 nA at 1.34 V at slow_cold. It leaves about 5 mV of the header's 20 mV
+at slow_cold, and a reference whose unit current holds up at low VSTOR would widen it.
 
 ## Whole circuit and sign-off runs
 
 **Header bench fails at slow_cold after the merge.** With the repaired comparator in, the `header` bench
 at slow_cold found PG already low when VSTOR was held at the ramp's falling trip plus 20 mV (first
 clean-clone run, schematic), so the drop was not taken. The limiter's own runs, made with the first
-cut's comparator, took it at 35.0 mV. The cause has not been looked at yet; the rows stay pending.
+cut's comparator, took it at 35.0 mV. The cause and the fix are under Limiter and load switch.
 
 **Trip runs at a 0.5 us step ceiling.** The ceiling was the first cut's cure for the solver stops. With
 the charge tolerance at 1e-17 C the cause is gone, and at typ 27 C a 5 us ceiling gives the same rising
