@@ -527,7 +527,7 @@ Two changes fix it:
 
 On a scratch copy of the `header` deck at slow_cold, HDIV sits at 0.2246 of VSTOR and the ramp reads
 the falling point 14.8 mV late (schematic). The drop is taken at every corner (Results), the rising
-trip moved by 2 to 4 mV where we compared it (typ 27 C, slow_cold 0 C, fast_hot 70 C), and the
+trip moved up by 2 to 5 mV where we compared it (typ 27 C, slow_cold 0 C, fast_hot 70 C), and the
 hysteresis reads 167 to 213 mV over the three corners at 0, 27 and 70 C (`trip` bench, schematic).
 With PG low the clamp carries no current, and the whole monitor's iq at typ stays at 85.5 nA.
 
