@@ -3,8 +3,8 @@
 Each settled run presets the chain's string nodes to their shares of an estimated
 VOUT and each main gate net one node step below its cathode, simulates 200-cycle
 windows, and fits the window means of V(VOUT)^2 with an exponential. A run whose
-last mean lies more than 0.25 % from the fitted final value is restarted with
-every node preset to its own extrapolated final value.
+last mean lies more than 0.25 % from the fitted final value is continued by a new
+run with every node preset to its mean over the last window.
 """
 
 import argparse
@@ -135,17 +135,27 @@ def fit_output(centres, means, label):
     return final
 
 
+def fitted_windows(means, run):
+    """Window slice that a run's settling fit uses.
+
+    The first run starts with the chain redistributing charge between its stages, so
+    only the tail after the last turn is fitted. A later run starts from window means,
+    without the board's reactive state or the nodes' RF swing, and loses a few mV in its
+    first window, so that window is left out.
+    """
+    return slice(monotonic_tail(means), None) if run == 1 else slice(1, None)
+
+
 def settled(folder, dbm, string, gates, vout_guess):
     """Run until settled; return a dict of figures of the last run.
 
     Each restart presets every net, gate nets included, to its own mean over the last
-    window, so the runs continue one another and their window means are fitted together.
+    window, so the runs continue one another. Each run is fitted on its own, because a
+    restart dips and recovers, and a fit across runs reads that as a slow tail.
     """
     preset = first_preset(string, gates, vout_guess)
     label = f"{dbm:g} dBm"
     history = []
-    all_centres, all_means = [], []
-    elapsed = 0.0
     for run in range(1, RUNS + 1):
         run_folder = folder / f"run{run}"
         windows = FIRST_WINDOWS if run == 1 else WINDOWS
@@ -161,11 +171,8 @@ def settled(folder, dbm, string, gates, vout_guess):
 
         time, vout = out["time"], out["v(vout)"]
         centres, means = pce.window_means(time, vout ** 2, PERIOD)
-        keep = slice(monotonic_tail(means), None) if run == 1 else slice(None)
-        all_centres.extend(centres[keep] + elapsed)
-        all_means.extend(means[keep])
-        elapsed += time[-1]
-        final = fit_output(np.array(all_centres), np.array(all_means), f"run {run} at {label}")
+        keep = fitted_windows(means, run)
+        final = fit_output(centres[keep], means[keep], f"run {run} at {label}")
         gap = pce.settled_gap(means, final)
         history.append(gap)
         print(f"run {run} at {label}: last mean {np.sqrt(means[-1]):.4f} V, "

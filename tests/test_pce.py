@@ -150,3 +150,25 @@ def test_gate_drive_at_forward_and_reverse_peaks():
     forward, reverse = charges(time, magnitude, np.full_like(time, 1.0), cathode)
     assert forward == pytest.approx(1e-6 * PERIOD / np.pi, rel=1e-3)
     assert reverse == pytest.approx(1e-8 * PERIOD / np.pi, rel=1e-3)
+
+
+def test_restart_dip_is_left_out_of_the_fit(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def output(time):
+        # first run still climbing on a slow tail, later runs dip for 0.2 us after the restart
+        if time[-1] > 3e-6:
+            return 2.0 + 0.006 * (1 - np.exp(-time / 20e-6))
+        return 2.0 - 0.005 * np.exp(-time / 0.05e-6)
+
+    monkeypatch.setattr(bench, "simulate", fake_simulate(output))
+    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+    assert figures["runs"] == 2
+    assert figures["vout"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_fitted_windows():
+    means = np.array([1.0, 0.9, 0.8, 0.85, 0.9, 0.92, 0.93])
+    assert bench.fitted_windows(means, 1) == slice(2, None)
+    assert bench.fitted_windows(means, 2) == slice(1, None)
