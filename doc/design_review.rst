@@ -57,8 +57,9 @@ says why none does yet.
        bottom-plate estimate is carried as ``cparasitic`` in the schematic,
        and the L-section is chosen again on the extracted rectifier.
      - ``pce`` bench prints Rp and Cp from the fundamentals at RF and runs
-       on the extracted rectifier. The board has not been chosen again on
-       it, and the extracted chain collapses at -15 dBm (``signoff/pending``).
+       on the extracted rectifier. The board was chosen again on the
+       extracted chain, whose Cp is 404 fF with the pad, so the loaded Q is
+       18, over the budget of 8 (design notes, Rectifier layout).
    * - 5
      - The start-up budget leaves out the chain's own capacitance, which rides
        up with VSTOR, and a nA divider lags a fast storage ramp. At slow_cold
@@ -178,3 +179,65 @@ PG and the load release; they are the last three rows.
        checks the header's drop and its turn-off.
      - ``startup`` bench (own rows load_before_pg and load_after_pg);
        ``header`` bench
+
+Cases of the corner and layout work
+-----------------------------------
+
+These cases came up while the chain was made adaptive, the monitor repaired
+and the rectifier drawn. Each was found in a run, and the runs named are the
+ones that cover it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D
+     - Trip, testmode and startup runs stopped with 'timestep too small' at the
+       PG edge (4 of 9 trip runs, 23 of 50 mismatch samples).
+     - high
+     - The comparator's fF logic nodes were below the default charge
+       tolerance; the monitor decks set ``chgtol=1e-17``, and D and E carry
+       40 fF.
+     - ``trip`` (all corners, 0/27/70 C, 50 samples), ``testmode``,
+       ``supply_ready``, ``reframp``
+   * - E
+     - Hysteresis of 313 mV at fast_hot 70 C, set by the thermal voltage of a
+       pair in moderate inversion.
+     - medium
+     - While PG is high the comparator reads a 2/9 tap (HDIV) instead of VDIV,
+       so the hysteresis is VREF/2.
+     - ``trip`` bench (row hysteresis at 0/27/70 C)
+   * - F
+     - Test trip 33 to 270 mV early when cold, because the DIV buffer's gate
+       charge lands on VDIV as TEST turns it on.
+     - high
+     - A test-mode divider, eight times stronger, holds VDIV while TEST is
+       high (reviewed as a change to the plan, case H).
+     - ``testmode`` bench (row test_trip at 0/27/70 C)
+   * - G
+     - The extracted chain collapsed at -15 dBm on the board tuned on the
+       schematic, because the layout adds 169 fF at RF.
+     - high
+     - The L-section is chosen on the extracted chain from Rp and Cp read with
+       RF at its working amplitude.
+     - ``pce`` bench on the extracted rectifier; ``benches/board.spice``
+   * - I
+     - The kit's extraction leaves out the n-well to substrate junction. The
+       wells of the odd nodes put about 190 fF more at RF, and with them the
+       chain collapses on the board.
+     - high
+     - Open: tighter wells, or wells off the RF-coupled nodes.
+     - scratch runs with the kit's junction model (design notes);
+       ``signoff/pending`` (well_junctions)
+   * - J
+     - Each gate net is held by a few nA against its MIM's displacement current
+       and the main device's gate leakage, so its level moves by tens of mV
+       with the solver's step.
+     - medium
+     - Open: a stiffer hold costs current at fast_hot.
+     - scratch runs at 80 to 640 steps per RF cycle (design notes)

@@ -208,7 +208,13 @@ tail copies twenty times that. On a patched copy of the tree with this change an
 reference, `reframp` reads 0.82 to 1.40 us of lag and 2.9 to 4.6 mV of VREF excursion at the three
 corners and three temperatures, and `trip`, `supply_ready`, `refstart`, `reflevel` and `iq` pass
 as above (schematic). The test trip at slow_cold 0 C becomes -393 mV instead of -270 mV, though,
-and -17.1 mV at typ 0 C. The comparator is not changed here.
+and -17.1 mV at typ 0 C, because the comparator adds gate charge to VDIV faster on the test ramp.
+
+**Tail that grows with the ramp, taken.** With the test divider holding VDIV in test mode (Test path,
+below), the MIM from PBC to VSS no longer costs the test trip, so the comparator now has it. With the
+reference, test path and comparator changes merged, `reframp` reads 0.81 to 1.41 us of lag and 2.9 to
+4.6 mV of VREF excursion over the three corners at 0, 27 and 70 C, and `testmode` reads -9.5 to +6.6 mV
+at slow_cold and typ (schematic, `signoff sim` of each corner).
 
 ## Test path
 
