@@ -8,7 +8,7 @@ XNB PBC VBN VSS VSS sg13_hv_nmos w=2u l=10u
 * unit PMOS for the tail and second-stage mirrors
 XPD PBC PBC VDD VDD sg13_hv_pmos w=1u l=10u
 * PBC lags a rising supply, so the tail and second stage carry more only while VDD ramps
-XCPBC PBC VSS cap_cmim w=6u l=6u
+XCPBC PBC VSS cap_cmim w=8u l=8u
 
 * tail
 * twenty units, sets the fast-ramp delay

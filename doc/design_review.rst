@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had only the
+The plan was reviewed once before design work, in a review that had only the
 specification and the plan. Each finding below was worked through by hand
 calculation from the PDK's numbers, and the plan was changed before any circuit
 was drawn. The last column names the test or run that covers the finding, or
@@ -241,3 +241,62 @@ ones that cover it now.
      - medium
      - Open: a stiffer hold costs current at fast_hot.
      - scratch runs at 80 to 640 steps per RF cycle (design notes)
+
+Review of the test divider
+--------------------------
+
+Case F changed the plan by adding a leaf, so it had a review of its own. The
+review was given only the specification, the plan and the new cells, and it
+simulated them with its own decks (schematic, the kit's corner libraries and
+mismatch). It found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In test mode the tap takes 8/9 of its conductance from the test divider,
+       so the pads follow only about 1/9 of the main divider's own error and
+       the test divider's mismatch goes straight into the reading. With one
+       die's mismatch at typ, test minus normal trip has a sigma of 11.5 mV
+       (9.1 mV before the change) and 1 of 30 samples lies beyond 25 mV.
+     - medium
+     - Open. Joining the test divider only over the low part of the ramp, or
+       removing the buffer's input charge at its source, would restore the
+       tracking.
+     - the review's same-die mismatch decks (30 seeds at typ, 50 seeds of the
+       divider pair at three corners); ``signoff/pending`` (test_mode_tracking)
+   * - H2
+     - TEST raised with VSTOR already up kicks VDIV by 45 to 64 mV, and at
+       slow_cold 0 C with VSTOR 40 mV below the trip PG asserts falsely and
+       stays high through the hysteresis. The change shortens the recovery
+       (190 us against 1416 us) but does not remove the kick.
+     - low
+     - The datasheet must ask for TEST to be tied to VSTOR before VSTOR rises,
+       as the ``testmode`` bench does.
+     - the review's TEST step deck; the datasheet is not written yet
+   * - H3
+     - TEST released with VSTOR up dips VDIV by about 30 mV, which takes 2 to
+       4 ms to recover at slow_cold, with or without the change.
+     - low
+     - The datasheet must ask for VSTOR to return to 0 V, or a wait of 4 ms,
+       after test mode.
+     - the review's TEST step deck
+   * - H4
+     - Test-mode supply current rises about ninefold, to 18.5 uA at 3.0 V at
+       typ and 98 uA at fast_hot 70 C, which the tester supplies.
+     - information
+     - The datasheet gives the test-mode current.
+     - the review's supply current deck
+
+The review found no fault in the normal-mode leakage into VDIV (at most
+2.3 fA through the tap switch over five process corners and 0 to 70 C), the
+quiescent current (20 pA at fast_hot 70 C from the test divider), the hv
+rating (at most 3.0 V on any device) or the start-up with TEST left open.
+Nothing drawn or extracted, and no whole-circuit run with RF, was part of the
+review.

@@ -211,10 +211,11 @@ as above (schematic). The test trip at slow_cold 0 C becomes -393 mV instead of 
 and -17.1 mV at typ 0 C, because the comparator adds gate charge to VDIV faster on the test ramp.
 
 **Tail that grows with the ramp, taken.** With the test divider holding VDIV in test mode (Test path,
-below), the MIM from PBC to VSS no longer costs the test trip, so the comparator now has it. With the
-reference, test path and comparator changes merged, `reframp` reads 0.81 to 1.41 us of lag and 2.9 to
-4.6 mV of VREF excursion over the three corners at 0, 27 and 70 C, and `testmode` reads -9.5 to +6.6 mV
-at slow_cold and typ (schematic, `signoff sim` of each corner).
+below), the MIM from PBC to VSS no longer costs the test trip, so the comparator now has it. The B
+clamp that the header needed (Limiter and load switch) slows B's rise near 0.6 V, and with it the 6 x 6
+um MIM left 1.57 us of lag at typ 0 C and 1.61 us at fast_hot 0 C. An 8 x 8 um MIM (about 96 fF) gives
+0.85 to 1.34 us of lag and 1.7 to 3.1 mV of VREF excursion over the three corners at 0, 27 and 70 C
+(`reframp`, schematic, `signoff sim` of each corner).
 
 ## Test path
 
