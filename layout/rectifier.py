@@ -1,7 +1,7 @@
 # Rectifier chain layout from the PDK's SG13_dev PCells: klayout -zz -r layout/rectifier.py
 #
 # Coupling caps sit in the top row on a merged Metal5 RF trunk, storage caps in the bottom row on a
-# merged Metal5 VSS trunk, and the devices between them, one column and one n-well per main device.
+# merged Metal5 VSS trunk, and the devices between them, one column per main device.
 # Odd chain nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel
 # below, and Metal4 drops join device pins to their tracks.
 
@@ -10,6 +10,7 @@ import os
 import pya
 
 OUT = os.environ.get("RECTIFIER_GDS", "build/gds/rectifier.gds")
+WELLS = os.path.splitext(OUT)[0] + "_wells.spice"
 
 STAGES = 6
 STAGE_PITCH = 48.0
@@ -117,6 +118,7 @@ def mos(device, x, y, flip):
     if device["kind"] == "pmosHV":
         box(THICKOX, x - 0.62, yy(-0.9), x + strips[-1] - x + 0.85, yy(w + 0.9))
     return {
+        "active": pya.DBox(x, yy(0.0), strips[-1] + 0.23, yy(w)),
         "gate": (gates[0] + l / 2, yy(-0.4)),
         "odd": (strips[1] + 0.08, yy(w + 0.33)),
         "even": (strips[-1] + 0.08, yy(middle)),
@@ -139,6 +141,12 @@ def channel(net):
 
 
 drops = {}
+wells = []
+
+
+def well(net, x1, y1, x2, y2):
+    box(NWELL, x1, y1, x2, y2)
+    wells.append((net, pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
 
 def drop(net, x, y_from, bottom):
@@ -156,7 +164,7 @@ def drop(net, x, y_from, bottom):
 
 
 # one column per main device: the main device, its well tap and, on inner devices, the auxiliary,
-# the gate-net divider and the gate cap, all in the n-well on the cathode
+# the gate-net divider and the gate cap; every well of the column is on the cathode
 def column(k):
     stage = (k - 1) // 2
     x = stage * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
@@ -178,7 +186,8 @@ def column(k):
     box(METAL1, odd_x, odd_y - 0.13, pins["right"] + 1.35, odd_y + 0.13)
     drop(cathode, pins["right"] + 1.0, odd_y, "Metal1")
     tap_y = pins["top"] + sign * 0.3
-    place(pcell("ntap1", w="1u", l="1u"), odd_x - 0.08, tap_y if not flip else tap_y - 1.0)
+    tap = pya.DBox(odd_x - 0.08, tap_y, odd_x + 0.92, tap_y + sign * 1.0)
+    place(pcell("ntap1", w="1u", l="1u"), tap.left, tap.bottom)
     box(METAL1, odd_x - 0.08, pins["top"], odd_x + 0.92, tap_y + sign * 0.4)
 
     # anode strips
@@ -191,7 +200,6 @@ def column(k):
     box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
     if not inner:
         drop(cathode, x - 1.0, gate_y, "Metal1")
-        well_right, well_far = pins["right"], abs(tap_y + sign * 1.0 - base)
     else:
         gate_pins = [(x - 1.0, gate_y, "Metal1")]
         left = x + 7.0
@@ -245,14 +253,32 @@ def column(k):
         box(METAL5, cap_x + GATE_CAP / 2, tab_y - 0.35, lanes[4] + 0.35, tab_y + 0.35)
         stack("Metal4", "Metal5", lanes[4], tab_y)
         drop(cathode, lanes[4], tab_y, "Metal4")
-        well_right = upper["right"]
-        well_far = max(abs(tap_y + sign * 1.0 - base), abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5)
 
-    # own n-well around the column's devices and taps
-    margin = 0.62 if device["kind"] == "pmosHV" else 0.31
-    near = yy(2.0 - margin - 0.6)
-    far = base + sign * (well_far + margin)
-    box(NWELL, x - margin, near, well_right + 0.07 + margin, far)
+        # small devices in tight wells of their own, each tapped on its left; a Metal1 spine joins
+        # the three taps and meets the cathode at the auxiliary's gate
+        taps = []
+        for small in (aux, lower, upper):
+            centre = small["active"].center().y
+            small_tap = pya.DBox(left - 0.5 - 1.0, centre - 0.5, left - 0.5, centre + 0.5)
+            place(pcell("ntap1", w="1u", l="1u"), small_tap.left, small_tap.bottom)
+            well(cathode, *tight(small["active"], 0.31, small_tap, 0.24))
+            taps.append(small_tap)
+        spine_x = (taps[0].left + 0.08, taps[0].right - 0.08)
+        ends = [aux["gate"][1] - 0.13, aux["gate"][1] + 0.13] + [edge for t in taps for edge in (t.bottom + 0.03, t.top - 0.03)]
+        box(METAL1, spine_x[0], min(ends), spine_x[1], max(ends))
+        box(METAL1, spine_x[0], aux["gate"][1] - 0.13, aux["gate"][0], aux["gate"][1] + 0.13)
+
+    # main device's own n-well, around its channel and tap
+    if device["kind"] == "pmosHV":
+        well(cathode, *tight(pins["active"], 0.62, tap, 0.62))
+    else:
+        well(cathode, *tight(pins["active"], 0.31, tap, 0.24))
+
+
+def tight(active, margin, tap, tap_margin):
+    """Smallest rectangle that encloses a device's active area and its tap by the NWell rules."""
+    grown = active.enlarged(margin, margin) + tap.enlarged(tap_margin, tap_margin)
+    return grown.left, grown.bottom, grown.right, grown.top
 
 
 def pins_height(device):
@@ -300,5 +326,34 @@ label(67, "RF", 1.0, COUPLING_Y + COUPLING + 2.0)
 label(67, "VSS", 1.0, STORAGE_Y - 2.0)
 label(30, "VOUT", max(drops["VOUT"]), channel("VOUT"))
 
+
+def well_junctions():
+    """One ddnwpsub line per merged n-well, with the rectangle of the same area and edge.
+
+    The extraction leaves out the n-well to substrate junction and the MOS models do not carry it,
+    so benches that need it add these lines inside the extracted subcircuit.
+    """
+    merged = pya.Region(top.begin_shapes_rec(NWELL)).merged()
+    lines = ["* n-well to substrate junctions of the drawn rectifier, generated by layout/rectifier.py",
+             "* each line ends with the drawn area in um2 and edge in um"]
+    count = {}
+    for polygon in sorted(merged.each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom)):
+        shape = polygon.to_dtype(layout.dbu)
+        nets = {net for net, drawn in wells if shape.inside(drawn.center())}
+        if len(nets) != 1:
+            raise RuntimeError(f"n-well at {shape.bbox()} belongs to {sorted(nets) or 'no drawn well'}")
+        net = nets.pop()
+        area, edge = shape.area(), shape.perimeter()
+        # a rectangle of the same area and half-perimeter feeds the model's ab and pb exactly
+        half = edge / 2
+        side = (half - (half * half - 4 * area) ** 0.5) / 2
+        count[net] = count.get(net, 0) + 1
+        lines.append(f"XW{net}_{count[net]} {net} VSS ddnwpsub w={side:.4f}u l={half - side:.4f}u"
+                     f" $ {area:.2f} {edge:.2f}")
+    return "\n".join(lines) + "\n"
+
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
+with open(WELLS, "w") as handle:
+    handle.write(well_junctions())
