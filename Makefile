@@ -31,7 +31,7 @@ run:
 soa:
 	signoff sim signoff/smidgen-wake.toml soa --corner typ --samples 0
 
-# rectifier GDS from the PDK's PCells; built, never committed
+# rectifier GDS from the PDK's PCells, and beside it the list of its n-well junctions; built, never committed
 layout: build/gds/rectifier.gds
 
 build/gds/rectifier.gds: layout/rectifier.py
