@@ -570,9 +570,10 @@ The kit's extraction rules give no capacitance from the n-well to the substrate 
 capacitance is marked as still to be done), and the MOS models do not carry that junction either, so
 neither the schematic nor the extracted netlist sees it. By the kit's model of the n-well to substrate
 junction (the outer diode of its isolation box, 70 aF/um2 and about 0.47 fF/um of edge at zero bias)
-each inner well holds about 63 fF at 0 V and 37 fF at 1 V. The wells of the odd nodes follow RF, so
-together with the small well of n1 they put about 190 fF at RF. We added one such diode per drawn well to
-the extracted netlist in scratch runs at typ (80 steps per cycle):
+each inner well holds about 63 fF at 0 V and 44 fF at 1 V, and the model's corner term adds 5.6 fF
+and 4.0 fF. The wells of the odd nodes follow RF, so together with the small well of n1 they put about
+190 fF at RF. We added one such diode per drawn well to the extracted netlist in scratch runs at typ
+(80 steps per cycle):
 
 | netlist | RF at 0.478 V: Rp, Cp, VOUT | on the board, 2.5 us from a 2.5 V preset |
 |---|---|---|
@@ -583,8 +584,74 @@ the extracted netlist in scratch runs at typ (80 steps per cycle):
 With the wells as drawn the chain collapses on the board, and an L-section for 24.7 k and 616 fF would
 have a loaded Q of 87 and pass 18 % of the power to the chain. Moving the wells of the odd devices to the
 next even node takes them off RF, but the odd devices then see one to two node steps of body bias and
-the chain delivers far less at the same drive. Smaller wells, one per device and drawn tight, would
-cut the junction to about a third. This is open.
+the chain delivers far less at the same drive. Wells drawn tight, one per device, were tried next
+("Tight wells" below).
+
+**Tight wells.** Every PMOS of the chain now sits in a well of its own, still on its cathode. The main
+device's well encloses its channel by 0.31 um (0.62 um for the hv blocker) and its tap by 0.24 um. The
+auxiliary and the two divider devices each get a well with the same margins and a 1 by 1 um tap on the
+left, and a Metal1 spine joins the three taps and meets the cathode at the auxiliary's gate. No well
+moved to another net, and `signoff run signoff/rectifier.toml` passes DRC, LVS, the leakage row and its
+planted fault at the same 28,344 um2. The script also writes `build/gds/rectifier_wells.spice` beside the
+GDS, one `ddnwpsub` from each merged well to VSS with a rectangle of the same area and edge.
+
+The figures below are the kit's junction terms evaluated on the drawn wells, not a simulation: 70.1 aF/um2
+of area (mj 0.387, vj 0.336), 0.471 fF/um of edge (mjsw 0.284, php 0.637), and a corner term that adds
+5.6 fF at 0 V to every well whatever its size.
+
+| node | wells | area | edge | area and edge terms at 0 V / 1 V | corner terms at 0 V / 1 V |
+|---|---|---|---|---|---|
+| n1, before | 1 | 25.5 um2 | 30.2 um | 16.0 / 11.9 fF | 5.6 / 4.0 fF |
+| n1, tight | 1 | 26.2 um2 | 28.9 um | 15.4 / 11.5 fF | 5.6 / 4.0 fF |
+| each of n2 to n11, before | 1 | 372.0 um2 | 78.2 um | 63.0 / 43.5 fF | 5.6 / 4.0 fF |
+| each of n2 to n11, tight | 4 | 60.6 um2 | 77.5 um | 40.8 / 30.4 fF | 22.5 / 16.2 fF |
+| VOUT, before | 1 | 133.8 um2 | 46.9 um | 31.5 / 22.4 fF | 5.6 / 4.0 fF |
+| VOUT, tight | 1 | 127.9 um2 | 45.7 um | 30.5 / 21.7 fF | 5.6 / 4.0 fF |
+
+The area falls by 84 % but the edge by only 1 %, because the small devices are long and narrow, and each
+new well brings its own tap and its own corner term. With every term counted, an inner node holds 47.5 fF
+at 1 V before and 46.6 fF with the tight wells, so the tight wells take almost nothing off RF.
+
+The `rfload` bench measures what RF sees. It drives the pin from a 0.478 V sine at 915 MHz through 1 ohm
+(no board), starts from the pce bench's preset with 1 Mohm on VOUT, and reads Rp and Cp from the
+fundamentals over the last ten RF cycles of 1.5 us at 80 steps per cycle. Cp includes the 50 fF pad. The
+figures come from the extracted netlist plus the kit's junction model, one instance per well. The "before"
+runs use the extraction and well list of the layout before this change, with the same script.
+
+| corner | wells | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|---|
+| typ | none (extraction alone) | 7.58 k | 420 fF | 2.243 V | 18.3 |
+| typ | before | 12.00 k | 625 fF | 2.032 V | 43.1 |
+| typ | tight | 12.08 k | 636 fF | 2.004 V | 44.1 |
+| slow_cold | before | 39.87 k | 630 fF | 1.623 V | 144.4 |
+| slow_cold | tight | 42.79 k | 642 fF | 1.597 V | 158.0 |
+| fast_hot | before | 1.75 k | 616 fF | 2.575 V | 6.2 |
+| fast_hot | tight | 1.72 k | 631 fF | 2.531 V | 6.2 |
+
+The wells add about 210 fF at RF, and the tight wells 11 to 15 fF more than one well per column,
+which is the extra corner terms. The loaded Q stays far above the budget's 8 at typ and slow_cold. It
+meets 8 at fast_hot only because Rp is low there, where the reverse path is open (Rectifier, "Chain
+collapses at fast_hot"), which is no gain. Note that the earlier scratch run with the wells as drawn
+read 24.7 k and 2.412 V at typ, and we could not repeat it. Without the change to the junction model
+described next, the same run stops within 20 ns.
+
+A smaller RF load needs less edge rather than less area. As an estimate only, we ran the same bench at
+typ with a list of one well of 6.2 by 12.3 um per inner column, as if the main device's well were widened
+to take the three small devices beside its channel with the long divider device turned upright. This
+is not drawn. It gave 9.46 k, 527 fF and a loaded Q
+of 28.7. This is still well above 8, so the wells alone cannot bring the match within budget.
+
+**Junction model stops the run.** With the wells added, the rfload run stopped with 'timestep too small'
+at 18.3 ns at typ, on an RF trough. A single `ddnwpsub` driven by a sine reproduces it. In forward bias
+past fcs times php, ngspice charges a diode's sidewall with the F1 coefficient of the area term. The kit's
+corner term has no area capacitance (so ngspice's defaults mj 0.5 and vj 1 apply), and its charge jumps
+from 1.54 fC to 3.29 fC between 0.25 and 0.26 V of forward bias while its capacitance stays smooth. The
+area term's own sidewall jumps by 1.9 fC at 0.32 V. The well of n1 swings to -0.35 V at typ, because n1
+swings 0.48 V about 0.2 V. The bench now sets fcs to 0.9 on both capacitance terms of every well with
+`altermod` before the transient. That moves the switch to the linear extension out to 0.46 V (corner)
+and 0.57 V (area), and the depletion charge below those points is unchanged. The bench prints the
+coefficients back and checks them, and it fails when any well goes more than 0.459 V forward, where the
+model's charge could jump again.
 
 **Gate-net level resolved only to tens of millivolts.** The gate nets settle through their dividers with
 a time constant near 1 us at typ, and their level depends on the simulator's settings by more than the
