@@ -1,10 +1,4 @@
-"""Load that the drawn rectifier puts on RF, with the n-well junctions added to the extraction.
-
-The kit's extraction leaves out the n-well to substrate junction, so the layout script lists one
-ddnwpsub per drawn well and we put those lines into a copy of the extracted subcircuit. RF is driven
-at the chain's working amplitude without the board, and Rp and Cp come from the fundamentals of
-V(RF) and I(RF) over the last ten cycles.
-"""
+"""RF load of the drawn rectifier with the n-well junctions that its extraction leaves out."""
 
 import argparse
 import os
@@ -87,10 +81,12 @@ def check_sidewall_fix(log):
 
 def check_forward(nodes, wells):
     """Fail where a well is forward-biased past the point where the model's charge is continuous."""
-    nets = {line.split()[1].lower() for line in wells} - {"vss"}
+    nets = {line.split()[1].lower() for line in wells} - {"vss", "vout"}
     for net in sorted(nets):
         column = f"v(xdut.{net})"
-        if column in nodes and nodes[column].min() < -FORWARD_LIMIT:
+        if column not in nodes:
+            raise BenchError(f"the well of {net} sits on no net that the run saved")
+        if nodes[column].min() < -FORWARD_LIMIT:
             raise BenchError(f"the well of {net} reaches {nodes[column].min():.3f} V, past the "
                              f"{-FORWARD_LIMIT:.3f} V up to which the junction model's charge is continuous")
 
@@ -118,7 +114,7 @@ save v(vout) v(rf) i(vsense) {" ".join(f"v(xdut.{node})" for node in inner)}
 {sidewall_fix(wells)}
 tran {step:.4g} {STOP:.6g} 0 {step:.4g}
 wrdata out.txt v(vout) v(rf) i(vsense)
-wrdata first.txt {" ".join(f"v(xdut.{node})" for node in inner)}
+wrdata nodes.txt {" ".join(f"v(xdut.{node})" for node in inner)}
 .endc
 .end
 """
@@ -138,19 +134,19 @@ def load_figures(time, voltage, current, vout, cycles=CYCLES):
     }
 
 
-def run(folder, netlist, wells):
+def run(folder, netlist, well_list):
     folder.mkdir(parents=True, exist_ok=True)
     string = main_string(netlist)
     gates = gate_nets(netlist)
     patched = folder / "rectifier_wells.spice"
-    wells = well_lines(wells)
+    wells = well_lines(well_list)
     patched.write_text(with_wells(netlist, wells))
     preset = first_preset(string, gates, np.sqrt(0.2 * available_watts(-15.0) * LOAD))
     simulate(folder / "rfload", deck(patched, preset, wells))
     check_sidewall_fix((folder / "rfload" / "run.log").read_text(errors="replace"))
     try:
         out = read_table(folder / "rfload" / "out.txt", ["time", "v(vout)", "v(rf)", "i(vsense)"])
-        nodes = read_table(folder / "rfload" / "first.txt")
+        nodes = read_table(folder / "rfload" / "nodes.txt")
     except WaveformError as error:
         raise BenchError(str(error)) from None
     first = {node: nodes[f"v(xdut.{node})"][0] for node in preset if node != "vout"}

@@ -119,3 +119,5 @@ def test_well_forward_past_the_model_fails():
     bad = dict(good, **{"v(xdut.n1)": np.array([0.2, -0.47])})
     with pytest.raises(BenchError, match="well of n1"):
         rfload.check_forward(bad, wells)
+    with pytest.raises(BenchError, match="no net"):
+        rfload.check_forward({"v(xdut.n1)": np.array([0.2])}, wells)
