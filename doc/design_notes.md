@@ -615,20 +615,24 @@ at 1 V before and 46.6 fF with the tight wells, so the tight wells take almost n
 The `rfload` bench measures what RF sees. It drives the pin from a 0.478 V sine at 915 MHz through 1 ohm
 (no board), starts from the pce bench's preset with 1 Mohm on VOUT, and reads Rp and Cp from the
 fundamentals over the last ten RF cycles of 1.5 us at 80 steps per cycle. Cp includes the 50 fF pad. The
-figures come from the extracted netlist plus the kit's junction model, one instance per well. The "before"
-runs use the extraction and well list of the layout before this change, with the same script.
+figures come from the extracted netlist plus the kit's junction model, one instance per well. The rows
+with tight wells are `signoff sim` runs of the bench. The other rows ran the same script by hand with the
+same corner headers, on the extraction and well list of the layout before this change ("before"), or on
+the present extraction with a list whose only junction sits from VSS to VSS ("none").
 
 | corner | wells | Rp | Cp | VOUT at 1.5 us | loaded Q |
 |---|---|---|---|---|---|
 | typ | none (extraction alone) | 7.58 k | 420 fF | 2.243 V | 18.3 |
 | typ | before | 12.00 k | 625 fF | 2.032 V | 43.1 |
 | typ | tight | 12.08 k | 636 fF | 2.004 V | 44.1 |
+| slow_cold | none (extraction alone) | 26.50 k | 428 fF | 1.710 V | 65.2 |
 | slow_cold | before | 39.87 k | 630 fF | 1.623 V | 144.4 |
 | slow_cold | tight | 42.79 k | 642 fF | 1.597 V | 158.0 |
+| fast_hot | none (extraction alone) | 1.33 k | 428 fF | 2.647 V | 3.3 |
 | fast_hot | before | 1.75 k | 616 fF | 2.575 V | 6.2 |
 | fast_hot | tight | 1.72 k | 631 fF | 2.531 V | 6.2 |
 
-The wells add about 210 fF at RF, and the tight wells 11 to 15 fF more than one well per column,
+The wells add 190 to 215 fF at RF, and the tight wells 11 to 15 fF more than one well per column,
 which is the extra corner terms. The loaded Q stays far above the budget's 8 at typ and slow_cold. It
 meets 8 at fast_hot only because Rp is low there, where the reverse path is open (Rectifier, "Chain
 collapses at fast_hot"), which is no gain. Note that the earlier scratch run with the wells as drawn
