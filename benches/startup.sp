@@ -22,10 +22,10 @@ Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 RLOAD vload 0 1meg
 
-* Up to 15 us of RF. The run pauses once PG passes 1.0 V and ends 3 us later, so a passing corner
+* Up to 15 us of RF. The run pauses once PG passes 1.0 V and ends 1 us later, so a passing corner
 * costs no more than it needs; the post script judges the assertion itself. The whole circuit costs
-* about two minutes of CPU per microsecond of RF, so a corner whose PG is later than 15 us is reported
-* as never asserting rather than run for another half hour.
+* about 80 s of CPU per microsecond of RF, so a corner whose PG is later than 15 us is reported as
+* never asserting rather than run for another half hour.
 .options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
@@ -35,7 +35,7 @@ stop when v(pg) > 1.0
 tran 10n 265u 0 1u
 let t_paused = time[length(time) - 1]
 if t_paused < 264.9u
-  let t_end = t_paused + 3u
+  let t_end = t_paused + 1u
   delete all
   stop when time > $&t_end
   resume
