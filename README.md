@@ -10,42 +10,57 @@ buffered copies of the divided node and the reference appear on the pads ATB_DIV
 RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_switch --> VLOAD
                           +--> reference -VREF-+
                           +--> limiter (shunt, referred to VREF)
+                          +--> test_divider (TEST) --> VDIV
                           +--> 2 x test_buffer (TEST) --> test_mux --> ATB_DIV, ATB_REF
 ```
 
 The rectifier has six doubler stages. Each inner main device drives its gate from a net of its own,
 held about one node step below its cathode by a small diode divider and coupled to the cathode by a
 38 fF MIM, with one auxiliary PMOS beside it. The rectifier is drawn (`layout/rectifier.py`), passes
-DRC and LVS, and every rectifier bench simulates its extracted netlist. This is work in progress: the
-auxiliaries do not switch at -15 dBm, so the compensation is static, the extracted chain's output
-collapses at -15 dBm for a reason not found yet, and the model is not built. What is open, and why, is listed in
-`signoff/pending`, which `make test` prints.
+DRC and LVS, and every rectifier bench simulates its extracted netlist. In test mode a second, stronger
+divider holds VDIV against the test buffer's turn-on charge. This is work in progress: the
+auxiliaries do not switch at -15 dBm, so the compensation is static, the chain misses the PCE row at
+slow_cold and fast_hot, the n-well junctions that the kit's extraction leaves out would detune the
+board, and the model is not built. What is open, and why, is listed in `signoff/pending`, which
+`make test` prints.
 
 ## Results
 
-"CI" is the whole `signoff run` of `.ci/run` on a clean clone of the commit before the last pending
-and time-out changes (2026-12-22). "sim" is a `signoff sim` run made while designing. "30 us run" is a
-transient of 30 us continuing a settled preset, made while designing the chain. Figures marked
-extracted come from the drawn rectifier; all others from the schematic.
+"sim" is a `signoff sim` run of the bench at that corner, made on 2026-12-23 on the design as
+committed. "30 us run" is a transient of 30 us continuing a settled preset, made while designing the
+chain. "CI" is the whole `signoff run` of `.ci/run` on a clean clone (2026-12-22), on blocks that have
+not changed since. Figures marked extracted come from the drawn rectifier; all others come from the
+schematic.
 
 | row | figure | corners | run |
 |---|---|---|---|
-| pce | 19.6 / 16.3 / 11.8 % (four-finger mains, plate estimates), limit 15 % | typ / slow_cold / fast_hot | 30 us run |
-| pce | 16.4 %, VOUT 2.28 V, Rp 8.25 k, Cp 236 fF (two-finger mains, no plate estimates) | typ | sim |
-| pce | collapses towards 0.85 V on the stock board and 1.04 V on a retuned one, extracted | typ | sim |
+| pce | 16.19 / 9.98 / 10.03 %, VOUT 2.263 / 1.777 / 1.781 V, limit 15 %, extracted | typ / slow_cold / fast_hot | sim |
+| pce | 19.6 / 16.3 / 11.8 % (four-finger mains, plate estimates) | typ / slow_cold / fast_hot | 30 us run |
+| sensitivity | -19.2 dBm (0.561 V at -22 dBm, 1.053 V at -19 dBm), limit -18 dBm, extracted | typ | sim |
 | leakage | 0.40 nA, extracted | fast_hot | CI |
-| trip_rise | 1.575 to 1.677 V over 0/27/70 C | all three | CI |
-| trip_rise_mismatch | 1.594 to 1.648 V, sigma 12 mV, 50 samples | typ | CI |
-| hysteresis | 166 to 210 mV over 0/27/70 C | all three | CI |
-| iq | 85.8 nA (limiter 3.7 nA of it) | typ | CI |
-| test_trip | -32.7 mV at typ 0 C, -270 mV at slow_cold 0 C, within 16 mV elsewhere | all three | CI |
-| ref_startup, ref_settle | 18.3 / 99.6 / 6.5 us and 11.6 / 44.2 / 5.0 us | typ / slow_cold / fast_hot | CI |
-| test_buffer_pm | 89.7 to 90.0 deg at 1.35 and 3.0 V | all three | CI |
-| supply_ready_pg, supply_ready_vload | PG at most 18 mV, VLOAD at most 0.16 mV while VSTOR rises to 1.0 V | all, 0/27/70 C | CI |
-| ref_ramp, pg_ramp_lag | VREF moves 10.7 to 32.6 mV, PG 0.8 to 12.7 us late on the 0.15 V/us ramp | all, 0/27/70 C | CI |
-| limiter_clamp | 2.715 / 2.827 / 2.793 V against 10 uA | typ / slow_cold / fast_hot | CI |
-| header_drop | 33.9 / 30.7 mV at 100 uA; not taken at slow_cold | typ / fast_hot | CI |
-| startup_time_typ | 5.69 us from RF on to PG, four-finger mains | typ | sim |
+| loaded_q | 43.1 / 144.4 / 6.2 (Rp 12.0 / 39.9 / 1.75 k, Cp 625 / 630 / 616 fF with the pad), extracted plus the kit's n-well junctions, limit 8 | typ / slow_cold / fast_hot | rfload script by hand |
+| trip_rise | 1.632 to 1.663 / 1.669 to 1.717 / 1.581 to 1.597 V over 0/27/70 C | typ / slow_cold / fast_hot | sim |
+| hysteresis | 170 to 189 / 176 to 212 / 163 to 173 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
+| iq | 132.0 nA | typ | sim |
+| test_trip | -3.9 to +2.9 / -13.5 to +1.9 / +0.8 to +3.6 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
+| ref_startup, ref_settle | 33.1 / 131.9 / 9.1 us and 5.6 / 129.9 / 0 us | typ / slow_cold / fast_hot | sim |
+| ref_level | 0.329 / 0.341 / 0.317 V | typ / slow_cold / fast_hot | sim |
+| test_buffer_pm | 88.3 to 89.1 deg at 1.35 and 3.0 V | all three | sim |
+| supply_ready_pg, supply_ready_vload | PG at most 18 mV, VLOAD at most 0.16 mV while VSTOR rises to 1.0 V | all, 0/27/70 C | sim |
+| ref_ramp | VREF moves 1.7 to 3.1 mV on the 0.15 V/us ramp | all, 0/27/70 C | sim |
+| pg_ramp_lag | PG 0.85 to 1.34 us after the static trip crossing | all, 0/27/70 C | sim |
+| limiter_clamp | 2.750 / 2.926 / 2.644 V against 10 uA | typ / slow_cold / fast_hot | sim |
+| limiter_current | 3.17 nA | typ | sim |
+| limiter_ready_ramp, limiter_ready_gate | 1.89 / 1.94 / 5.06 % of the harvest, READY at most 50 mV | typ / slow_cold / fast_hot | sim |
+| header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
+| header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
+| startup_time, startup_pg_low | PG 8.37 us after RF on, PG at most 0.099 V before it, VSTOR 1.806 V at PG, extracted chain | typ | sim |
+| load_before_pg, load_after_pg | VLOAD at most 0.021 V before PG, 0.45 mV below VSTOR after it, extracted chain | typ | sim |
+| unloaded_peak, unloaded_settled | VSTOR 2.684 V at the end of 16 us of RF and still rising by 10.7 mV per 2 us window, so not settled, extracted chain | typ | sim |
+
+The board (`benches/board.spice`) is the L-section chosen on the extracted rectifier at typ, -15 dBm and
+1 Mohm: 0.419 pF and 37.03 nH. The extracted chain presents 404 fF with the pad, so the loaded Q is 18,
+and at slow_cold, where the chain's Rp rises to 14 k, only 31 % of the available power reaches it.
 
 The `gatedrive` bench (`make gatedrive`, no row, schematic, typ, -15 dBm) prints for main device 5 a
 source-gate voltage of 0.410 V at its forward peak, against 0.201 V for a diode-connected device,
@@ -60,15 +75,17 @@ the leakage row on the extracted netlist and its planted layout fault). The pict
 
 | run | CPU time |
 |---|---|
-| chain alone, schematic, 80 steps per RF cycle | about 26 to 42 s per simulated us |
-| chain alone, extracted, two-finger mains | about 34 s per simulated us at 40 steps per cycle |
-| whole circuit at slow_cold, schematic | about 107 s per simulated us |
+| chain alone, extracted, 80 steps per RF cycle | about 40 s per simulated us on a free core, twice that on a loaded machine |
+| whole circuit, extracted chain, LTE-controlled steps | 243 s for the 250 us RF-off phase and 1.5 us of RF (68,094 time points), machine loaded to about 9 of 8 cores |
+| startup run at typ (PG at 8.37 us) | about 43 min on the same loaded machine |
+| unloaded run (16 us of RF) at typ | about 54 min on the same loaded machine |
+| pce bench at typ (one 5.9 us run) | about 10 min |
 | trip run (60 ms ramp, 5 us step ceiling) | about 20 s |
-| unloaded run (16 us of RF) | about 22 min |
 
 A whole-circuit run costs this much because every monitor device is evaluated at the chain's RF time
-step. The first clean-clone run of this design took over an hour on 8 cores, well over the 30 minute
-aim; its whole-circuit runs dominate. Each bench's time-out bounds the whole run below CI's limit.
+step, about 48 steps per RF cycle. The last clean-clone `.ci/run` took 3280 s on 8 cores, well over the
+30 minute aim, and its whole-circuit runs dominate. The startup bench has 40 minutes and the unloaded
+bench 30, so that each corner's run ends on its own rather than at a time-out.
 
 ## Commands
 

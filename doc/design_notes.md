@@ -866,3 +866,16 @@ and twice that with the charge tolerance at 1e-17 C (2 us of RF, ngspice alone, 
 the monitor's devices are evaluated at the chain's RF step. The RF-off hold of 250 us costs 1.4 s with
 a 1 us step ceiling, so the whole-circuit decks now take that ceiling and keep the default charge
 tolerance. In the first clean-clone run the three startup runs were still going after 40 minutes.
+
+**Start-up on the extracted chain.** With the board chosen on the extracted rectifier, the `startup`
+bench at typ gives PG 8.37 us after RF on, PG at most 0.099 V before it, VSTOR 1.806 V at PG, VLOAD at
+most 0.021 V before PG and 0.45 mV below VSTOR after it (`signoff sim`, extracted chain, monitor
+schematic). On a machine loaded to about 9 of its 8 cores the run took about 43 minutes, over the
+bench's 20, so the bench now has 40 minutes and the run ends 1 us after PG instead of 3 us. The sign-off
+read the gap of 0.45 mV as a figure missing its unit's prefix, so the bench lists it as printed.
+
+**Unloaded run still rising.** At typ the `unloaded` run dips from 2.48 to 2.40 V over the first 4 us
+while the empty chain fills, and then rises with a time constant of about 3 us, to 2.684 V at the end
+of the 16 us of RF. The last two 2 us windows still differ by 10.7 mV against the 3 mV the measurement
+allows, so neither row is judged (`signoff sim`, extracted chain). The run needs about 5 us more of RF,
+or the chain's nodes preset to their shares of VSTOR so that the dip goes.
