@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run soa gatedrive cases layout layout-png clean
+.PHONY: test pytest signoff pending run soa gatedrive crossings cases layout layout-png clean
 
 test: pending pytest layout signoff
 
@@ -44,6 +44,20 @@ layout-png: build/gds/rectifier.gds
 # source-gate drive of main device 5 at typ; no row, and it probes a device, so it runs on the schematic
 gatedrive:
 	signoff sim signoff/smidgen-wake.toml gatedrive --corner typ --samples 0 --schematic
+
+# block benches at the crossing corners, run once and never in CI; one simulation at a time
+CROSSINGS := crossings/crossings.toml
+CROSSING_BLOCKS := refstart reflevel trip tbuf clamp header lowsupply leak weakfield
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BLOCKS),$(bench):slow_cold $(bench):fast_hot_rc_wcs $(bench):slow_cold_rc_bcs) \
+	lowsupply:fast_hot_low tbuf:fast_hot_low leak:fast_hot_low weakfield:fast_hot_low
+
+crossings: layout
+	@failed=""; for run in $(CROSSING_RUNS); do \
+		bench=$${run%%:*}; corner=$${run##*:}; \
+		echo "== $$bench at $$corner"; \
+		signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 || failed="$$failed $$run"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # regenerates the known-answer waveforms in tests/cases
 cases:
