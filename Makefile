@@ -45,11 +45,12 @@ layout-png: build/gds/rectifier.gds
 gatedrive:
 	signoff sim signoff/smidgen-wake.toml gatedrive --corner typ --samples 0 --schematic
 
-# block benches at the crossing corners, run once and never in CI; one simulation at a time
+# Block benches at the crossing corners, run once and never in CI, one simulation at a time. The other
+# benches hold their own supply, so at fast_hot_low they would repeat the fast_hot runs of the sign-off.
 CROSSINGS := crossings/crossings.toml
 CROSSING_BLOCKS := refstart reflevel trip tbuf clamp header lowsupply leak weakfield
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BLOCKS),$(bench):slow_cold $(bench):fast_hot_rc_wcs $(bench):slow_cold_rc_bcs) \
-	lowsupply:fast_hot_low tbuf:fast_hot_low leak:fast_hot_low weakfield:fast_hot_low
+CROSSING_RUNS := lowsupply:fast_hot_low weakfield:fast_hot_low \
+	$(foreach bench,$(CROSSING_BLOCKS),$(bench):slow_cold $(bench):fast_hot_rc_wcs $(bench):slow_cold_rc_bcs)
 
 crossings: layout
 	@failed=""; for run in $(CROSSING_RUNS); do \

@@ -791,3 +791,126 @@ and twice that with the charge tolerance at 1e-17 C (2 us of RF, ngspice alone, 
 the monitor's devices are evaluated at the chain's RF step. The RF-off hold of 250 us costs 1.4 s with
 a 1 us step ceiling, so the whole-circuit decks now take that ceiling and keep the default charge
 tolerance. In the first clean-clone run the three startup runs were still going after 40 minutes.
+
+## Crossing corners
+
+The sign-off corners pair slow transistors with cold and fast ones with hot, and put the passives on
+the same side as the transistors. We also ran each block's shortest bench once at the crossings that
+the specification's ranges allow. The corners are in `crossings/crossings.toml`, which includes the
+sign-off configuration and adds three corners, and `make crossings` runs the benches there one
+simulation at a time with `signoff sim`. `make signoff` reads only `signoff/`, so CI never runs them.
+
+| corner | MOS | temperature | res, cap | storage and input |
+|---|---|---|---|---|
+| slow_cold | ss | 0 C | wcs | as each bench sets it (the sign-off corner) |
+| fast_hot_low | ff | 70 C | bcs | VSTOR held at 1.0 V, chain at -25 dBm |
+| fast_hot_rc_wcs | ff | 70 C | wcs | as each bench sets it |
+| slow_cold_rc_bcs | ss | 0 C | bcs | as each bench sets it |
+
+The passive crossings keep the transistors' temperature. The only rhigh in the macro is the test
+buffer's bias resistor, and the MIMs set ratios (main divider, hysteresis tap, limiter tap) that a cap
+corner scales together, so we expected little to move there beyond the test buffer's bandwidth and
+whatever absolute capacitance sets.
+
+Two decks were written for the crossings, and their rows are in `crossings/crossings.toml`:
+
+- `lowsupply` steps VSTOR to 1.0 V in 1 us through 1 kohm (10 pF of storage), holds it for 600 us with
+  TEST low and 1 Mohm on VLOAD, and reads the highest PG and VLOAD, VREF, VDIV and the monitor's supply
+  current at the end of the hold. It also reads VREF minus VDIV, so that PG is seen to be low because
+  the comparator reads it so, not only because the supply-ready latch holds it.
+- `weakfield` runs the extracted chain at -25 dBm into 1 Mohm on the bench board for 6 us, from every
+  string node at its share of an estimated VOUT and every gate net a fixed offset from its cathode. It
+  reads VOUT over the last 200 RF cycles and 2 us earlier, and the same for the offsets gK - nK of main
+  devices 2, 5, 8 and 11. "Still" is taken as a drift of at most 1 mV/us.
+
+The other benches hold their own supply (the trip ramp, the 1.2 V preset, the 2.0 V holds), so at
+fast_hot_low they would repeat the fast_hot runs of the sign-off, and only the two new decks run
+there. The test buffers' working range starts at 1.35 V, where the sign-off already takes their phase
+margin at fast_hot.
+
+### Results
+
+Every figure comes from one `signoff sim` run of the bench named, on the schematic, except the
+rectifier's (`leak`, `weakfield`), which are on the extracted chain.
+
+| block | bench | crossing | figure | works |
+|---|---|---|---|---|
+| reference | `refstart` | slow_cold | start-up 131.8 us, settling 129.9 us (limit 200 us) | yes |
+| | | fast_hot_rc_wcs | start-up 9.7 us, settling 0 us (VREF stays within 1 %) | yes |
+| | | slow_cold_rc_bcs | start-up 126.1 us, settling 124.0 us | yes |
+| | `reflevel` | slow_cold | 0.3408 V (0.27 to 0.37 V) | yes |
+| | | fast_hot_rc_wcs | 0.3168 V | yes |
+| | | slow_cold_rc_bcs | 0.3407 V | yes |
+| monitor at 1.0 V | `lowsupply` | fast_hot_low | PG at most 21.2 mV, VLOAD at most 15.4 mV, VREF 0.3168 V, VDIV/VSTOR 0.2000, VREF - VDIV 117.3 mV, 1.92 uA | yes |
+| | | slow_cold | PG 27.0 mV, VLOAD 16.3 mV, VREF 0.3403 V, VDIV/VSTOR 0.2184, 121.9 mV, 8.9 nA | yes |
+| | | fast_hot_rc_wcs | PG 20.4 mV, VLOAD 15.4 mV, VREF 0.3168 V, 0.2000, 117.3 mV, 1.92 uA | yes |
+| | | slow_cold_rc_bcs | PG 28.1 mV, VLOAD 16.3 mV, VREF 0.3402 V, 0.2221, 118.1 mV, 8.8 nA | yes |
+| divider and comparator | `trip` | slow_cold | rising 1.7167 / 1.6912 / 1.6685 V, hysteresis 211.4 / 188.8 / 175.9 mV at 0 / 27 / 70 C | yes |
+| | | fast_hot_rc_wcs | 1.5970 / 1.5884 / 1.5808 V, 173.2 / 167.5 / 162.4 mV | yes |
+| | | slow_cold_rc_bcs | 1.7167 / 1.6911 / 1.6685 V, 212.1 / 189.3 / 176.2 mV | yes |
+| test path | `tbuf` | slow_cold | phase margin 89.1 / 88.4 deg at 1.35 / 3.0 V, unity gain at 91 / 272 kHz | yes |
+| | | fast_hot_rc_wcs | 89.0 / 88.4 deg, 108 / 277 kHz | yes |
+| | | slow_cold_rc_bcs | 89.0 / 88.2 deg, 140 / 401 kHz | yes |
+| limiter | `clamp` | slow_cold | settled 2.926 V against 10 uA, peak 3.212 V, 0.07 nA at 2.0 V | settled yes, peak no |
+| | | fast_hot_rc_wcs | settled 2.646 V, peak 2.715 V, 63.3 nA at 2.0 V | yes |
+| | | slow_cold_rc_bcs | settled 2.917 V, peak 3.311 V, 0.07 nA at 2.0 V | settled yes, peak no |
+| load switch | `header` | slow_cold | drop 35.5 mV at 100 uA (falling trip 1.4991 V), VLOAD -1.2 uV below it | yes |
+| | | fast_hot_rc_wcs | 32.8 mV (1.4215 V), 0.12 mV | yes |
+| | | slow_cold_rc_bcs | 35.6 mV (1.4957 V), -1.2 uV | yes |
+| rectifier | `leak` | slow_cold | 0.12 pA at 2.0 V, RF off, still falling 5 % between 25 and 40 ms | yes |
+| | | fast_hot_rc_wcs | 0.399 nA (limit 5 nA at fast_hot) | yes |
+| | | slow_cold_rc_bcs | 0.12 pA | yes |
+| | `weakfield` | fast_hot_low | VOUT 0.2954 V, moving +0.73 mV/us; offsets -0.150 (g2) to -0.192 V (g5), moving -2.0 to +1.7 mV/us | VOUT yes, gates not still |
+| | | fast_hot_rc_wcs | VOUT 0.3077 V, -0.11 mV/us; offsets -0.149 to -0.194 V, -2.7 to +0.8 mV/us | VOUT yes, gates not still |
+| | | slow_cold | VOUT 0.0262 V, +0.09 mV/us; offsets -0.207 to -0.214 V, -3.2 to -4.5 mV/us | no |
+| | | slow_cold_rc_bcs | VOUT 0.0048 V, +3.7 mV/us; offsets -0.227 to -0.242 V, -2.6 to -5.8 mV/us | no |
+
+The `weakfield` figures at fast_hot_low are from the third of three 6 us runs, each preset from the end
+of the one before (0.40 V with one node step of offset, then 0.31 V and -0.16 V, then 0.296 V and
+-0.185 V). The deck's default preset is now 0.30 V and -0.17 V. The fast_hot_rc_wcs run started from
+0.31 V and -0.16 V, the slow_cold run from 0.25 V and -0.16 V. The slow_cold_rc_bcs figures are from a
+second run preset at 0.025 V and -0.20 V, after a first run from 0.25 V had fallen to 21.1 mV.
+
+The sign-off's slow_cold runs above were made again on the present tree rather than copied, and they
+agree with the sign-off figures earlier in these notes to within a few millivolts.
+
+Two rows that `signoff sim` judged need a word. `clamp` flags `limiter_current` at fast_hot_rc_wcs
+(63.3 nA against 5 nA), but that row holds at typ alone, and fast_hot itself reads 63.5 nA on the same
+bench (schematic), so the crossing adds nothing. `leak` prints 0.12 pA at the slow crossings, which
+`signoff sim` will not judge against the row's nanoampere limit because it looks like a wrong prefix.
+The leakage row holds at fast_hot alone, so `make crossings` lists both as failed runs although
+neither is a miss of a row at its own corner.
+
+### Failures at the crossings
+
+**Limiter overshoot with slow transistors.** With 10 uA into 16 pF from 2.0 V (0.6 V/us), VSTOR peaks at
+3.212 V at slow_cold and 3.311 V at slow_cold_rc_bcs (`clamp` bench, schematic), above the limiter's
+3.0 V budget and, at the crossing, above the 3.3 V rating of the hv devices. The settled clamp (2.93 V
+and 2.92 V) is within its row. We probed a scratch copy of the `clamp` deck at both corners (schematic).
+The amplifier is not what is late. GATE passes 0.9 V at VSTOR = 3.14 V at both corners and sits at
+3.17 V (slow_cold) and 3.28 V (slow_cold_rc_bcs) at the peak. The enable device is. During the rise
+XCH lifts HOLD to 0.87 to 0.88 V, past the low threshold of the READY inverter, so READY falls from
+VSTOR to 0.09 V and the shunt path opens just as GATE is driven. XNH, sixteen units of a reference
+current that is well below 1 nA at ss 0 C, needs about 2 us to pull HOLD back, and the peak comes as
+READY recovers (READY through 1.5 V at 402.78 us at slow_cold_rc_bcs, 20 ns after the peak, with 8.4 uA
+in the limiter). At fast_hot_rc_wcs the pull-down is fast and the peak is 2.715 V. What makes the bcs
+passives 0.1 V worse than wcs was not isolated. The fix belongs to the limiter's supply-ready circuit,
+which must not let a rise that starts with the reference running unready the shunt.
+
+**No harvest at -25 dBm with slow transistors.** At slow_cold the extracted chain falls from a 0.25 V
+preset to 26 mV across 1 Mohm within 4 us, and at slow_cold_rc_bcs to 21 mV (`weakfield` bench). In the
+second slow_cold_rc_bcs run the RF node swings 0.377 V peak to peak, and the string nodes sit at
+n2 = -85 mV, n5 = -14 mV, n8 = 65 mV and n11 = 169 mV with VOUT at 4.8 mV. The top of the string does
+build up, but the hv output blocker passes only nanoamps with 0.16 V across it, because its threshold at
+ss 0 C is far above the swing that -25 dBm gives a stage, and the bottom stages are driven below ground.
+Every gate net keeps falling (offsets near -0.21 to -0.24 V, at 2.6 to 5.8 mV/us), because its divider
+carries only tens of picoamps at ss 0 C. No row holds the chain at -25 dBm, but the specification's
+input span starts there and the model's PCE sweep must cover it, so this is the figure that the sweep
+will show at the slow corner.
+
+**Gate nets not still at -25 dBm, fast and hot.** At fast_hot_low and fast_hot_rc_wcs the chain delivers
+0.30 to 0.31 V into 1 Mohm and VOUT moves by less than 1 mV/us, but the gate offsets still move by up to
+2.0 and 2.7 mV/us after 18 us and 6 us of RF (`weakfield` bench, extracted). They settle near -0.15 V on
+g2 and -0.19 V further up, where the coupling to the cathode takes them, well below the one node step
+(25 mV) that their dividers aim at. That is the same weak hold as at -15 dBm (Rectifier layout,
+"Gate-net level resolved only to tens of millivolts"), with smaller node steps across each divider.
