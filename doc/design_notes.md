@@ -871,8 +871,9 @@ of the one before (0.40 V with one node step of offset, then 0.31 V and -0.16 V,
 0.31 V and -0.16 V, the slow_cold run from 0.25 V and -0.16 V. The slow_cold_rc_bcs figures are from a
 second run preset at 0.025 V and -0.20 V, after a first run from 0.25 V had fallen to 21.1 mV.
 
-The sign-off's slow_cold runs above were made again on the present tree rather than copied, and they
-agree with the sign-off figures earlier in these notes to within a few millivolts.
+The slow_cold runs above were made again on the present tree rather than copied. The rising trips
+lie within 4 mV of the table under Monitor, which was taken before the comparator's clamp diode and
+split hysteresis MIMs, and the hysteresis within 8 mV.
 
 Two rows that `signoff sim` judged need a word. `clamp` flags `limiter_current` at fast_hot_rc_wcs
 (63.3 nA against 5 nA), but that row holds at typ alone, and fast_hot itself reads 63.5 nA on the same
@@ -890,10 +891,10 @@ and 2.92 V) is within its row. We probed a scratch copy of the `clamp` deck at b
 The amplifier is not what is late. GATE passes 0.9 V at VSTOR = 3.14 V at both corners and sits at
 3.17 V (slow_cold) and 3.28 V (slow_cold_rc_bcs) at the peak. The enable device is. During the rise
 XCH lifts HOLD to 0.87 to 0.88 V, past the low threshold of the READY inverter, so READY falls from
-VSTOR to 0.09 V and the shunt path opens just as GATE is driven. XNH, sixteen units of a reference
-current that is well below 1 nA at ss 0 C, needs about 2 us to pull HOLD back, and the peak comes as
-READY recovers (READY through 1.5 V at 402.78 us at slow_cold_rc_bcs, 20 ns after the peak, with 8.4 uA
-in the limiter). At fast_hot_rc_wcs the pull-down is fast and the peak is 2.715 V. What makes the bcs
+VSTOR to 0.09 V and the shunt path opens just as GATE is driven. XNH carries sixteen units of the
+reference current, about 0.8 nA a unit at 2.0 V at slow_cold, so it takes microseconds to pull the
+40 fF of XCH back down, and the peak comes as READY recovers. At slow_cold_rc_bcs READY passes 1.5 V
+at 402.78 us, 2.8 us into the rise and 20 ns after the peak, with 8.4 uA in the limiter. At fast_hot_rc_wcs the pull-down is fast and the peak is 2.715 V. What makes the bcs
 passives 0.1 V worse than wcs was not isolated. The fix belongs to the limiter's supply-ready circuit,
 which must not let a rise that starts with the reference running unready the shunt.
 
@@ -905,8 +906,8 @@ build up, but the hv output blocker passes only nanoamps with 0.16 V across it, 
 ss 0 C is far above the swing that -25 dBm gives a stage, and the bottom stages are driven below ground.
 Every gate net keeps falling (offsets near -0.21 to -0.24 V, at 2.6 to 5.8 mV/us), because its divider
 carries only tens of picoamps at ss 0 C. No row holds the chain at -25 dBm, but the specification's
-input span starts there and the model's PCE sweep must cover it, so this is the figure that the sweep
-will show at the slow corner.
+input span starts there, and the model's PCE sweep from -25 dBm will have to carry it at the slow
+corner.
 
 **Gate nets not still at -25 dBm, fast and hot.** At fast_hot_low and fast_hot_rc_wcs the chain delivers
 0.30 to 0.31 V into 1 Mohm and VOUT moves by less than 1 mV/us, but the gate offsets still move by up to
