@@ -890,7 +890,8 @@ neither is a miss of a row at its own corner.
 and 2.92 V) is within its row. We probed a scratch copy of the `clamp` deck at both corners (schematic).
 The amplifier is not what is late. GATE passes 0.9 V at VSTOR = 3.14 V at both corners and sits at
 3.17 V (slow_cold) and 3.28 V (slow_cold_rc_bcs) at the peak. The enable device is. During the rise
-XCH lifts HOLD to 0.87 to 0.88 V, past the low threshold of the READY inverter, so READY falls from
+XCH lifts HOLD past the low threshold of the READY inverter (HOLD is still at 0.87 to 0.88 V at the
+peak), so READY falls from
 VSTOR to 0.09 V and the shunt path opens just as GATE is driven. XNH carries sixteen units of the
 reference current, about 0.8 nA a unit at 2.0 V at slow_cold, so it takes microseconds to pull the
 40 fF of XCH back down, and the peak comes as READY recovers. At slow_cold_rc_bcs READY passes 1.5 V
