@@ -860,15 +860,17 @@ rectifier's (`leak`, `weakfield`), which are on the extracted chain.
 | rectifier | `leak` | slow_cold | 0.12 pA at 2.0 V, RF off, still falling 5 % between 25 and 40 ms | yes |
 | | | fast_hot_rc_wcs | 0.399 nA (limit 5 nA at fast_hot) | yes |
 | | | slow_cold_rc_bcs | 0.12 pA | yes |
-| | `weakfield` | fast_hot_low | VOUT 0.2954 V, moving +0.73 mV/us; offsets -0.150 (g2) to -0.192 V (g5), moving -2.0 to +1.7 mV/us | VOUT yes, gates not still |
-| | | fast_hot_rc_wcs | VOUT 0.3077 V, -0.11 mV/us; offsets -0.149 to -0.194 V, -2.7 to +0.8 mV/us | VOUT yes, gates not still |
+| | `weakfield` | fast_hot_low | VOUT 0.2959 V, moving -0.13 mV/us; offsets -0.149 (g2) to -0.192 V (g5), moving -1.8 to +1.5 mV/us | VOUT yes, gates not still |
+| | | fast_hot_rc_wcs | VOUT 0.3071 V, +0.69 mV/us; offsets -0.150 to -0.193 V, -2.5 to +1.1 mV/us | VOUT yes, gates not still |
 | | | slow_cold | VOUT 0.0262 V, +0.09 mV/us; offsets -0.207 to -0.214 V, -3.2 to -4.5 mV/us | no |
 | | | slow_cold_rc_bcs | VOUT 0.0048 V, +3.7 mV/us; offsets -0.227 to -0.242 V, -2.6 to -5.8 mV/us | no |
 
-The `weakfield` figures at fast_hot_low are from the third of three 6 us runs, each preset from the end
-of the one before (0.40 V with one node step of offset, then 0.31 V and -0.16 V, then 0.296 V and
--0.185 V). The deck's default preset is now 0.30 V and -0.17 V. The fast_hot_rc_wcs run started from
-0.31 V and -0.16 V, the slow_cold run from 0.25 V and -0.16 V. The slow_cold_rc_bcs figures are from a
+The deck's preset (VOUT 0.30 V, gate offsets -0.17 V) comes from the end of two earlier 6 us runs at
+fast_hot_low, preset at 0.40 V with one node step of offset and then at 0.31 V and -0.16 V, and the
+fast_hot figures above are from runs with that preset, as `make crossings` makes them. In those runs the
+string nodes sit at n2 = 8.5 mV, n5 = 146 mV, n8 = 287 mV and n11 = 424 mV at fast_hot_low, with the
+RF node swinging 0.289 V peak to peak, so the output blocker drops 0.13 V. The slow_cold run started
+from 0.25 V and -0.16 V. The slow_cold_rc_bcs figures are from a
 second run preset at 0.025 V and -0.20 V, after a first run from 0.25 V had fallen to 21.1 mV.
 
 The slow_cold runs above were made again on the present tree rather than copied. The rising trips
@@ -912,7 +914,8 @@ corner.
 
 **Gate nets not still at -25 dBm, fast and hot.** At fast_hot_low and fast_hot_rc_wcs the chain delivers
 0.30 to 0.31 V into 1 Mohm and VOUT moves by less than 1 mV/us, but the gate offsets still move by up to
-2.0 and 2.7 mV/us after 18 us and 6 us of RF (`weakfield` bench, extracted). They settle near -0.15 V on
+1.8 and 2.5 mV/us, and at fast_hot_low they did so in each of three runs that continued one another
+(`weakfield` bench, extracted). They settle near -0.15 V on
 g2 and -0.19 V further up, where the coupling to the cathode takes them, well below the one node step
 (25 mV) that their dividers aim at. That is the same weak hold as at -15 dBm (Rectifier layout,
 "Gate-net level resolved only to tens of millivolts"), with smaller node steps across each divider.
