@@ -92,7 +92,9 @@ bench 30, so that each corner's run ends on its own rather than at a time-out.
 `make run` simulates the whole circuit charging from the 1.2 V preset at typ and then the rectifier's
 settled PCE. `make test` runs the measurement tests, builds the rectifier's GDS, then runs `signoff run`
 on every configuration in `signoff/`, and prints `signoff/pending`. `make soa` and `make gatedrive` run
-the two benches that no row uses.
+the two benches that no row uses. `make crossings` runs each block's shortest bench once at the crossing corners
+of `crossings/crossings.toml` (slow and cold, fast and hot at 1.0 V and -25 dBm, passives against
+transistors). It is never part of CI and takes about 35 minutes.
 
 `signoff` is a tool that this project needs; it is installed on the design machines and judges the
 benches and the layout. Only a run whose last line is SIGNOFF PASS is signed off.
