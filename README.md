@@ -40,6 +40,7 @@ schematic.
 | leakage | 0.40 nA, extracted | fast_hot | CI |
 | loaded_q | 43.1 / 144.4 / 6.2 (Rp 12.0 / 39.9 / 1.75 k, Cp 625 / 630 / 616 fF with the pad), extracted plus the kit's n-well junctions, limit 8 | typ / slow_cold / fast_hot | rfload script by hand |
 | trip_rise | 1.632 to 1.663 / 1.669 to 1.717 / 1.581 to 1.597 V over 0/27/70 C | typ / slow_cold / fast_hot | sim |
+| trip_rise_mismatch | 1.622 to 1.672 V, sigma 9.8 mV, 50 samples | typ | sim |
 | hysteresis | 170 to 189 / 176 to 212 / 163 to 173 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
 | iq | 132.0 nA | typ | sim |
 | test_trip | -3.9 to +2.9 / -13.5 to +1.9 / +0.8 to +3.6 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
@@ -54,8 +55,8 @@ schematic.
 | limiter_ready_ramp, limiter_ready_gate | 1.89 / 1.94 / 5.06 % of the harvest, READY at most 50 mV | typ / slow_cold / fast_hot | sim |
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
 | header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
-| startup_time, startup_pg_low | PG 8.37 us after RF on, PG at most 0.099 V before it, VSTOR 1.806 V at PG, extracted chain | typ | sim |
-| load_before_pg, load_after_pg | VLOAD at most 0.021 V before PG, 0.45 mV below VSTOR after it, extracted chain | typ | sim |
+| startup_time, startup_pg_low | PG 8.37 / 6.96 us after RF on, PG at most 0.099 / 0.098 V before it, extracted chain; at slow_cold PG has not asserted 15 us after RF on (VSTOR 1.350 V at 14 us) | typ / fast_hot | sim |
+| load_before_pg, load_after_pg | VLOAD at most 0.021 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
 | unloaded_peak, unloaded_settled | VSTOR 2.684 V at the end of 16 us of RF and still rising by 10.7 mV per 2 us window, so not settled, extracted chain | typ | sim |
 
 The board (`benches/board.spice`) is the L-section chosen on the extracted rectifier at typ, -15 dBm and

@@ -873,6 +873,10 @@ most 0.021 V before PG and 0.45 mV below VSTOR after it (`signoff sim`, extracte
 schematic). On a machine loaded to about 9 of its 8 cores the run took about 43 minutes, over the
 bench's 20, so the bench now has 40 minutes and the run ends 1 us after PG instead of 3 us. The sign-off
 read the gap of 0.45 mV as a figure missing its unit's prefix, so the bench lists it as printed.
+At fast_hot PG comes 6.96 us after RF on (PG at most 0.098 V before it). At slow_cold PG never asserts
+within the 15 us of RF: VSTOR holds near 1.20 V for 5 us while the chain fills and then rises by about
+18 mV/us, to 1.350 V at 14 us, against a trip near 1.69 V, so PG would come near 30 us. That is the
+chain's 10 % PCE at slow_cold (`signoff sim` of each corner, extracted chain).
 
 **Unloaded run still rising.** At typ the `unloaded` run dips from 2.48 to 2.40 V over the first 4 us
 while the empty chain fills, and then rises with a time constant of about 3 us, to 2.684 V at the end
