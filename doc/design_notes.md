@@ -326,7 +326,9 @@ run of 30 us that continues a settled preset, at 80 steps per RF cycle:
 
 At slow_cold the gate nets were still rising towards the divider's level (about -0.236 V, with a time
 constant near 37 us because the divider carries only 26 pA there), so the final PCE there will sit a little
-below 16.3 %. The chain misses the 15 % row at fast_hot, so the adaptive compensation is not finished. The
+below 16.3 %. The chain misses the 15 % row at fast_hot, so the adaptive compensation is not finished.
+On the extracted chain, with the board chosen for it, the `pce` bench gives 16.19 % at typ, 9.98 % at
+slow_cold and 10.03 % at fast_hot (Rectifier layout, "Extracted chain detuned from the board"). The
 clamp auxiliary of the solid-wired scheme was tried as attempts 6 to 8 and does not land. The
 attempts and the analysis follow.
 
@@ -472,6 +474,16 @@ sample was worse (VOUT jumped to 2.63 V), because the RF node lags the source an
 restart needs the board's state as well, or the gate nets a stiffer bias so that the chain's slow tail
 (about 10 us at typ, 37 us at slow_cold) is shorter. It also checks that
 the first sample of every net matches its preset, because a failed operating point drops every `.ic`.
+
+**Fit across runs read the restart dip as a tail.** On the extracted chain the sens run at typ and
+-19 dBm showed why the joint fit stalled. Each restart dips by 2 to 3 mV in its first window and then
+recovers (run 9: 1.0488, then 1.0504 to 1.0509 V), and the joint fit read the saw-tooth as a slow tail,
+so the gap stayed at 10 % after nine runs while the last means moved by less than 1 mV. Each run is now
+fitted on its own, as the plan's bench conditions describe, the first run on the windows after its last
+turn and every later run without its first window (`tests/test_pce.py`, a restart dip case). With this
+the sens bench settles at typ and fast_hot. At slow_cold it still does not, because VOUT at -19 dBm
+falls by about 4 mV a run as the gate nets drift, and a five-window fit of that slope swings between
+0.5 and 30 % of gap.
 
 ### First cut
 
