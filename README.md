@@ -26,10 +26,10 @@ board, and the model is not built. What is open, and why, is listed in `signoff/
 
 ## Results
 
-"sim" is a `signoff sim` run of the bench at that corner, made on 2026-12-23 on the design as
-committed. "30 us run" is a transient of 30 us continuing a settled preset, made while designing the
-chain. "CI" is the whole `signoff run` of `.ci/run` on a clean clone (2026-12-22), on blocks that have
-not changed since. Figures marked extracted come from the drawn rectifier; all others come from the
+"CI" is the whole `signoff run` of `.ci/run` on a clean clone of the design as committed (2026-12-23,
+exit 0, SIGNOFF OPEN, 21 of 31 spec items passed). "sim" is a `signoff sim` run of the bench at that corner,
+made the same day while designing. "30 us run" is a transient of 30 us continuing a settled preset,
+made while designing the chain. Figures marked extracted come from the drawn rectifier; all others come from the
 schematic.
 
 | row | figure | corners | run |
@@ -38,11 +38,11 @@ schematic.
 | pce | 19.6 / 16.3 / 11.8 % (four-finger mains, plate estimates) | typ / slow_cold / fast_hot | 30 us run |
 | sensitivity | -19.2 dBm (0.561 V at -22 dBm, 1.053 V at -19 dBm), limit -18 dBm, extracted | typ | sim |
 | leakage | 0.40 nA, extracted | fast_hot | CI |
-| loaded_q | 43.1 / 144.4 / 6.2 (Rp 12.0 / 39.9 / 1.75 k, Cp 625 / 630 / 616 fF with the pad), extracted plus the kit's n-well junctions, limit 8 | typ / slow_cold / fast_hot | rfload script by hand |
+| loaded_q | 43.1 / 144.4 / 6.2 (Rp 12.0 / 39.9 / 1.75 k, Cp 625 / 630 / 616 fF with the pad), extracted plus the kit's n-well junctions, limit 8 | typ / slow_cold / fast_hot | CI |
 | trip_rise | 1.632 to 1.663 / 1.669 to 1.717 / 1.581 to 1.597 V over 0/27/70 C | typ / slow_cold / fast_hot | sim |
 | trip_rise_mismatch | 1.622 to 1.672 V, sigma 9.8 mV, 50 samples | typ | sim |
 | hysteresis | 170 to 189 / 176 to 212 / 163 to 173 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
-| iq | 132.0 nA | typ | sim |
+| iq | 132.0 nA | typ | CI |
 | test_trip | -3.9 to +2.9 / -13.5 to +1.9 / +0.8 to +3.6 mV over 0/27/70 C | typ / slow_cold / fast_hot | sim |
 | ref_startup, ref_settle | 33.1 / 131.9 / 9.1 us and 5.6 / 129.9 / 0 us | typ / slow_cold / fast_hot | sim |
 | ref_level | 0.329 / 0.341 / 0.317 V | typ / slow_cold / fast_hot | sim |
@@ -55,6 +55,7 @@ schematic.
 | limiter_ready_ramp, limiter_ready_gate | 1.89 / 1.94 / 5.06 % of the harvest, READY at most 50 mV | typ / slow_cold / fast_hot | sim |
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
 | header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
+| startup_time_typ | PG 8.16 us after RF on, extracted chain | typ | CI |
 | startup_time, startup_pg_low | PG 8.37 / 6.96 us after RF on, PG at most 0.099 / 0.098 V before it, extracted chain; at slow_cold PG has not asserted 15 us after RF on (VSTOR 1.350 V at 14 us) | typ / fast_hot | sim |
 | load_before_pg, load_after_pg | VLOAD at most 0.021 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
 | unloaded_peak, unloaded_settled | VSTOR 2.684 V at the end of 16 us of RF and still rising by 10.7 mV per 2 us window, so not settled, extracted chain | typ | sim |
@@ -84,8 +85,9 @@ the leakage row on the extracted netlist and its planted layout fault). The pict
 | trip run (60 ms ramp, 5 us step ceiling) | about 20 s |
 
 A whole-circuit run costs this much because every monitor device is evaluated at the chain's RF time
-step, about 48 steps per RF cycle. The last clean-clone `.ci/run` took 3280 s on 8 cores, well over the
-30 minute aim, and its whole-circuit runs dominate. The startup bench has 40 minutes and the unloaded
+step, about 48 steps per RF cycle. The clean-clone `.ci/run` of 2026-12-23 took 3118 s on 8 cores, well
+over the 30 minute aim. The sign-off starts the startup and unloaded runs about 15 minutes in, and they
+set the end; the pce and sens runs at slow_cold and the three unloaded runs ended at their time-outs. The startup bench has 40 minutes and the unloaded
 bench 30, so that each corner's run ends on its own rather than at a time-out.
 
 ## Commands

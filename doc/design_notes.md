@@ -895,6 +895,9 @@ while the empty chain fills, and then rises with a time constant of about 3 us, 
 of the 16 us of RF. The last two 2 us windows still differ by 10.7 mV against the 3 mV the measurement
 allows, so neither row is judged (`signoff sim`, extracted chain). The run needs about 5 us more of RF,
 or the chain's nodes preset to their shares of VSTOR so that the dip goes.
+In the clean-clone run of 2026-12-23, with every bench sharing the 8 cores, none of the three unloaded
+runs finished within the bench's 30 minutes, and the pce and sens runs at slow_cold ended at their
+time-outs too, so those rows were not judged there (`.ci/run`, 3118 s).
 
 ## Crossing corners
 
