@@ -50,12 +50,30 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(dbm, preset, stop):
-    """`preset` maps VOUT and every inner net of the chain to its initial voltage."""
-    amplitude = np.sqrt(8 * 50 * available_watts(dbm))
+def run_control(preset, stop, before_tran=""):
+    """Presets, options and the control block that every settled-chain deck ends with."""
     inner = [node for node in preset if node != "vout"]
     presets = " ".join(f"v(xdut.{node})={preset[node]:.6f}" for node in inner)
     columns = " ".join(f"v(xdut.{node})" for node in inner)
+    step = PERIOD / STEPS_PER_CYCLE
+    return f""".ic v(vout)={preset['vout']:.6f} {presets}
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(rf) i(vsense) {columns}
+{before_tran}tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata out.txt v(vout) v(rf) i(vsense)
+wrdata nodes.txt {columns}
+.endc
+.end
+"""
+
+
+def deck(dbm, preset, stop):
+    """`preset` maps VOUT and every inner net of the chain to its initial voltage."""
+    amplitude = np.sqrt(8 * 50 * available_watts(dbm))
     return f"""* rectifier settled run at {dbm:g} dBm
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -66,19 +84,7 @@ Xboard emf rf_board 0 board
 VSENSE rf_board rf 0
 Xdut rf vout 0 rectifier
 RLOAD vout 0 {LOAD:g}
-.ic v(vout)={preset['vout']:.6f} {presets}
-
-.options method=gear reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vout) v(rf) i(vsense) {columns}
-tran {PERIOD / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {PERIOD / STEPS_PER_CYCLE:.4g}
-wrdata out.txt v(vout) v(rf) i(vsense)
-wrdata nodes.txt {columns}
-.endc
-.end
-"""
+""" + run_control(preset, stop)
 
 
 def simulate(folder, text):

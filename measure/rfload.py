@@ -10,8 +10,8 @@ import numpy as np
 
 from measure import pce
 from measure.netlist import NetlistError, gate_nets, main_string
-from measure.rectifier_bench import (F_RF, LOAD, PAD, PERIOD, STEPS_PER_CYCLE, BenchError,
-                                     available_watts, check_presets, first_preset, simulate)
+from measure.rectifier_bench import (F_RF, LOAD, PAD, PERIOD, BenchError, available_watts,
+                                     check_presets, first_preset, run_control, simulate)
 from measure.waveform import WaveformError, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,9 +92,6 @@ def check_forward(nodes, wells):
 
 
 def deck(netlist, preset, wells):
-    inner = [node for node in preset if node != "vout"]
-    presets = " ".join(f"v(xdut.{node})={preset[node]:.6f}" for node in inner)
-    step = PERIOD / STEPS_PER_CYCLE
     return f"""* rectifier RF load, driven at {AMPLITUDE:g} V without the board
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
@@ -104,20 +101,7 @@ RSOURCE drive rf_source {SOURCE_RESISTANCE:g}
 VSENSE rf_source rf 0
 Xdut rf vout 0 rectifier
 RLOAD vout 0 {LOAD:g}
-.ic v(vout)={preset['vout']:.6f} {presets}
-
-.options method=gear reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vout) v(rf) i(vsense) {" ".join(f"v(xdut.{node})" for node in inner)}
-{sidewall_fix(wells)}
-tran {step:.4g} {STOP:.6g} 0 {step:.4g}
-wrdata out.txt v(vout) v(rf) i(vsense)
-wrdata nodes.txt {" ".join(f"v(xdut.{node})" for node in inner)}
-.endc
-.end
-"""
+""" + run_control(preset, STOP, sidewall_fix(wells) + "\n")
 
 
 def load_figures(time, voltage, current, vout, cycles=CYCLES):
