@@ -61,8 +61,9 @@ schematic.
 | unloaded_peak, unloaded_settled | VSTOR 2.684 V at the end of 16 us of RF and still rising by 10.7 mV per 2 us window, so not settled, extracted chain | typ | sim |
 
 The board (`benches/board.spice`) is the L-section chosen on the extracted rectifier at typ, -15 dBm and
-1 Mohm: 0.419 pF and 37.03 nH. The extracted chain presents 404 fF with the pad, so the loaded Q is 18,
-and at slow_cold, where the chain's Rp rises to 14 k, only 31 % of the available power reaches it.
+1 Mohm: 0.419 pF and 37.03 nH. The extracted chain presents 404 fF with the pad in the pce bench at typ
+(sim), so the loaded Q is 18, and at slow_cold, where the pce bench reads Rp at 14 k, only 31 % of the
+available power reaches it (`measure/lsection.py`'s input impedance for those figures).
 
 The `gatedrive` bench (`make gatedrive`, no row, schematic, typ, -15 dBm) prints for main device 5 a
 source-gate voltage of 0.410 V at its forward peak, against 0.201 V for a diode-connected device,
