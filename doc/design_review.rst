@@ -228,12 +228,13 @@ ones that cover it now.
      - ``pce`` bench on the extracted rectifier; ``benches/board.spice``
    * - I
      - The kit's extraction leaves out the n-well to substrate junction. The
-       wells of the odd nodes put about 190 fF more at RF, and with them the
-       chain collapses on the board.
+       wells of the odd nodes put about 190 fF more at RF, and a scratch run
+       with them fell to 0.97 V on the board (before the junction model's
+       sidewall charge was mended, so not repeated on that footing).
      - high
      - Open: tighter wells, or wells off the RF-coupled nodes.
-     - scratch runs with the kit's junction model (design notes);
-       ``signoff/pending`` (well_junctions)
+     - ``rfload`` bench (row loaded_q); ``signoff/pending`` (loaded_q,
+       well_junctions)
    * - J
      - Each gate net is held by a few nA against its MIM's displacement current
        and the main device's gate leakage, so its level moves by tens of mV

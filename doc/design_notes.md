@@ -600,7 +600,7 @@ and 4.0 fF. The wells of the odd nodes follow RF, so together with the small wel
 | extracted, wells as drawn | 24.7 k, 566 fF, 2.412 V | falls to 0.97 V |
 | extracted, odd devices' wells on n(K+1) | 21.6 k, 403 fF, 1.624 V | falls to 1.41 V |
 
-With the wells as drawn the chain collapses on the board, and an L-section for 24.7 k and 616 fF would
+With the wells as drawn the chain collapsed on the board in this run, and an L-section for 24.7 k and 616 fF would
 have a loaded Q of 87 and pass 18 % of the power to the chain. Moving the wells of the odd devices to the
 next even node takes them off RF, but the odd devices then see one to two node steps of body bias and
 the chain delivers far less at the same drive. Wells drawn tight, one per device, were tried next
