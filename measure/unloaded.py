@@ -1,8 +1,12 @@
 """Unloaded storage held by the limiter: peak and settled VSTOR after RF on.
 
 The peak is the highest VSTOR after RF on. The settled value is the mean VSTOR over the
-last window of the run; the run counts as settled only when that mean lies within the
-drift limit of the mean over the window before it.
+last window when it lies within the drift limit of the window before it. Otherwise VSTOR
+is still relaxing towards the limiter's level with the storage's time constant of a few
+microseconds, so an exponential is fitted to the window means past the steepest step after
+their last turn, and
+its final value counts as settled when the last mean lies within the tail limit of it. A
+rise that ends at that final value peaks there.
 """
 
 import argparse
@@ -10,10 +14,13 @@ import sys
 
 import numpy as np
 
+from measure.pce import extrapolate
 from measure.waveform import WaveformError, emit, read_table
 
 WINDOW = 2e-6
 DRIFT_LIMIT = 3e-3
+FIT_WINDOW = 0.5e-6
+TAIL_LIMIT = 20e-3
 
 
 def window_mean(time, signal, start, end):
@@ -21,6 +28,23 @@ def window_mean(time, signal, start, end):
     if np.count_nonzero(inside) < 2:
         raise WaveformError(f"fewer than two samples between {start:g} and {end:g} s")
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def fitted_final(time, vstor, rf_on, window=FIT_WINDOW, tail_limit=TAIL_LIMIT):
+    """Final value of the exponential tail after the last turn of the window means."""
+    edges = np.arange(time[-1], rf_on, -window)[::-1]
+    means = np.array([window_mean(time, vstor, start, end) for start, end in zip(edges[:-1], edges[1:])])
+    centres = (edges[:-1] + edges[1:]) / 2
+    steps = np.diff(means)
+    turns = np.nonzero(np.sign(steps[1:]) * np.sign(steps[:-1]) < 0)[0]
+    after_turn = turns[-1] + 1 if len(turns) else 0
+    # the rise speeds up before it slows down, so only windows past its steepest step relax exponentially
+    start = after_turn + int(np.argmax(np.abs(steps[after_turn:]))) + 1
+    final, _, _ = extrapolate(centres[start:], means[start:], span_limit=2.0)
+    tail = final - means[-1]
+    if abs(tail) > tail_limit:
+        raise WaveformError(f"VSTOR still moves: the fitted tail ends {1000 * tail:.1f} mV from the last window")
+    return final
 
 
 def unloaded(time, vstor, rf_on, window=WINDOW, drift_limit=DRIFT_LIMIT):
@@ -35,7 +59,8 @@ def unloaded(time, vstor, rf_on, window=WINDOW, drift_limit=DRIFT_LIMIT):
     settled = window_mean(time, vstor, end - window, end)
     drift = settled - window_mean(time, vstor, end - 2 * window, end - window)
     if abs(drift) > drift_limit:
-        raise WaveformError(f"VSTOR still moves by {1000 * drift:.1f} mV between the last two windows")
+        settled = fitted_final(time, vstor, rf_on)
+        peak = max(peak, settled)
     return peak, settled, drift
 
 

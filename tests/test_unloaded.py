@@ -22,8 +22,16 @@ def test_peak_and_settled(case, name, peak, settled):
 
 
 def test_still_rising_fails(case):
-    with pytest.raises(WaveformError, match=r"still moves by (59|60)\.[0-9] mV"):
+    with pytest.raises(WaveformError, match=r"still moves: the fitted tail ends [0-9]+\.[0-9] mV"):
         run(case, "unloaded_rising.txt")
+
+
+def test_relaxing_tail_is_extrapolated(case):
+    # the last 2 us window lies 12 mV below the final value, and the rise ends there, so it is the peak too
+    peak, settled, drift = run(case, "unloaded_relaxing.txt")
+    assert settled == pytest.approx(2.69, abs=3e-3)
+    assert peak == settled
+    assert 3e-3 < drift < 10e-3
 
 
 def test_run_too_short_fails(case):

@@ -178,6 +178,13 @@ def unloaded_cases():
     vstor = np.where(time >= 10e-6, 2.4 + 0.03e6 * (time - 10e-6), vstor)
     write("unloaded_rising.txt", [time, vstor, pg], names)
 
+    # dips while the chain fills, then relaxes towards 2.69 V with tau 5 us, 14 mV short of it at the end
+    time, vstor, pg = unloaded_waveform(2.95, 2.80)
+    after = time - 10e-6
+    rise = 2.69 - 0.29 * np.exp(-np.clip(after - 5e-6, 0, None) / 5e-6) - 0.08 * np.exp(-((after - 3e-6) / 1.5e-6) ** 2)
+    vstor = np.where(after >= 0, rise + 5e-3 * np.sin(2 * np.pi * 50e6 * time), vstor)
+    write("unloaded_relaxing.txt", [time, vstor, pg], names)
+
 
 def broken_cases():
     clean = (HERE / "trip_clean.txt").read_text().splitlines()
