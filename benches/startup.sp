@@ -24,9 +24,12 @@ RLOAD vload 0 1meg
 
 * Up to 15 us of RF. The run pauses once PG passes 1.0 V and ends 1 us later, so a passing corner
 * costs no more than it needs; the post script judges the assertion itself. The whole circuit costs
-* about 80 s of CPU per microsecond of RF, so a corner whose PG is later than 15 us is reported as
+* about a minute of CPU per microsecond of RF, so a corner whose PG is later than 15 us is reported as
 * never asserting rather than run for another half hour.
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+* Trapezoidal steps, lightly damped. Under RF, gear at this reltol put PG 1.3 us late at typ (8.16 us
+* against 6.9 to 7.2 us at reltol 3e-5), pure trap stops at the reference's start-up edge at slow_cold,
+* and xmu=0.499 gives 7.10 us with a third fewer time points than gear.
+.options method=trap xmu=0.499 reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,7 +24,8 @@ RTEST test test_pin 10k
 Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+* lightly damped trapezoidal steps, as in the startup bench
+.options method=trap xmu=0.499 reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

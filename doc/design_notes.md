@@ -899,6 +899,35 @@ In the clean-clone run of 2026-12-23, with every bench sharing the 8 cores, none
 runs finished within the bench's 30 minutes, and the pce and sens runs at slow_cold ended at their
 time-outs too, so those rows were not judged there (`.ci/run`, 3118 s).
 
+**Start-up time depended on the integration method.** The whole-circuit runs used gear at reltol 1e-4,
+and t_pg at typ moved by 1.6 us between integration settings (`startup` bench at typ, extracted chain,
+monitor schematic, one run each):
+
+| method | reltol | t_pg | time points |
+|---|---|---|---|
+| gear | 1e-4 | 8.16 us (clean-clone run of 2026-12-23) | about 45,000 per us of RF |
+| gear | 3e-5 | 7.16 us | 579,050 |
+| trap | 3e-5 | 6.86 us | 374,792 |
+| trap | 1e-4 | 6.96 us | 232,710 |
+| trap | 3e-4 | 7.95 us | 169,498 |
+| trap, xmu=0.49 | 1e-4 | 8.46 us | |
+| trap, xmu=0.499 | 1e-4 | 7.10 us | 236,482 |
+
+Every setting that adds damping (gear, a looser reltol, xmu further below 0.5) makes PG later. We take
+this to be numerical damping of the RF swing on the coupled nodes: the chain's output charge per cycle
+is a small difference of forward and reverse charge, so a small loss of swing shows as a large loss of
+charge. After 1 us of RF, VSTOR was 1.19534 V with gear at 1e-5, 1.19531 V with trap at 1e-4 and
+1.19499 V with gear at 1e-4. Pure trap stopped with 'timestep too small' at slow_cold 4.79 us into the
+RF-off charge, where the reference starts and the comparator's tail node rises from 0.33 to 0.83 V in
+0.6 us; xmu=0.499 mixes in just enough backward Euler to pass that edge (VSTOR 1.2012 V after 1 us of
+RF at slow_cold). Switching from gear to trap at RF on with `option method=trap` between `stop` and
+`resume` had no effect (the same 45,568 time points and VSTOR as gear). The `startup` and `unloaded`
+decks now take trap with xmu=0.499 at reltol 1e-4, which is both closer to the converged figure and a
+third cheaper. The settled-chain benches keep gear at a fixed 80 steps per cycle: there the step is
+set by the gate nets and not by the error control, trap at the same step gave 16.28 % against
+16.19 % at typ, and trap with a 40-step ceiling moved the gate offsets by up to 50 mV (15.94 %, `pce`
+bench at typ, extracted).
+
 ## Crossing corners
 
 The sign-off corners pair slow transistors with cold and fast ones with hot, and put the passives on
