@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending run soa gatedrive crossings cases layout layout-png clean
+.PHONY: test pytest signoff pending run soa gatedrive crossings cases layout layout-png model-sweep clean
 
 test: pending pytest layout signoff
 
@@ -59,6 +59,11 @@ crossings: layout
 		signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 || failed="$$failed $$run"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
+
+# the model fitted at typ, swept from -25 to -10 dBm and charging 100 nF; the table is committed as doc/model_sweep.md
+model-sweep: layout
+	signoff sim signoff/smidgen-wake.toml model --corner typ --samples 0 --out build/signoff/model
+	$(PYTHON) -m measure.model_sweep build/signoff/model/spec/model/typ/parameters.spice --out build/model --copy doc/model_sweep.md
 
 # regenerates the known-answer waveforms in tests/cases
 cases:

@@ -50,7 +50,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_control(preset, stop, before_tran=""):
+def run_control(preset, stop, before_tran="", probes="v(vout) v(rf) i(vsense)"):
     """Presets, options and the control block that every settled-chain deck ends with."""
     inner = [node for node in preset if node != "vout"]
     presets = " ".join(f"v(xdut.{node})={preset[node]:.6f}" for node in inner)
@@ -62,19 +62,19 @@ def run_control(preset, stop, before_tran=""):
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(rf) i(vsense) {columns}
+save {probes} {columns}
 {before_tran}tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata out.txt v(vout) v(rf) i(vsense)
+wrdata out.txt {probes}
 wrdata nodes.txt {columns}
 .endc
 .end
 """
 
 
-def deck(dbm, preset, stop):
-    """`preset` maps VOUT and every inner net of the chain to its initial voltage."""
+def chain_deck(title, dbm, output):
+    """Title, the chain fed through the board at `dbm`, and the `output` line on VOUT."""
     amplitude = np.sqrt(8 * 50 * available_watts(dbm))
-    return f"""* rectifier settled run at {dbm:g} dBm
+    return f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT / 'benches' / 'board.spice'}
@@ -83,8 +83,13 @@ VRF emf 0 sin(0 {amplitude:.6g} {F_RF:g})
 Xboard emf rf_board 0 board
 VSENSE rf_board rf 0
 Xdut rf vout 0 rectifier
-RLOAD vout 0 {LOAD:g}
-""" + run_control(preset, stop)
+{output}
+"""
+
+
+def deck(dbm, preset, stop):
+    """`preset` maps VOUT and every inner net of the chain to its initial voltage."""
+    return chain_deck(f"rectifier settled run at {dbm:g} dBm", dbm, f"RLOAD vout 0 {LOAD:g}") + run_control(preset, stop)
 
 
 def simulate(folder, text):

@@ -1,0 +1,315 @@
+"""Fit of the Verilog-A rectifier model to the extracted chain, judged at -15 dBm into 1 Mohm.
+
+The chain is run with VOUT forced by a DC source, so the mean output current needs no
+settling of an output RC. Points at -15 dBm (other loads than 1 Mohm) and -13 dBm, and
+two with RF off, set the model's parameters. The model then predicts VOUT at -15 dBm into 1 Mohm, and the chain is forced
+0.1 V either side of that value; its own output is where the line through those two
+points meets the 1 Mohm load line.
+"""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import pce
+from measure.netlist import NetlistError, gate_nets, main_string
+from measure.rectifier_bench import (LOAD, PERIOD, BenchError, available_watts, chain_deck,
+                                     check_presets, first_preset, run_control, simulate)
+from measure.waveform import WaveformError, emit, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "model" / "rectifier.va"
+
+# Fit points (available power, forced VOUT), either side of the 1 Mohm output at each power. The
+# chain's current is far from linear in VOUT, so the points at -15 dBm sit within 0.15 V of its output.
+FIT_POINTS = [(-15.0, 2.1), (-15.0, 2.4), (-13.0, 2.6), (-13.0, 3.0)]
+LEAK_VOLTAGES = (1.0, 2.0)
+HELD_OUT_DBM = -15.0
+HELD_OUT_SPAN = 0.1
+WINDOWS = 9
+VSMOOTH = 0.025
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+PARAMETERS = ("voc_gain", "voc_drop", "rout_ref", "rout_slope", "ioff", "ileak_slope")
+
+
+class ModelError(Exception):
+    """A fit table or fit that cannot give the model's parameters."""
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def output_current(params, pav_dbm, vout, temp=27.0):
+    """Current that the model delivers out of VOUT; the same equations as model/rectifier.va."""
+    vout = np.asarray(vout, dtype=float)
+    leak = params["ioff"] * (1 - np.exp(-vout / thermal_voltage(temp))) * np.exp(vout * params["ileak_slope"])
+    if pav_dbm is None:
+        return -leak
+    pav_mw = 10 ** (np.asarray(pav_dbm, dtype=float) / 10)
+    voc = VSMOOTH * softplus((params["voc_gain"] * np.sqrt(pav_mw) - params["voc_drop"]) / VSMOOTH)
+    rout = params["rout_ref"] * pav_mw ** (-params["rout_slope"])
+    return VSMOOTH * softplus((voc - vout) / VSMOOTH) / rout - leak
+
+
+def write_table(path, rows):
+    """Rows of (pav_dbm or None for RF off, vout_v, iout_a)."""
+    lines = ["pav_dbm vout_v iout_a"]
+    lines += [f"{'off' if dbm is None else f'{dbm:g}'} {vout:.6g} {current:.9g}" for dbm, vout, current in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_fit_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no fit table")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["pav_dbm", "vout_v", "iout_a"]:
+        raise ModelError(f"{path}: header is not 'pav_dbm vout_v iout_a'")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            dbm = None if fields[0] == "off" else float(fields[0])
+            vout, current = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a row of three numbers: {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in (vout, current) + (() if dbm is None else (dbm,))):
+            raise ModelError(f"{path}:{number}: NaN or infinite value")
+        rows.append((dbm, vout, current))
+    return rows
+
+
+def fit_leak(rows, temp):
+    """ioff and ileak_slope from the RF-off rows: ln I is linear in V past a few thermal voltages."""
+    points = [(vout, -current) for dbm, vout, current in rows if dbm is None]
+    if len(points) < 2 or len({vout for vout, _ in points}) < 2:
+        raise ModelError("the fit needs RF-off rows at two voltages at least")
+    if any(current <= 0 or vout <= 0 for vout, current in points):
+        raise ModelError("an RF-off row does not draw current into VOUT")
+    vout = np.array([point[0] for point in points])
+    current = np.array([point[1] for point in points])
+    shape = np.log(1 - np.exp(-vout / thermal_voltage(temp)))
+    basis = np.column_stack([np.ones_like(vout), vout])
+    (log_ioff, slope), *_ = np.linalg.lstsq(basis, np.log(current) - shape, rcond=None)
+    return {"ioff": float(np.exp(log_ioff)), "ileak_slope": float(slope)}
+
+
+def fit(rows, temp=27.0, tolerance=0.02):
+    """Model parameters from the table's rows; fails unless every point is met within `tolerance`."""
+    params = fit_leak(rows, temp)
+    rf = [(dbm, vout, current) for dbm, vout, current in rows if dbm is not None]
+    powers = sorted({dbm for dbm, _, _ in rf})
+    if len(powers) < 2:
+        raise ModelError("the fit needs RF rows at two powers at least")
+
+    # a line through each power's points gives its open-circuit voltage and resistance
+    lines = []
+    for dbm in powers:
+        points = [(vout, current) for level, vout, current in rf if level == dbm]
+        if len({vout for vout, _ in points}) < 2:
+            raise ModelError(f"the fit needs two voltages at {dbm:g} dBm")
+        slope, intercept = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)
+        if slope >= 0 or intercept <= 0:
+            raise ModelError(f"the points at {dbm:g} dBm give no source (slope {slope:g} A/V)")
+        lines.append((dbm, -intercept / slope, -1 / slope))
+    root_power = np.sqrt(10 ** (np.array([line[0] for line in lines]) / 10))
+    gain, offset = np.polyfit(root_power, [line[1] for line in lines], 1)
+    exponent, log_rout = np.polyfit(np.log(root_power ** 2), np.log([line[2] for line in lines]), 1)
+    guess = np.array([gain, -offset, np.exp(log_rout), -exponent])
+
+    dbm = np.array([row[0] for row in rf])
+    vout = np.array([row[1] for row in rf])
+    current = np.array([row[2] for row in rf])
+
+    def residual(x):
+        trial = dict(params, voc_gain=x[0], voc_drop=x[1], rout_ref=x[2], rout_slope=x[3])
+        return output_current(trial, dbm, vout, temp) / current - 1
+
+    scale = np.abs(guess) + np.array([1.0, 0.1, 1e5, 0.1])
+    result = least_squares(residual, guess, x_scale=scale, method="lm", max_nfev=2000)
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise ModelError(f"the fit did not converge: {result.message}")
+    trial = dict(params, voc_gain=result.x[0], voc_drop=result.x[1], rout_ref=result.x[2], rout_slope=result.x[3])
+    for level in powers:
+        voc = trial["voc_gain"] * np.sqrt(10 ** (level / 10)) - trial["voc_drop"]
+        if voc <= 0 or trial["rout_ref"] <= 0:
+            raise ModelError(f"the fit gives {voc:g} V open circuit and {trial['rout_ref']:g} ohm at {level:g} dBm")
+    worst = float(np.max(np.abs(result.fun)))
+    if worst > tolerance:
+        raise ModelError(f"the model misses a fit point by {100 * worst:.1f} % of its current")
+    params.update(voc_gain=float(result.x[0]), voc_drop=float(result.x[1]),
+                  rout_ref=float(result.x[2]), rout_slope=float(result.x[3]))
+    return params, worst
+
+
+def forced_run(folder, dbm, vout, string, gates):
+    """Mean current out of VOUT over the last 200 cycles with VOUT held at `vout`."""
+    preset = first_preset(string, gates, vout)
+    text = chain_deck(f"rectifier at {dbm:g} dBm with VOUT forced to {vout:g} V", dbm, f"VFORCE vout 0 {vout:g}")
+    simulate(folder, text + run_control(preset, WINDOWS * pce.CYCLES * PERIOD, probes="i(vforce) v(rf)"))
+    try:
+        out = read_table(folder / "out.txt", ["time", "i(vforce)"])
+        nodes = read_table(folder / "nodes.txt", [f"v(xdut.{node})" for node in preset if node != "vout"])
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+    first = {node: nodes[f"v(xdut.{node})"][0] for node in preset if node != "vout"}
+    first["vout"] = vout
+    check_presets(first, preset)
+    # the chain's current flows into VOUT and on through the forcing source
+    _, means = pce.window_means(out["time"], out["i(vforce)"], PERIOD)
+    if means[-1] <= 0:
+        raise BenchError(f"{folder.name}: the chain delivers no current at {vout:g} V")
+    drift = (means[-1] - means[-2]) / means[-1]
+    print(f"{dbm:g} dBm at {vout:g} V: {1e6 * means[-1]:.4f} uA, last window moved {100 * drift:+.2f} %", file=sys.stderr)
+    return float(means[-1]), float(drift)
+
+
+def leak_run(folder, voltages):
+    """Reverse currents with RF off, one chain for each voltage, from a transient as the leak bench does."""
+    lines = [f"* rectifier with RF off at {', '.join(f'{v:g}' for v in voltages)} V",
+             f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""]
+    for index, voltage in enumerate(voltages):
+        lines += [f"VSTORE{index} store{index} 0 pwl(0 0 10u {voltage:g})",
+                  f"RSTORE{index} store{index} source{index} 1k",
+                  f"VAMMETER{index} source{index} vout{index} 0",
+                  f"X{index} 0 vout{index} 0 rectifier"]
+    lines += ["", "* the string's inner nodes charge through nA, so wait out their millisecond time constants",
+              ".options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14", ".control", "tran 10u 40m 0 100u"]
+    lines += [f"meas tran irev{index} avg i(vammeter{index}) from=35m to=40m" for index in range(len(voltages))]
+    lines += [f'echo "irev{index} = $&irev{index}"' for index in range(len(voltages))]
+    lines += [".endc", ".end", ""]
+    simulate(folder, "\n".join(lines))
+    log = (folder / "run.log").read_text(errors="replace")
+    currents = []
+    for index in range(len(voltages)):
+        found = [line.split("=")[1] for line in log.splitlines() if line.startswith(f"irev{index} = ")]
+        try:
+            currents.append(float(found[-1]))
+        except (IndexError, ValueError):
+            raise BenchError(f"{folder}: no reverse current at {voltages[index]:g} V in run.log") from None
+    return currents
+
+
+def compile_model(folder):
+    target = folder / "rectifier.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed on {SOURCE}: {result.stdout}{result.stderr}")
+    return target
+
+
+def model_card(params, temp):
+    values = " ".join(f"{name}={params[name]:.9g}" for name in PARAMETERS)
+    return f"* rectifier model fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {temp:g} C\n" \
+           f".model rectifier rectifier_model {values}\n"
+
+
+def model_output(folder, osdi, params, dbm, load, temp):
+    """VOUT of the compiled model at `dbm` into `load`, from an operating point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / "run.sp").write_text(f"""* rectifier model at {dbm:g} dBm into {load:g} ohm
+.temp {temp:g}
+{model_card(params, temp)}NRECT vout 0 rectifier pav_dbm={dbm:g}
+RLOAD vout 0 {load:g}
+.control
+op
+print v(vout)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    found = [line.split("=")[1] for line in result.stdout.splitlines() if line.strip().startswith("v(vout) =")]
+    if result.returncode != 0 or not found or "rror" in result.stdout + result.stderr:
+        raise BenchError(f"the model run in {folder} failed; see run.log")
+    return float(found[-1])
+
+
+def load_line_crossing(low, high, load):
+    """VOUT where the line through two (vout, current) points meets current = vout / load."""
+    (v1, i1), (v2, i2) = low, high
+    slope = (i2 - i1) / (v2 - v1)
+    denominator = 1 / load - slope
+    if denominator <= 0:
+        raise BenchError("the chain's current does not fall against the load line")
+    return (i1 - slope * v1) / denominator
+
+
+def pairs(jobs):
+    """Run the callables two at a time and return their results in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return [job.result() for job in [pool.submit(job) for job in jobs]]
+
+
+def bench(folder):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    string, gates = main_string(netlist), gate_nets(netlist)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # fit points
+    leak = leak_run(folder / "leak", LEAK_VOLTAGES)
+    forced = pairs([lambda point=point: forced_run(folder / f"fit_{point[0]:g}_{point[1]:g}", *point, string, gates)
+                    for point in FIT_POINTS])
+    rows = [(None, voltage, -current) for voltage, current in zip(LEAK_VOLTAGES, leak)]
+    rows += [(dbm, vout, current) for (dbm, vout), (current, _) in zip(FIT_POINTS, forced)]
+    write_table(folder / "fit_points.txt", rows)
+    params, worst = fit(read_fit_table(folder / "fit_points.txt"), temp)
+    (folder / "parameters.spice").write_text(model_card(params, temp))
+
+    # model at the held-out point
+    osdi = compile_model(folder)
+    vout_model = model_output(folder / "model", osdi, params, HELD_OUT_DBM, LOAD, temp)
+
+    # transistors at the held-out point
+    levels = (vout_model - HELD_OUT_SPAN, vout_model + HELD_OUT_SPAN)
+    held = pairs([lambda level=level: forced_run(folder / f"held_{level:.3f}", HELD_OUT_DBM, level, string, gates)
+                  for level in levels])
+    vout_chain = load_line_crossing((levels[0], held[0][0]), (levels[1], held[1][0]), LOAD)
+
+    emit("dvout_mv", 1e3 * (vout_model - vout_chain))
+    emit("vout_model_v", vout_model)
+    emit("vout_chain_v", vout_chain)
+    emit("pce_pct", pce.pce_percent(vout_model ** 2, LOAD, available_watts(HELD_OUT_DBM)))
+    emit("voc_gain_v", params["voc_gain"])
+    emit("voc_drop_v", params["voc_drop"])
+    emit("rout_ref_kohm", params["rout_ref"] / 1e3)
+    emit("rout_slope", params["rout_slope"])
+    emit("ioff_pa", params["ioff"] * 1e12)
+    emit("ileak_slope_per_v", params["ileak_slope"])
+    emit("fit_error_pct", 100 * worst)
+    emit("drift_pct", 100 * max(abs(drift) for _, drift in forced + held))
+    emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+    return params
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            os.environ[name]
+        bench(folder)
+    except KeyError as error:
+        print(f"model: {error} is not set; run it from signoff", file=sys.stderr)
+        return 2
+    except (BenchError, ModelError, NetlistError, WaveformError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
