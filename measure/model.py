@@ -27,16 +27,15 @@ from measure.waveform import WaveformError, emit, read_table
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "rectifier.va"
 
-# Fit points (available power, forced VOUT), either side of the 1 Mohm output at each power. The
-# chain's current is far from linear in VOUT, so the points at -15 dBm sit within 0.15 V of its output.
-FIT_POINTS = [(-15.0, 2.1), (-15.0, 2.4), (-13.0, 2.6), (-13.0, 3.0)]
+# Fit points (available power, forced VOUT). Three at -15 dBm, either side of its 1 Mohm output
+# and on the flat part, set the knee; two at -13 dBm set how the source follows the power.
+FIT_POINTS = [(-15.0, 1.9), (-15.0, 2.1), (-15.0, 2.4), (-13.0, 2.6), (-13.0, 3.0)]
 LEAK_VOLTAGES = (1.0, 2.0)
 HELD_OUT_DBM = -15.0
 HELD_OUT_SPAN = 0.1
 WINDOWS = 9
-VSMOOTH = 0.025
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
-PARAMETERS = ("voc_gain", "voc_drop", "rout_ref", "rout_slope", "ioff", "ileak_slope")
+PARAMETERS = ("isc_ref", "isc_slope", "voc_ref", "voc_slope", "vknee", "ioff", "ileak_slope")
 
 
 class ModelError(Exception):
@@ -47,10 +46,6 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
-def softplus(x):
-    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
-
-
 def output_current(params, pav_dbm, vout, temp=27.0):
     """Current that the model delivers out of VOUT; the same equations as model/rectifier.va."""
     vout = np.asarray(vout, dtype=float)
@@ -58,9 +53,9 @@ def output_current(params, pav_dbm, vout, temp=27.0):
     if pav_dbm is None:
         return -leak
     pav_mw = 10 ** (np.asarray(pav_dbm, dtype=float) / 10)
-    voc = VSMOOTH * softplus((params["voc_gain"] * np.sqrt(pav_mw) - params["voc_drop"]) / VSMOOTH)
-    rout = params["rout_ref"] * pav_mw ** (-params["rout_slope"])
-    return VSMOOTH * softplus((voc - vout) / VSMOOTH) / rout - leak
+    isc = params["isc_ref"] * pav_mw ** params["isc_slope"]
+    voc = params["voc_ref"] * pav_mw ** params["voc_slope"]
+    return isc / (1 + np.exp((vout - voc) / params["vknee"])) - leak
 
 
 def write_table(path, rows):
@@ -115,44 +110,43 @@ def fit(rows, temp=27.0, tolerance=0.02):
     if len(powers) < 2:
         raise ModelError("the fit needs RF rows at two powers at least")
 
-    # a line through each power's points gives its open-circuit voltage and resistance
-    lines = []
+    # first guess: a knee of 0.15 V, the current source just above the largest current at each power
+    knee = 0.15
+    sources = []
     for dbm in powers:
         points = [(vout, current) for level, vout, current in rf if level == dbm]
         if len({vout for vout, _ in points}) < 2:
             raise ModelError(f"the fit needs two voltages at {dbm:g} dBm")
-        slope, intercept = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)
-        if slope >= 0 or intercept <= 0:
-            raise ModelError(f"the points at {dbm:g} dBm give no source (slope {slope:g} A/V)")
-        lines.append((dbm, -intercept / slope, -1 / slope))
-    root_power = np.sqrt(10 ** (np.array([line[0] for line in lines]) / 10))
-    gain, offset = np.polyfit(root_power, [line[1] for line in lines], 1)
-    exponent, log_rout = np.polyfit(np.log(root_power ** 2), np.log([line[2] for line in lines]), 1)
-    guess = np.array([gain, -offset, np.exp(log_rout), -exponent])
+        if any(current <= 0 for _, current in points):
+            raise ModelError(f"a point at {dbm:g} dBm delivers no current")
+        isc = 1.05 * max(current for _, current in points)
+        vout, current = min(points, key=lambda point: point[1])
+        sources.append((dbm, isc, vout + knee * np.log(isc / current - 1)))
+    log_power = np.log(10 ** (np.array([source[0] for source in sources]) / 10))
+    isc_slope, log_isc = np.polyfit(log_power, np.log([source[1] for source in sources]), 1)
+    voc_slope, log_voc = np.polyfit(log_power, np.log([source[2] for source in sources]), 1)
+    guess = np.array([log_isc, isc_slope, log_voc, voc_slope, np.log(knee)])
 
     dbm = np.array([row[0] for row in rf])
     vout = np.array([row[1] for row in rf])
     current = np.array([row[2] for row in rf])
+    if len(rf) < len(guess):
+        raise ModelError(f"{len(rf)} RF rows are too few for {len(guess)} parameters")
+
+    def unpack(x):
+        return dict(params, isc_ref=float(np.exp(x[0])), isc_slope=float(x[1]),
+                    voc_ref=float(np.exp(x[2])), voc_slope=float(x[3]), vknee=float(np.exp(x[4])))
 
     def residual(x):
-        trial = dict(params, voc_gain=x[0], voc_drop=x[1], rout_ref=x[2], rout_slope=x[3])
-        return output_current(trial, dbm, vout, temp) / current - 1
+        return output_current(unpack(x), dbm, vout, temp) / current - 1
 
-    scale = np.abs(guess) + np.array([1.0, 0.1, 1e5, 0.1])
-    result = least_squares(residual, guess, x_scale=scale, method="lm", max_nfev=2000)
+    result = least_squares(residual, guess, method="lm", max_nfev=5000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise ModelError(f"the fit did not converge: {result.message}")
-    trial = dict(params, voc_gain=result.x[0], voc_drop=result.x[1], rout_ref=result.x[2], rout_slope=result.x[3])
-    for level in powers:
-        voc = trial["voc_gain"] * np.sqrt(10 ** (level / 10)) - trial["voc_drop"]
-        if voc <= 0 or trial["rout_ref"] <= 0:
-            raise ModelError(f"the fit gives {voc:g} V open circuit and {trial['rout_ref']:g} ohm at {level:g} dBm")
     worst = float(np.max(np.abs(result.fun)))
     if worst > tolerance:
         raise ModelError(f"the model misses a fit point by {100 * worst:.1f} % of its current")
-    params.update(voc_gain=float(result.x[0]), voc_drop=float(result.x[1]),
-                  rout_ref=float(result.x[2]), rout_slope=float(result.x[3]))
-    return params, worst
+    return unpack(result.x), worst
 
 
 def forced_run(folder, dbm, vout, string, gates):
@@ -284,10 +278,11 @@ def bench(folder):
     emit("vout_model_v", vout_model)
     emit("vout_chain_v", vout_chain)
     emit("pce_pct", pce.pce_percent(vout_model ** 2, LOAD, available_watts(HELD_OUT_DBM)))
-    emit("voc_gain_v", params["voc_gain"])
-    emit("voc_drop_v", params["voc_drop"])
-    emit("rout_ref_kohm", params["rout_ref"] / 1e3)
-    emit("rout_slope", params["rout_slope"])
+    emit("isc_ref_ua", params["isc_ref"] * 1e6)
+    emit("isc_slope", params["isc_slope"])
+    emit("voc_ref_v", params["voc_ref"])
+    emit("voc_slope", params["voc_slope"])
+    emit("vknee_v", params["vknee"])
     emit("ioff_pa", params["ioff"] * 1e12)
     emit("ileak_slope_per_v", params["ileak_slope"])
     emit("fit_error_pct", 100 * worst)

@@ -7,35 +7,29 @@ module rectifier_model(VOUT, VSS);
     electrical VOUT, VSS;
 
     (*type="instance"*) parameter real pav_dbm = -15.0;
-    parameter real voc_gain = 20.0 from (0:inf);
-    parameter real voc_drop = 0.0;
-    parameter real rout_ref = 1e6 from (0:inf);
-    parameter real rout_slope = 0.0;
+    parameter real isc_ref = 1e-4 from (0:inf);
+    parameter real isc_slope = 1.0;
+    parameter real voc_ref = 5.0 from (0:inf);
+    parameter real voc_slope = 0.5;
+    parameter real vknee = 0.15 from (0:inf);
     parameter real ioff = 1e-12 from [0:inf);
-    parameter real vdibl = 10.0 from (0:inf);
-    parameter real vsmooth = 0.025 from (0:inf);
+    parameter real ileak_slope = 0.0;
 
-    real pav_mw, voc, rout, vout, irf, ileak, vt, x;
+    real pav_mw, isc, voc, vout, irf, ileak;
 
     analog begin
         pav_mw = pow(10.0, pav_dbm / 10.0);
         vout = V(VOUT, VSS);
-        vt = $vt;
 
-        // open-circuit output: the RF amplitude, which grows as the square root of the
-        // available power, times the stage count, less the devices' forward drops
-        x = (voc_gain * sqrt(pav_mw) - voc_drop) / vsmooth;
-        voc = vsmooth * (max(x, 0.0) + ln(1.0 + exp(-abs(x))));
+        // Well below voc every stage pumps a fixed charge per RF cycle, so the chain is a current
+        // source. Near voc the main devices stop conducting forwards, and the current falls off
+        // exponentially over vknee. Both follow the available power, referred to 1 mW.
+        isc = isc_ref * pow(pav_mw, isc_slope);
+        voc = voc_ref * pow(pav_mw, voc_slope);
+        irf = isc / (1.0 + limexp((vout - voc) / vknee));
 
-        // output resistance, referred to 1 mW
-        rout = rout_ref * pow(pav_mw, -rout_slope);
-
-        // the chain only conducts forwards, so past voc only leakage is left
-        x = (voc - vout) / vsmooth;
-        irf = vsmooth * (max(x, 0.0) + ln(1.0 + exp(-abs(x)))) / rout;
-
-        // reverse leakage through the output blocker, with its drain-induced rise
-        ileak = ioff * (1.0 - exp(-vout / vt)) * exp(vout / vdibl);
+        // reverse leakage through the output blocker with RF off, rising with the voltage across it
+        ileak = ioff * (1.0 - limexp(-vout / $vt)) * limexp(ileak_slope * vout);
 
         I(VOUT, VSS) <+ ileak - irf;
     end

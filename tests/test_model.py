@@ -4,7 +4,7 @@ import pytest
 from measure import model
 from measure.rectifier_bench import BenchError
 
-KNOWN = dict(voc_gain=25.0, voc_drop=0.3, rout_ref=1.5e5, rout_slope=0.4, ioff=4e-12, ileak_slope=0.13)
+KNOWN = dict(isc_ref=1.2e-4, isc_slope=1.2, voc_ref=7.0, voc_slope=0.3, vknee=0.15, ioff=4e-12, ileak_slope=0.13)
 
 
 def table_rows(params, temp=27.0):
@@ -23,20 +23,22 @@ def test_fit_gives_back_known_parameters(tmp_path, temp):
     assert worst < 1e-4
 
 
-def test_fit_tells_a_doubled_resistance_and_a_flipped_drop_apart(tmp_path):
-    changed = dict(KNOWN, rout_ref=2 * KNOWN["rout_ref"], voc_drop=-KNOWN["voc_drop"])
+def test_fit_tells_a_doubled_current_and_a_flipped_slope_apart(tmp_path):
+    # the knee stays near the fit points' voltages: 2.48 V at -15 dBm, 2.16 V at -13 dBm
+    changed = dict(KNOWN, isc_ref=2 * KNOWN["isc_ref"], voc_ref=0.88, voc_slope=-KNOWN["voc_slope"])
     path = tmp_path / "fit_points.txt"
     model.write_table(path, table_rows(changed))
     params, _ = model.fit(model.read_fit_table(path))
-    assert params["rout_ref"] == pytest.approx(3.0e5, rel=1e-3)
-    assert params["voc_drop"] == pytest.approx(-0.3, rel=1e-3)
+    assert params["isc_ref"] == pytest.approx(2.4e-4, rel=1e-3)
+    assert params["voc_slope"] == pytest.approx(-0.3, rel=1e-3)
 
 
-def test_output_current_is_thevenin_well_below_the_open_circuit_voltage():
-    params = dict(KNOWN, rout_slope=0.0, ioff=0.0)
-    # -10 dBm: 25 * sqrt(0.1) - 0.3 = 7.606 V open circuit behind 150 kohm
-    assert model.output_current(params, -10.0, 1.0) == pytest.approx((25 * np.sqrt(0.1) - 0.3 - 1.0) / 1.5e5, rel=1e-6)
-    assert abs(model.output_current(params, -10.0, 9.0)) < 1e-12
+def test_output_current_is_a_source_with_a_knee():
+    params = dict(KNOWN, isc_slope=1.0, voc_slope=0.0, ioff=0.0)
+    # -10 dBm: 12 uA well below the knee, half of it at voc, and e^-2 of it two knees above
+    assert model.output_current(params, -10.0, 1.0) == pytest.approx(12e-6, rel=1e-6)
+    assert model.output_current(params, -10.0, 7.0) == pytest.approx(6e-6, rel=1e-6)
+    assert model.output_current(params, -10.0, 7.3) == pytest.approx(12e-6 / (1 + np.exp(2)), rel=1e-6)
 
 
 def test_leakage_flows_into_vout_with_rf_off():
@@ -76,9 +78,9 @@ def test_table_without_rf_off_rows_fails():
         model.fit(rows)
 
 
-def test_points_that_no_thevenin_source_meets_fail():
+def test_points_that_no_source_meets_fail():
     rows = table_rows(KNOWN)
-    rows[2] = (rows[2][0], rows[2][1], 0.5 * rows[2][2])
+    rows[3] = (rows[3][0], rows[3][1], 0.5 * rows[3][2])
     with pytest.raises(model.ModelError):
         model.fit(rows)
 
