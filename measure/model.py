@@ -1,10 +1,10 @@
 """Fit of the Verilog-A rectifier model to the extracted chain, judged at -15 dBm into 1 Mohm.
 
 The chain is run with VOUT forced by a DC source, so the mean output current needs no
-settling of an output RC. Points at -15 dBm (other loads than 1 Mohm) and -13 dBm, and
-two with RF off, set the model's parameters. The model then predicts VOUT at -15 dBm into 1 Mohm, and the chain is forced
-0.1 V either side of that value; its own output is where the line through those two
-points meets the 1 Mohm load line.
+settling of an output RC. Points at -15 dBm (away from its 1 Mohm output) and -13 dBm, and
+two with RF off, set the model's parameters. The model then predicts VOUT at -15 dBm into
+1 Mohm, and the chain is forced 0.1 V either side of that value. The chain's own output is
+where the line through those two points meets the 1 Mohm load line.
 """
 
 import math

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model import compile_model
+from measure.model import FIT_POINTS, compile_model
 from measure.rectifier_bench import BenchError, available_watts
 
 POWERS = np.arange(-25.0, -9.5, 1.0)
@@ -97,7 +97,9 @@ def main(argv=None):
             vout = outputs[(dbm, load)]
             cells += [f"{vout:.3f} V", f"{100 * vout ** 2 / load / available_watts(dbm):.1f} %"]
         lines.append(f"| {dbm:g} dBm | " + " | ".join(cells) + " |")
-    lines += ["", f"Charging {STORAGE * 1e9:g} nF from 0 V to {CHARGE_TO:g} V at {CHARGE_DBM:g} dBm with no load "
+    powers = sorted({dbm for dbm, _ in FIT_POINTS})
+    lines += ["", f"The model was fitted at {' and '.join(f'{dbm:g}' for dbm in powers)} dBm only, so the rows outside "
+              "that range extrapolate its power laws.", "", f"Charging {STORAGE * 1e9:g} nF from 0 V to {CHARGE_TO:g} V at {CHARGE_DBM:g} dBm with no load "
               f"takes {seconds * 1e3:.2f} ms.", ""]
     table = "\n".join(lines)
     (folder / "model_sweep.md").write_text(table)

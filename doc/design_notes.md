@@ -696,6 +696,104 @@ gate net g7 appeared on two main devices and the pce and sens benches stopped be
 first clean-clone run. The reader now accepts several devices across the same pair of string nodes and
 still refuses a gate net on two different main devices (`tests/test_netlist.py`).
 
+## Rectifier model
+
+`model/rectifier.va` describes the chain from VOUT to VSS as a current source with a knee, plus the
+reverse leakage of the output blocker. The available power is an instance parameter (`pav_dbm`) and not
+an RF port, so the model runs at the storage node's time scale. A 100 nF charge-up takes tens of
+milliseconds, which at the chain's RF step would cost days. The equations, with P the available power
+in mW and V the voltage from VOUT to VSS, are:
+
+    I_out = I_sc / (1 + exp((V - V_oc) / V_knee)) - I_leak
+    I_sc  = isc_ref * P^isc_slope
+    V_oc  = voc_ref * P^voc_slope
+    I_leak = ioff * (1 - exp(-V / V_T)) * exp(ileak_slope * V)
+
+Well below V_oc every stage pumps a fixed charge per RF cycle, so the output is a current source. Near
+V_oc the main devices stop conducting forwards and the current falls off over V_knee. Past V_oc only the
+leakage is left, so with RF off (P near 0) the model is the blocker's off-current. A Thevenin source
+(open-circuit voltage and output resistance that follow the power) was tried first and does not describe
+the chain ("Thevenin form" below).
+
+### Fit
+
+The `model` bench (`python3 -m measure.model`, cell rectifier) simulates the extracted chain on the
+board with VOUT forced by a DC source, so the mean output current over the last 200 RF cycles needs no
+output RC to settle. Every run starts from the pce bench's preset and lasts 2 us (nine 200-cycle
+windows). Two chains with RF off, held at 1.0 and 2.0 V for 40 ms as in the leak bench, set the
+leakage. The fit points leave out -15 dBm into 1 Mohm. The model is then compiled with OpenVAF and
+solved at -15 dBm into 1 Mohm. The chain is forced 0.1 V either side of the model's VOUT, and its own
+output is where the line through those two points meets the 1 Mohm load line.
+
+| point | forced VOUT | chain current | last window against the one before |
+|---|---|---|---|
+| fit, -15 dBm | 1.9 V | 2.3433 uA | +0.58 % |
+| fit, -15 dBm | 2.1 V | 2.2554 uA | +0.59 % |
+| fit, -15 dBm | 2.4 V | 1.9916 uA | +0.21 % |
+| fit, -13 dBm | 2.6 V | 4.0240 uA | -0.16 % |
+| fit, -13 dBm | 3.0 V | 2.4107 uA | -0.21 % |
+| fit, RF off | 1.0 V | -4.171 pA | |
+| fit, RF off | 2.0 V | -4.736 pA | |
+| held out, -15 dBm | 2.0935 V | 2.2589 uA | +0.60 % |
+| held out, -15 dBm | 2.2935 V | 2.1130 uA | +0.41 % |
+
+Fitted parameters at typ (five RF points, five parameters, so the fit meets every point exactly):
+
+| parameter | typ |
+|---|---|
+| isc_ref | 803.3 uA |
+| isc_slope | 1.678 |
+| voc_ref | 3.701 V |
+| voc_slope | 0.0762 |
+| vknee | 0.300 V |
+| ioff | 3.67 pA |
+| ileak_slope | 0.127 /V |
+
+At -15 dBm into 1 Mohm the model gives 2.1935 V (PCE 15.22 %) and the extracted chain 2.1891 V, so the
+model is 4.4 mV high against the 60 mV of the specification (`signoff sim ... model --corner typ`,
+extracted chain). The pce bench, which settles the chain on its 1 Mohm load over up to twelve runs,
+gives 2.263 V at typ. The 2 us forced runs are still moving by up to 0.6 % a window, and at 2.263 V the
+model gives 2.137 uA, 6 % below the pce bench's settled current. The held-out figure compares like with
+like, but the model's absolute PCE is about 1 point below the pce bench's 16.19 %.
+
+The bench cost 951 CPU s of ngspice at typ (seven chain runs of 2 us, two at a time, 9 min 14 s of wall
+time on the shared machine), against the 12 CPU minutes that we aimed at. Dropping the -15 dBm point at
+1.9 V would bring it near 14 minutes, but then the knee is not pinned.
+
+`make model-sweep` runs the fitted model from -25 to -10 dBm into 1 Mohm and 500 kohm, and charges 100 nF
+from 0 V at -15 dBm. Its table is `doc/model_sweep.md`. From the typ fit the charge to 1.65 V takes
+67.8 ms. The model was fitted at -15 and -13 dBm only, and outside that range it is an extrapolation: at
+-19 and -22 dBm into 1 Mohm it gives 0.521 and 0.163 V, where the sens bench measures 1.053 and 0.561 V
+on the extracted chain. The sweep below -16 dBm is therefore not to be trusted yet.
+
+### Design failures and fixes
+
+**Thevenin form.** The first model was a Thevenin source whose open-circuit voltage rose with the square
+root of the power and whose output resistance followed a power law. It failed twice at typ. At -16 and
+-14 dBm (1.8 and 2.2 V, 2.2 and 2.7 V) the line through each power's two points gave an open-circuit
+voltage that fell as the power rose (5.33 V at -16 dBm, 4.07 V at -14 dBm), so the fitted gain came out
+at -30.7 V and the fit refused it. At -15 and -13 dBm (2.1 and 2.4 V, 2.6 and 3.0 V) the gain came out at
+-23.2 V, and the compiled model refused it as out of its range. The chain's current is nearly flat
+well below its output and falls steeply above it (at -15 dBm 2.34 uA at 1.9 V, 1.99 uA at 2.4 V), and a
+line through two points reads that as an output resistance that depends on where the points sit. The
+knee form above follows that shape with one more parameter, and a third point at -15 dBm pins it.
+
+**Forced runs far from their power's operating point.** The first fit points were at -18 dBm (1.0 and
+1.4 V) and -12 dBm (2.8 and 3.4 V). At -18 dBm the chain's current was still rising after 2 us (0.29 to
+0.49 uA at 1.0 V, about 1.5 % a window), and at -12 dBm the current fell from 4.85 to 0.93 uA between
+2.8 and 3.4 V. Neither pair was usable in 2 us. The points now sit within 0.4 V of each power's 1 Mohm
+output.
+
+**Sign of the forcing source's current.** The chain's current flows into VOUT and on through the forcing
+source, so `i(vforce)` is positive when the chain delivers. The first bench negated it and stopped with
+"the chain delivers no current".
+
+### Planted fault
+
+`tests/faults/coupling_cap_tenth.patch` draws the coupling capacitor of n5 at 8.2 by 8.2 um, a tenth of
+the others, in the schematic and in the layout script. It is judged on the row `model_pce` (the model's
+PCE at -15 dBm into 1 Mohm, at least 15 %, the specification's limit).
+
 ## Limiter and load switch
 
 The limiter is a shunt on VSTOR that holds it near 17/2 of VREF (2.71 V at typ, 2.83 V at slow_cold,
