@@ -792,7 +792,11 @@ source, so `i(vforce)` is positive when the chain delivers. The first bench nega
 
 `tests/faults/coupling_cap_tenth.patch` draws the coupling capacitor of n5 at 8.2 by 8.2 um, a tenth of
 the others, in the schematic and in the layout script. It is judged on the row `model_pce` (the model's
-PCE at -15 dBm into 1 Mohm, at least 15 %, the specification's limit).
+PCE at -15 dBm into 1 Mohm, at least 15 %, the specification's limit). With the patch applied to a copy,
+the model bench at typ refits the model on the faulty chain and gives 13.49 % (VOUT 2.065 V), so the row
+fails, while the model still agrees with that chain within 7.4 mV (`signoff sim ... model --corner typ`
+on the patched copy, extracted). The fit points fell by 7.5 to 33 % in current, most at -13 dBm and
+3.0 V.
 
 ## Limiter and load switch
 
