@@ -92,3 +92,13 @@ def test_load_line_crossing():
     assert model.load_line_crossing(high, low, 1e6) == pytest.approx(2.0)
     with pytest.raises(BenchError):
         model.load_line_crossing((1.9, 1.0e-6), (2.1, 3.0e-6), 1e6)
+
+
+def test_compiled_model_solves_the_same_equations(tmp_path):
+    from scipy.optimize import brentq
+
+    osdi = model.compile_model(tmp_path)
+    for dbm, load in [(-15.0, 1e6), (-20.0, 5e5), (-10.0, 1e6)]:
+        vout = model.model_output(tmp_path / f"run_{dbm:g}_{load:g}", osdi, KNOWN, dbm, load, 27.0)
+        expected = brentq(lambda v: model.output_current(KNOWN, dbm, v) - v / load, 0.0, 10.0)
+        assert vout == pytest.approx(expected, abs=1e-4), (dbm, load)
