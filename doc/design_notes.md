@@ -766,6 +766,25 @@ from 0 V at -15 dBm. Its table is `doc/model_sweep.md`. From the typ fit the cha
 -19 and -22 dBm into 1 Mohm it gives 0.521 and 0.163 V, where the sens bench measures 1.053 and 0.561 V
 on the extracted chain. The sweep below -16 dBm is therefore not to be trusted yet.
 
+### Other corners
+
+The fit points are fixed voltages chosen around the typ output, and the runs are 2 us long, so the bench
+does not yet serve the other corners (`signoff sim ... model`, extracted chain):
+
+| corner | fit | model at -15 dBm, 1 Mohm | chain from the held-out runs | model_fit |
+|---|---|---|---|---|
+| typ | exact, five points | 2.1935 V, 15.22 % | 2.1891 V | +4.4 mV |
+| slow_cold | 0.36 % worst point, but voc_ref 2.2e44 V, voc_slope 33.5, vknee 2.43 V | 1.1168 V, 3.94 % | 1.1515 V | -34.8 mV |
+| fast_hot | no fit: at -13 dBm and 3.0 V the chain drives current back into VOUT | | | not measured |
+
+At slow_cold the chain delivers 0.91 uA at 1.9 V after 2 us, where the pce bench settles at 1.777 V
+into 1 Mohm. The gate nets there settle with a time constant near 37 us (Rectifier), so the forced runs
+are far from settled. Every fit point also lies past the knee, which leaves V_oc free. The -34.8 mV
+compares two figures from the same unsettled runs and says nothing of the chain at slow_cold. At
+fast_hot the chain settles at 1.781 V into 1 Mohm, so 2.4 V at -15 dBm (0.035 uA) and 3.0 V at -13 dBm
+lie at or past its open-circuit voltage, and the bench stops as it should. Fit points that follow each
+corner's output, and runs long enough for its gate nets, are still to be done.
+
 ### Design failures and fixes
 
 **Thevenin form.** The first model was a Thevenin source whose open-circuit voltage rose with the square
