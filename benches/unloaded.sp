@@ -24,8 +24,8 @@ RTEST test test_pin 10k
 Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 
-* lightly damped trapezoidal steps, as in the startup bench
-.options method=trap xmu=0.499 reltol=1e-4 gmin=1e-15 abstol=1e-14
+* Gear steps: trap, even lightly damped, stops at the PG edge of the RF-off charge at slow_cold and fast_hot
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

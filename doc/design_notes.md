@@ -1042,9 +1042,12 @@ charge. After 1 us of RF, VSTOR was 1.19534 V with gear at 1e-5, 1.19531 V with 
 RF-off charge, where the reference starts and the comparator's tail node rises from 0.33 to 0.83 V in
 0.6 us; xmu=0.499 mixes in just enough backward Euler to pass that edge (VSTOR 1.2012 V after 1 us of
 RF at slow_cold). Switching from gear to trap at RF on with `option method=trap` between `stop` and
-`resume` had no effect (the same 45,568 time points and VSTOR as gear). The `startup` and `unloaded`
-decks now take trap with xmu=0.499 at reltol 1e-4, which is both closer to the converged figure and a
-third cheaper. The settled-chain benches keep gear at a fixed 80 steps per cycle: there the step is
+`resume` had no effect (the same 45,568 time points and VSTOR as gear). The `startup` deck now
+takes trap with xmu=0.499 at reltol 1e-4, which is both closer to the converged figure and a third
+cheaper. The `unloaded` deck keeps gear: with trap and xmu=0.499 its RF-off charge from 1.2 to 2.5 V
+stopped with 'timestep too small' at fast_hot (151.9 us, VSTOR near 1.51 V on the ramp, about where PG
+asserts) and at slow_cold (163.7 us, 5.7 us after the ramp ends), and we did not locate those events
+further. Its rows judge the limiter's level, which the damping moves far less than it moves t_pg. The settled-chain benches keep gear at a fixed 80 steps per cycle: there the step is
 set by the gate nets and not by the error control, trap at the same step gave 16.28 % against
 16.19 % at typ, and trap with a 40-step ceiling moved the gate offsets by up to 50 mV (15.94 %, `pce`
 bench at typ, extracted).
