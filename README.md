@@ -21,7 +21,7 @@ DRC and LVS, and every rectifier bench simulates its extracted netlist. In test 
 divider holds VDIV against the test buffer's turn-on charge. This is work in progress: the
 auxiliaries do not switch at -15 dBm, so the compensation is static, the chain misses the PCE row at
 slow_cold and fast_hot, the n-well junctions that the kit's extraction leaves out would detune the
-board, and the model is not built. What is open, and why, is listed in `signoff/pending`, which
+board, and the Verilog-A model (`model/rectifier.va`) is fitted and judged at typ only. What is open, and why, is listed in `signoff/pending`, which
 `make test` prints.
 
 ## Results
@@ -55,10 +55,12 @@ schematic.
 | limiter_ready_ramp, limiter_ready_gate | 1.89 / 1.94 / 5.06 % of the harvest, READY at most 50 mV | typ / slow_cold / fast_hot | sim |
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
 | header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
-| startup_time_typ | PG 8.16 us after RF on, extracted chain | typ | CI |
-| startup_time, startup_pg_low | PG 8.37 / 6.96 us after RF on, PG at most 0.099 / 0.098 V before it, extracted chain; at slow_cold PG has not asserted 15 us after RF on (VSTOR 1.350 V at 14 us) | typ / fast_hot | sim |
-| load_before_pg, load_after_pg | VLOAD at most 0.021 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
-| unloaded_peak, unloaded_settled | VSTOR 2.684 V at the end of 16 us of RF and still rising by 10.7 mV per 2 us window, so not settled, extracted chain | typ | sim |
+| startup_time_typ | PG 8.16 us after RF on with gear steps, extracted chain | typ | CI |
+| startup_time, startup_pg_low | PG 7.10 / 6.25 us after RF on with trapezoidal steps, PG at most 0.098 / 0.097 V before it, extracted chain | typ / fast_hot | sim |
+| load_before_pg, load_after_pg | VLOAD at most 0.022 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
+| unloaded_peak, unloaded_settled | VSTOR relaxes towards 2.695 V (extrapolated tail of the 16 us gear run; 2.721 V with trapezoidal steps), extracted chain | typ | sim |
+| model_fit | model 4.4 mV above the extracted chain at -15 dBm into 1 Mohm, held out of the fit | typ | sim |
+| model_pce | 15.22 %, model | typ | sim |
 
 The board (`benches/board.spice`) is the L-section chosen on the extracted rectifier at typ, -15 dBm and
 1 Mohm: 0.419 pF and 37.03 nH. The extracted chain presents 404 fF with the pad in the pce bench at typ
@@ -80,15 +82,19 @@ the leakage row on the extracted netlist and its planted layout fault). The pict
 |---|---|
 | chain alone, extracted, 80 steps per RF cycle | about 40 s per simulated us on a free core, twice that on a loaded machine |
 | whole circuit, extracted chain, LTE-controlled steps | 243 s for the 250 us RF-off phase and 1.5 us of RF (68,094 time points), machine loaded to about 9 of 8 cores |
-| startup run at typ (PG at 8.37 us) | about 43 min on the same loaded machine |
-| unloaded run (16 us of RF) at typ | about 54 min on the same loaded machine |
+| startup run at typ, gear (PG at 8.37 us) | about 43 min on the same loaded machine |
+| startup run at typ, trapezoidal (PG at 7.10 us) | 645 s of analysis, 236,482 time points, machine loaded to about 4 of 8 cores |
+| unloaded run (16 us of RF) at typ, gear | about 54 min on the same loaded machine |
 | pce bench at typ (one 5.9 us run) | about 10 min |
+| model bench at typ (two RF-off runs, five forced runs of 2 us two at a time, two check runs) | 951 s of ngspice, 9 min 14 s wall |
 | trip run (60 ms ramp, 5 us step ceiling) | about 20 s |
 
 A whole-circuit run costs this much because every monitor device is evaluated at the chain's RF time
-step, about 48 steps per RF cycle. The clean-clone `.ci/run` of 2026-12-23 took 3118 s on 8 cores, well
-over the 30 minute aim. The sign-off starts the startup and unloaded runs about 15 minutes in, and they
-set the end; the pce and sens runs at slow_cold and the three unloaded runs ended at their time-outs. The startup bench has 40 minutes and the unloaded
+step, about 48 steps per RF cycle with gear and about 30 with trapezoidal steps (design notes, "Start-up
+time depended on the integration method"). The clean-clone `.ci/run` of 2026-12-23 took 3118 s on 8
+cores, well over the 30 minute aim. The sign-off starts the startup and unloaded runs about 15 minutes in,
+and they set the end; the pce and sens runs at slow_cold and the three unloaded runs ended at their
+time-outs. The startup bench has 40 minutes and the unloaded
 bench 30, so that each corner's run ends on its own rather than at a time-out.
 
 ## Commands
@@ -98,7 +104,9 @@ settled PCE. `make test` runs the measurement tests, builds the rectifier's GDS,
 on every configuration in `signoff/`, and prints `signoff/pending`. `make soa` and `make gatedrive` run
 the two benches that no row uses. `make crossings` runs each block's shortest bench once at the crossing corners
 of `crossings/crossings.toml` (slow and cold, fast and hot at 1.0 V and -25 dBm, passives against
-transistors). It is never part of CI and takes about 35 minutes.
+transistors). It is never part of CI and takes about 35 minutes. `make model-sweep` fits the Verilog-A
+model at typ and writes its PCE sweep from -25 to -10 dBm and the 100 nF charge-up into
+`doc/model_sweep.md`; below -16 dBm that sweep is extrapolated (`signoff/pending`).
 
 `signoff` is a tool that this project needs; it is installed on the design machines and judges the
 benches and the layout. Only a run whose last line is SIGNOFF PASS is signed off.
