@@ -66,3 +66,19 @@ cases:
 
 clean:
 	rm -rf build
+
+# Datasheet: the runs behind its curves and area, collected into build/datasheet. Never part of CI.
+# About 30 minutes, one simulation at a time; the startup run alone takes 15 to 20. The curves are then
+# drawn by doc/plots.py, which needs matplotlib.
+.PHONY: datasheet-data datasheet-plots
+DATASHEET_RUNS := build/signoff
+
+datasheet-data: layout
+	signoff sim signoff/smidgen-wake.toml startup --corner typ --samples 0 -j 1 --out $(DATASHEET_RUNS)/ds_startup
+	signoff sim signoff/smidgen-wake.toml trip --corner typ,slow_cold,fast_hot --samples 0 -j 1 --out $(DATASHEET_RUNS)/ds_trip
+	signoff sim signoff/smidgen-wake.toml trip --corner typ --samples 50 -j 1 --out $(DATASHEET_RUNS)/ds_trip_mismatch
+	signoff run signoff/rectifier.toml -j 1
+	$(PYTHON) doc/datasheet_data.py --out build/datasheet
+
+datasheet-plots:
+	$(PYTHON) doc/plots.py startup trip mismatch

@@ -1,0 +1,297 @@
+# smidgen-wake datasheet
+
+smidgen-wake is the harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2.
+A six-stage PMOS voltage-doubler chain turns the RF input into charge on the radio's storage capacitor
+(VSTOR), which sits off the macro. A nanowatt monitor, supplied from VSTOR alone, raises power-good (PG)
+and closes a PMOS header from VSTOR to the radio's supply (VLOAD) once VSTOR passes the rising trip, and
+opens it again below the falling trip (brown-out). A shunt limiter keeps VSTOR below 3.0 V when the
+radio sleeps in a strong field. Production test has no RF at probe, so with TEST high the macro shows
+buffered copies of its divided storage node and its reference on two analog pads, and the tester finds
+the trip from a storage ramp.
+
+```
+            off-macro                         smidgen_wake
+ 50 ohm ~ --||--+--> RF --> rectifier ---------+------------------------------------> VSTOR --||-- storage C
+  915 MHz  Cs   L (Q = 30)  (6 doubler stages,  |                                                (off-macro)
+                |            hv output blocker) +--> divider (1/5) --VDIV--+
+               VSS                              |                          +--> comparator --+--> PG
+                                                +--> reference ----VREF---+   (hysteretic)   |
+                                                |                                            +--> header --> VLOAD
+                                                +--> limiter (shunt near 17/2 VREF)
+                                                |
+                                     TEST ------+--> test divider, 2 x test buffer, test mux --> ATB_DIV, ATB_REF
+```
+
+The monitor trips on the balance VDIV = VREF. VDIV is VSTOR/5, so the rising trip is 5 VREF (about
+1.65 V at typ with VREF near 0.33 V). While PG is high the comparator reads a tap at 2/9 of VSTOR instead,
+so the falling trip is 4.5 VREF and the hysteresis is VREF/2. No trim is provided.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| RF | analog input | RF, 915 MHz | rectifier input. Needs the off-chip L-section of the bench (series C from the source, shunt L from RF to VSS, which is also the DC return of RF). The pad adds 50 fF and has no ESD diode. |
+| VSTOR | analog power, output of the rectifier and supply of the monitor | 0 to 3.0 V | storage node. The storage capacitor is placed off the macro. In test mode the tester drives it. |
+| VLOAD | power output | VSTOR | radio supply through the header, closed while PG is high. At most 50 mV drop at 100 uA. |
+| PG | digital output | VSTOR | power-good, high above the rising trip and low below the falling trip. Held low below the monitor's working range. |
+| TEST | digital input | VSTOR | high (tied to VSTOR) selects test mode. A weak pull-down and a keeper hold it low when it is left open. |
+| ATB_DIV | analog output | VSTOR | in test mode, buffered VDIV. Open (transmission gate off) otherwise. |
+| ATB_REF | analog output | VSTOR | in test mode, buffered VREF. Open otherwise. |
+| VSS | ground | | common ground of the chain, the monitor and the board. |
+
+## Absolute maximum ratings
+
+The ratings below are the device limits that the design is held to. No stress or reliability run was
+made.
+
+| item | limit | reason |
+|---|---|---|
+| VSTOR, VLOAD, PG, TEST, ATB_DIV, ATB_REF to VSS | 3.3 V | every monitor device and the chain's output blocker is sg13_hv |
+| any of those pins below VSS | -0.5 V | drain junctions start to conduct (the lower limit of the PG and VLOAD rows) |
+| any two terminals of a chain device (sg13_lv_pmos) | 1.5 V | lv device rating |
+| TEST | at most VSTOR | high means tied to VSTOR |
+| RF input | -15 dBm available | no run was made above -15 dBm |
+
+The `soa` bench takes every device's largest terminal-to-terminal voltage in four cases (chain at
+-15 dBm with VOUT held at 3.0 V, chain at -15 dBm unloaded, chain with RF off and 3.0 V on VSTOR, monitor
+at 3.0 V). It has no row, so the sign-off does not run it. SOA_RESULTS
+
+A tester or board source that holds VSTOR above the limiter's clamp (2.64 to 2.93 V over the corners)
+supplies the shunt. At 3.0 V from a stiff source the shunt takes 0.68 mA (`soa` bench, monitor case, typ,
+schematic).
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| input power, available from 50 ohm | -25 to -15 dBm at 915 MHz |
+| VSTOR | 0 to 3.0 V |
+| temperature | 0 to 70 C |
+| storage capacitor | 10 pF in the start-up rows; a larger one takes longer to reach the trip |
+| VLOAD load | 1 Mohm in the rows, 100 uA for the header drop |
+| analog pads in test mode | 10 pF in parallel with 1 Gohm each (tester) |
+
+The rows hold at three corners: typ (tt, 27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff,
+70 C, bcs passives). The monitor rows are also taken at 0, 27 and 70 C at each process corner.
+
+## Operation
+
+At power-up VSTOR starts at 0 V. Until the reference's bias current flows, a supply-ready latch in
+the comparator holds PG low and the header off, and the limiter's own ready circuit holds its shunt off,
+so neither PG nor VLOAD rises while VSTOR climbs from 0 to 1.0 V (at most 18 mV on PG). The reference
+starts from a 1.2 V step within 132 us at slow_cold. Once VSTOR passes 5 VREF, PG rises and the header
+closes. When the radio draws VSTOR below 4.5 VREF, PG falls and the header opens, and VLOAD stays
+below 0.1 V with 1 Mohm on it.
+
+The start-up curve is the whole circuit at typ: extracted rectifier, monitor on the schematic, the bench
+board, 10 pF of storage charged to 1.2 V with RF off, 1 Mohm on VLOAD, then -15 dBm from time 0. VSTOR
+holds for about 1.5 us while the chain's inner capacitors fill, then rises at about 0.09 V/us. PG asserts
+8.16 us after RF on at VSTOR = 1.776 V. Before it PG stays at or below 0.099 V and VLOAD at or below
+0.020 V, and after it VLOAD sits 0.45 mV below VSTOR (datasheet run). Note that at the PG edge
+VLOAD swings briefly to -0.26 V in this run, where nothing but 1 Mohm loads it. No row judges that
+excursion, and the radio's own decoupling on VLOAD was not simulated.
+
+![Start-up at typ](startup_typ.png)
+
+`make datasheet-data` (run `startup`), then `python3 doc/plots.py startup`.
+
+The rising and falling trips on the 0.1 V/ms storage ramp, at each corner and 0, 27 and 70 C, all
+from the schematic (datasheet run):
+
+![Trip against temperature](trip_temperature.png)
+
+`make datasheet-data` (run `trip`), then `python3 doc/plots.py trip`.
+
+| corner | rising trip at 0 / 27 / 70 C | falling trip | hysteresis |
+|---|---|---|---|
+| typ | 1.6626 / 1.6461 / 1.6316 V | 1.4733 / 1.4688 / 1.4617 V | 189.3 / 177.2 / 169.9 mV |
+| slow_cold | 1.7165 / 1.6912 / 1.6685 V | 1.5050 / 1.5023 / 1.4926 V | 211.5 / 188.9 / 175.9 mV |
+| fast_hot | 1.5970 / 1.5885 / 1.5809 V | 1.4235 / 1.4211 / 1.4184 V | 173.5 / 167.4 / 162.5 mV |
+
+The rising trip over 50 mismatch samples at typ and 27 C, untrimmed, from the schematic (datasheet run,
+the sign-off's fixed seeds): MISMATCH_SUMMARY
+
+![Rising trip over the mismatch run](trip_mismatch.png)
+
+`make datasheet-data` (run `trip_mismatch`), then `python3 doc/plots.py mismatch`.
+
+### PCE and VOUT against input power
+
+This curve comes from the Verilog-A rectifier model, which is not built yet, so it is not drawn. Its
+place in `doc/plots.py` is the `pce` plot, which reads `build/datasheet/pce_model.csv` (columns corner,
+pav_dbm, pce_pct, vout_v) and writes `doc/pce_model.png`. Until then, the PCE figures at -15 dBm in the
+results below are the only ones, and they come from the extracted rectifier.
+
+## Results
+
+Every row of the specification, of the macro's sign-off configuration and of the rectifier's own
+configuration, with the worst figure over the corners and temperatures that the row names. The run
+labels are:
+
+- CI: the whole `signoff run` of the CI script on a clean clone, 2026-12-23 (SIGNOFF OPEN, 21 of 31
+  spec items passed).
+- sim: a `signoff sim` run of the bench at that corner, made the same day while designing.
+- datasheet: the runs of `make datasheet-data` behind the curves above.
+
+Source says what was simulated. "Extracted" is the drawn rectifier's capacitance extraction, and a
+whole-circuit row marked "extracted chain" has the extracted rectifier with the monitor on the
+schematic. The monitor is not drawn yet, so every monitor row is from the schematic.
+
+### Rows of the specification
+
+| row | limit | worst figure | where | source | run | status |
+|---|---|---|---|---|---|---|
+| pce | at least 15 % | 9.98 % (VOUT 1.777 V); 16.19 % at typ, 10.03 % at fast_hot | slow_cold | extracted | sim | open (1) |
+| sensitivity | at most -18 dBm | -19.2 dBm; -19.6 dBm at fast_hot (sens bench, as the open-items list gives it); not measured at slow_cold | typ | extracted | sim | open (2) |
+| leakage | at most 5 nA | 0.40 nA | fast_hot | extracted | CI; 0.399 nA datasheet | met |
+| trip_rise | 1.35 to 1.85 V | 1.717 V | slow_cold, 0 C | schematic | sim; 1.7165 V datasheet | met |
+| trip_rise_mismatch | 1.35 to 1.85 V, every sample | 1.622 to 1.672 V, sigma 9.8 mV | typ, 50 samples | schematic | sim | met |
+| hysteresis | 100 to 300 mV | 163 mV | fast_hot, 70 C | schematic | sim; 162.5 mV datasheet | met |
+| iq | at most 150 nA | 132.0 nA | typ | schematic | CI | met |
+| test_trip | within 25 mV | -13.5 mV | slow_cold | schematic | sim | met |
+| ref_startup | at most 200 us | 131.9 us | slow_cold | schematic | sim | met |
+| ref_settle | at most 200 us | 129.9 us | slow_cold | schematic | sim | met |
+| test_buffer_pm | at least 45 deg | 88.3 deg | all, at 1.35 and 3.0 V | schematic | sim | met |
+| startup_time_typ | at most 10 us | 8.16 us | typ | extracted chain | CI; 8.16 us datasheet | met |
+| startup_time | at most 10 us | PG not asserted 15 us after RF on; 8.37 us at typ, 6.96 us at fast_hot | slow_cold | extracted chain | sim | open (3) |
+| startup_pg_low | at most 0.2 V | 0.099 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
+| model_fit | within 60 mV | model not yet built | | model | | open (4) |
+| pce_stretch | at least 25 % | 16.19 % | typ | extracted | sim | stretch, not met |
+| sensitivity_stretch | at most -20 dBm | -19.2 dBm | typ | extracted | sim | stretch, not met |
+
+### Rows of the sign-off configurations
+
+| row | limit | worst figure | where | source | run | status |
+|---|---|---|---|---|---|---|
+| load_before_pg | at most 0.1 V | 0.021 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
+| load_after_pg | at most 50 mV | 0.45 mV; not measured at slow_cold | typ | extracted chain | sim | open (3) |
+| supply_ready_pg | -0.5 to 0.1 V | 18 mV | all, 0 / 27 / 70 C | schematic | sim | met |
+| supply_ready_vload | -0.5 to 0.1 V | 0.16 mV | all, 0 / 27 / 70 C | schematic | sim | met |
+| ref_ramp | at most 5 mV | 3.1 mV | all, 0 / 27 / 70 C | schematic | sim | met |
+| pg_ramp_lag | within 1.5 us | 1.34 us | all, 0 / 27 / 70 C | schematic | sim | met |
+| unloaded_peak | at most 3.0 V | 2.684 V at the end of the run, still rising | typ | extracted chain | sim | open (5) |
+| unloaded_settled | at most 3.0 V | not settled | typ | extracted chain | sim | open (5) |
+| limiter_clamp | 2.5 to 3.0 V | 2.926 V | slow_cold | schematic | sim | met |
+| limiter_current | at most 5 nA | 3.17 nA | typ | schematic | sim | met |
+| limiter_ready_ramp | at most 10 % | 5.06 % | fast_hot | schematic | sim | met |
+| limiter_ready_gate | -0.1 to 0.3 V | 50 mV | all three | schematic | sim | met |
+| header_drop | at most 50 mV | 35.5 mV | slow_cold | schematic | sim | met |
+| header_off | -0.05 to 0.1 V | 0.12 mV | all three | schematic | sim | met |
+| ref_level | 0.27 to 0.37 V | 0.341 V | slow_cold | schematic | sim | met |
+| loaded_q | at most 8 | 144.4 | slow_cold | extracted, plus the kit's n-well junctions | CI | open (6) |
+| rectifier: leakage | at most 5 nA | 0.399 nA | fast_hot | extracted | datasheet | met |
+| rectifier: DRC, LVS, planted layout fault | zero errors, match, caught | passed | | drawn rectifier | datasheet | met |
+
+Why the open rows are open:
+
+1. On the board chosen for the extracted chain, the chain's input resistance at slow_cold rises to
+   14.0 kohm against the inductor's 6.4 kohm of loss, so only 31 % of the available power reaches it. At
+   fast_hot the main devices' gate offset of -0.20 to -0.23 V opens the reverse path. Eight gate
+   wirings were tried and none gives 15 % at every corner. In the CI run the slow_cold pce run did
+   not finish within its 20 minutes.
+2. At slow_cold the sensitivity bench does not settle within its 12 runs, because VOUT at -19 dBm still
+   falls by about 4 mV a run as the gate nets drift. The figure, near -19 dBm, is therefore not measured.
+3. At slow_cold PG does not assert within the 15 us of RF that the start-up run simulates. VSTOR holds
+   near 1.20 V for 5 us while the chain fills and then rises by about 18 mV/us, to 1.350 V at 14 us,
+   against a trip near 1.69 V, because the chain's PCE there is 10 %. PG would come near 30 us. The rows
+   that are read after PG asserts are not measured there.
+4. The Verilog-A rectifier model and its fit are not built yet.
+5. At typ VSTOR dips to 2.40 V while the chain fills and then rises to 2.684 V by the end of the 16 us
+   run, still moving 10.7 mV between its last two 2 us windows, so there is no settled figure. The run
+   needs about 5 us more of RF. In the CI run none of the three corners finished within 30 minutes. The
+   limiter alone holds 10 uA at 2.64 to 2.93 V (`clamp` bench).
+6. The kit's extraction leaves out the n-well to substrate junctions, which add 190 to 215 fF at RF.
+   The extraction alone already gives a loaded Q of 18.3 at typ, and with the wells it is 43.1 at typ
+   and 144.4 at slow_cold. It meets 8 at fast_hot (6.2) only because the open reverse path lowers the
+   input resistance there.
+
+Other limits that an integrator should know, each from the open-items list of the sign-off:
+
+- The auxiliary devices of the chain never conduct at -15 dBm, so the threshold compensation is static.
+- The pce, sensitivity, leakage and start-up runs simulate the extraction without the n-well junctions.
+  A run with them, made before the junction model was mended, fell to 0.97 V on the board at typ.
+- With 10 uA into 16 pF from 2.0 V, VSTOR overshoots to 3.212 V at slow_cold and 3.311 V at slow ss
+  transistors with bcs passives before the limiter acts (`clamp` bench, schematic). The settled clamp
+  is within its row.
+- At -25 dBm into 1 Mohm the extracted chain gives 26 mV at slow_cold, so it harvests nothing at the
+  bottom of the input span with slow, cold transistors.
+
+## Test mode
+
+With TEST high, a second divider eight times stronger than the main one holds VDIV, two unity-gain
+buffers that are off in normal mode drive VDIV and VREF, and transmission gates put them on ATB_DIV and
+ATB_REF. The rising trip is where VDIV rises through VREF, so the tester finds it without RF:
+
+1. Tie TEST to VSTOR with VSTOR at 0 V.
+2. Drive VSTOR from 0 to 3.0 V at 1 V/ms. Each analog pad may carry the tester's 10 pF and 1 Gohm.
+3. The test trip is VSTOR at the last rise of ATB_DIV through ATB_REF before the top of the ramp.
+
+The test trip minus the normal-mode trip (PG on the 0.1 V/ms ramp, TEST low) of the same corner and
+temperature, from the `testmode` bench on the schematic (sim):
+
+| corner | 0 / 27 / 70 C, range | limit |
+|---|---|---|
+| typ | -3.9 to +2.9 mV | within 25 mV |
+| slow_cold | -13.5 to +1.9 mV | |
+| fast_hot | +0.8 to +3.6 mV | |
+
+These figures have no mismatch. In test mode the tap takes 8/9 of its conductance from the test divider,
+so with one die's mismatch at typ the difference has a sigma of 11.5 mV, and 1 of 30 samples lay beyond
+25 mV (design review, case H1, from the review's own mismatch decks). No row runs the test trip under
+mismatch yet, so a trip found in test mode may lie more than 25 mV from the die's normal-mode trip.
+
+Sequencing rules (design review, cases H2 and H3):
+
+- TEST must be tied to VSTOR before VSTOR rises. Raising TEST with VSTOR already up kicks VDIV by 45 to
+  64 mV, and at slow_cold 0 C with VSTOR 40 mV below the trip, PG asserts falsely and stays high through
+  the hysteresis.
+- After test mode, VSTOR must return to 0 V, or 4 ms must pass after TEST falls before the trip is
+  relied on. Releasing TEST with VSTOR up dips VDIV by about 30 mV, which takes 2 to 4 ms to recover at
+  slow_cold.
+
+Test-mode current (design review, case H4, and the design notes' operating points, schematic): the
+two dividers and buffers raise the supply current about ninefold, to 18.5 uA at 3.0 V at typ 27 C and
+98 uA at 3.0 V at fast_hot 70 C (0.78 uA at 1.67 V there). The tester supplies it. Near the top of the
+ramp the limiter's shunt adds its own current (0.68 mA at 3.0 V at typ), so the tester's source must
+hold VSTOR against it.
+
+## Area
+
+| block | area | source |
+|---|---|---|
+| rectifier, drawn | 28,344 um2 (0.028 mm2) | `signoff run signoff/rectifier.toml`, datasheet run (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
+| monitor, devices only | MONITOR_DEVICES | estimate, `doc/monitor_area.py` |
+| monitor, with the rectifier's overhead | MONITOR_ESTIMATE | estimate, `doc/monitor_area.py` |
+
+The monitor is not drawn, so its area is an estimate. `doc/monitor_area.py` sums the gate area (W x L)
+of every MOS, the plate area of every MIM and the body of the rhigh resistor over the monitor's
+schematic, repeated instances included. MONITOR_BREAKDOWN The drawn rectifier takes 4.41 times the same
+sum of its own devices, because of its trunks, tracks and wells, and the second line scales the
+monitor's sum by that ratio. The true figure depends on how the monitor is placed. Most of it is MIM,
+which is placed on the top metals and could sit over devices.
+
+![Rectifier layout](rectifier_layout.png)
+
+`make layout-png` draws the picture from the built GDS.
+
+## Comparison with the published adaptive rectifier
+
+The rectifier follows the adaptive solid-wired scheme of Z. Hameed and K. Moez, "A 3.2 V -15 dBm
+Adaptive Threshold-Voltage Compensated RF Energy Harvester in 130 nm CMOS", IEEE Transactions on Circuits
+and Systems I, 2015. Their figures below are from that paper's measured results (Section IV, Experimental
+Results). Ours are simulated at typ on the extracted rectifier, through the bench board with an inductor
+Q of 30.
+
+| figure | published chip, measured | smidgen-wake, simulated (typ) |
+|---|---|---|
+| chain | 12 stages | 6 doubler stages, 12 main devices |
+| PCE at -15 dBm into 1 Mohm | 32 % | 16.19 % (9.98 % at slow_cold) |
+| VOUT at -15 dBm into 1 Mohm | 3.2 V | 2.263 V |
+| input power for 1.0 V across 1 Mohm | -20.5 dBm | -19.2 dBm |
+| PCE above 20 % | 15 to 78 uW of input | no sweep yet (it comes from the model) |
+| rectifier area | 0.25 mm2 active die area | 0.028 mm2 drawn |
+
+Note that the published figures are bench measurements of a chip, while ours are simulations that
+include the loss of our own board. The area figures are not like for like either: theirs is the active
+die area of the adaptive chip, ours the drawn chain without pads. Our chain does not yet switch its
+auxiliaries at -15 dBm, so its compensation is static, which is not what the scheme intends.
