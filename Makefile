@@ -77,6 +77,7 @@ datasheet-data: layout
 	signoff sim signoff/smidgen-wake.toml startup --corner typ --samples 0 -j 1 --out $(DATASHEET_RUNS)/ds_startup
 	signoff sim signoff/smidgen-wake.toml trip --corner typ,slow_cold,fast_hot --samples 0 -j 1 --out $(DATASHEET_RUNS)/ds_trip
 	signoff sim signoff/smidgen-wake.toml trip --corner typ --samples 50 -j 1 --out $(DATASHEET_RUNS)/ds_trip_mismatch
+	signoff sim signoff/smidgen-wake.toml soa --corner typ --samples 0 -j 1 --out $(DATASHEET_RUNS)/ds_soa
 	signoff run signoff/rectifier.toml -j 1
 	$(PYTHON) doc/datasheet_data.py --out build/datasheet
 

@@ -100,6 +100,17 @@ def write_trip_mismatch(folder, out, samples):
             writer.writerow([sample, values["vrise_v"], values["vfall_v"], values["hyst_mv"]])
 
 
+def write_soa(folder, out):
+    values = figures(folder / "spec" / "soa" / "typ" / "post.log")
+    wanted = [f"vmax_{case}_{kind}_v" for case in ("rf_loaded", "rf_open", "rf_off", "monitor") for kind in ("lv", "hv")]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise DataError(f"soa run has no {', '.join(missing)}")
+    with open(out / "soa.txt", "w") as handle:
+        for name in wanted:
+            handle.write(f"{name} = {values[name]:.6g}\n")
+
+
 def rectifier_area(report):
     """The drawn rectifier's area in um2, from a signoff run's report."""
     if not report.is_file():
@@ -116,6 +127,7 @@ def main(argv=None):
     parser.add_argument("--startup", type=Path, default=ROOT / "build" / "signoff" / "ds_startup")
     parser.add_argument("--trip", type=Path, default=ROOT / "build" / "signoff" / "ds_trip")
     parser.add_argument("--mismatch", type=Path, default=ROOT / "build" / "signoff" / "ds_trip_mismatch")
+    parser.add_argument("--soa", type=Path, default=ROOT / "build" / "signoff" / "ds_soa")
     parser.add_argument("--report", type=Path, default=ROOT / "build" / "signoff" / "rectifier" / "report.json")
     parser.add_argument("--rf-on", type=float, default=250e-6)
     parser.add_argument("--samples", type=int, default=50)
@@ -126,6 +138,7 @@ def main(argv=None):
         write_startup(args.startup, args.out, args.rf_on)
         write_trip_corners(args.trip, args.out)
         write_trip_mismatch(args.mismatch, args.out, args.samples)
+        write_soa(args.soa, args.out)
         area = rectifier_area(args.report)
         monitor = estimate("monitor", "rectifier", area)
     except (DataError, NetlistError, OSError) as error:

@@ -280,20 +280,20 @@ mismatch). It found:
      - low
      - The datasheet must ask for TEST to be tied to VSTOR before VSTOR rises,
        as the ``testmode`` bench does.
-     - the review's TEST step deck; the datasheet is not written yet
+     - the review's TEST step deck; the datasheet's test-mode rules
    * - H3
      - TEST released with VSTOR up dips VDIV by about 30 mV, which takes 2 to
        4 ms to recover at slow_cold, with or without the change.
      - low
      - The datasheet must ask for VSTOR to return to 0 V, or a wait of 4 ms,
        after test mode.
-     - the review's TEST step deck
+     - the review's TEST step deck; the datasheet's test-mode rules
    * - H4
      - Test-mode supply current rises about ninefold, to 18.5 uA at 3.0 V at
        typ and 98 uA at fast_hot 70 C, which the tester supplies.
      - information
      - The datasheet gives the test-mode current.
-     - the review's supply current deck
+     - the review's supply current deck; the datasheet's test-mode section
 
 The review found no fault in the normal-mode leakage into VDIV (at most
 2.3 fA through the tap switch over five process corners and 0 to 70 C), the

@@ -103,8 +103,24 @@ def mismatch():
 
 
 def pce():
-    # PCE and VOUT against input power come from the Verilog-A model, which is not built yet
-    raise NotImplementedError("the PCE and VOUT curves need the rectifier model, which is not built yet")
+    # The rectifier model's sweep goes here; make datasheet-data does not write pce_model.csv until the model exists
+    rows = read_csv(DATA / "pce_model.csv")
+    figure, (pce_axes, vout_axes) = plt.subplots(1, 2, figsize=(7, 3.2))
+    for corner, colour in CORNER_COLOURS.items():
+        points = sorted((float(row["pav_dbm"]), float(row["pce_pct"]), float(row["vout_v"])) for row in rows if row["corner"] == corner)
+        if not points:
+            raise ValueError(f"pce_model.csv has no rows at {corner}")
+        power, efficiency, vout = map(np.array, zip(*points))
+        pce_axes.plot(power, efficiency, "o-", color=colour, label=corner)
+        vout_axes.plot(power, vout, "o-", color=colour, label=corner)
+    pce_axes.set_ylabel("PCE (%)")
+    vout_axes.set_ylabel("VOUT into 1 Mohm (V)")
+    for axes in (pce_axes, vout_axes):
+        axes.set_xlabel("available input power (dBm)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.suptitle("Rectifier model, 915 MHz, 1 Mohm", fontsize=10)
+    save(figure, "pce_model.png")
 
 
 PLOTS = {"startup": startup, "trip": trip, "mismatch": mismatch, "pce": pce}
@@ -121,7 +137,7 @@ def main(argv=None):
     try:
         for name in names:
             PLOTS[name]()
-    except (OSError, ValueError, KeyError, NotImplementedError) as error:
+    except (OSError, ValueError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

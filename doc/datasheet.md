@@ -32,7 +32,7 @@ so the falling trip is 4.5 VREF and the hysteresis is VREF/2. No trim is provide
 |---|---|---|---|
 | RF | analog input | RF, 915 MHz | rectifier input. Needs the off-chip L-section of the bench (series C from the source, shunt L from RF to VSS, which is also the DC return of RF). The pad adds 50 fF and has no ESD diode. |
 | VSTOR | analog power, output of the rectifier and supply of the monitor | 0 to 3.0 V | storage node. The storage capacitor is placed off the macro. In test mode the tester drives it. |
-| VLOAD | power output | VSTOR | radio supply through the header, closed while PG is high. At most 50 mV drop at 100 uA. |
+| VLOAD | power output | VSTOR | radio supply through the header, closed while PG is high. At most 35.5 mV drop at 100 uA just above the falling trip. |
 | PG | digital output | VSTOR | power-good, high above the rising trip and low below the falling trip. Held low below the monitor's working range. |
 | TEST | digital input | VSTOR | high (tied to VSTOR) selects test mode. A weak pull-down and a keeper hold it low when it is left open. |
 | ATB_DIV | analog output | VSTOR | in test mode, buffered VDIV. Open (transmission gate off) otherwise. |
@@ -54,17 +54,26 @@ made.
 
 The `soa` bench takes every device's largest terminal-to-terminal voltage in four cases (chain at
 -15 dBm with VOUT held at 3.0 V, chain at -15 dBm unloaded, chain with RF off and 3.0 V on VSTOR, monitor
-at 3.0 V). It has no row, so the sign-off does not run it. SOA_RESULTS
+at 3.0 V). It has no row, so the sign-off does not run it. At typ (datasheet run, extracted rectifier,
+monitor on the schematic):
 
-A tester or board source that holds VSTOR above the limiter's clamp (2.64 to 2.93 V over the corners)
-supplies the shunt. At 3.0 V from a stiff source the shunt takes 0.68 mA (`soa` bench, monitor case, typ,
-schematic).
+| case | largest voltage on an lv device | on an hv device |
+|---|---|---|
+| -15 dBm, VOUT held at 3.0 V | 0.636 V | 2.344 V |
+| -15 dBm, no load | 0.642 V | 2.858 V |
+| RF off, VSTOR at 3.0 V | 0.002 V | 2.989 V |
+| monitor, VSTOR at 3.0 V | 0.480 V | 2.993 V |
+
+The slow and fast corners were not run. A tester or board source that holds VSTOR above the limiter's
+clamp (2.64 to 2.93 V over the corners) supplies the shunt. With VSTOR held at 2.993 V through 10 ohm the
+monitor takes 0.676 mA, nearly all of it in the shunt (same run).
 
 ## Operating conditions
 
 | item | range |
 |---|---|
 | input power, available from 50 ohm | -25 to -15 dBm at 915 MHz |
+| board match | series 0.419 pF from the source, shunt 37.03 nH (Q = 30) at RF, chosen at typ on the extracted rectifier |
 | VSTOR | 0 to 3.0 V |
 | temperature | 0 to 70 C |
 | storage capacitor | 10 pF in the start-up rows; a larger one takes longer to reach the trip |
@@ -93,14 +102,14 @@ excursion, and the radio's own decoupling on VLOAD was not simulated.
 
 ![Start-up at typ](startup_typ.png)
 
-`make datasheet-data` (run `startup`), then `python3 doc/plots.py startup`.
+Drawn by `python3 doc/plots.py startup` from the whole-circuit `startup` run of `make datasheet-data`.
 
 The rising and falling trips on the 0.1 V/ms storage ramp, at each corner and 0, 27 and 70 C, all
 from the schematic (datasheet run):
 
 ![Trip against temperature](trip_temperature.png)
 
-`make datasheet-data` (run `trip`), then `python3 doc/plots.py trip`.
+Drawn by `python3 doc/plots.py trip` from the `trip` runs of `make datasheet-data`.
 
 | corner | rising trip at 0 / 27 / 70 C | falling trip | hysteresis |
 |---|---|---|---|
@@ -113,7 +122,7 @@ the sign-off's fixed seeds): MISMATCH_SUMMARY
 
 ![Rising trip over the mismatch run](trip_mismatch.png)
 
-`make datasheet-data` (run `trip_mismatch`), then `python3 doc/plots.py mismatch`.
+Drawn by `python3 doc/plots.py mismatch` from the 50-sample `trip` run of `make datasheet-data`.
 
 ### PCE and VOUT against input power
 
@@ -252,7 +261,7 @@ Sequencing rules (design review, cases H2 and H3):
 Test-mode current (design review, case H4, and the design notes' operating points, schematic): the
 two dividers and buffers raise the supply current about ninefold, to 18.5 uA at 3.0 V at typ 27 C and
 98 uA at 3.0 V at fast_hot 70 C (0.78 uA at 1.67 V there). The tester supplies it. Near the top of the
-ramp the limiter's shunt adds its own current (0.68 mA at 3.0 V at typ), so the tester's source must
+ramp the limiter's shunt adds its own current (0.676 mA at 2.993 V at typ), so the tester's source must
 hold VSTOR against it.
 
 ## Area
@@ -260,12 +269,13 @@ hold VSTOR against it.
 | block | area | source |
 |---|---|---|
 | rectifier, drawn | 28,344 um2 (0.028 mm2) | `signoff run signoff/rectifier.toml`, datasheet run (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
-| monitor, devices only | MONITOR_DEVICES | estimate, `doc/monitor_area.py` |
-| monitor, with the rectifier's overhead | MONITOR_ESTIMATE | estimate, `doc/monitor_area.py` |
+| monitor, devices only | 22,019 um2 (0.022 mm2) | estimate, `doc/monitor_area.py` |
+| monitor, with the rectifier's overhead | 97,210 um2 (0.097 mm2) | estimate, `doc/monitor_area.py` |
 
 The monitor is not drawn, so its area is an estimate. `doc/monitor_area.py` sums the gate area (W x L)
 of every MOS, the plate area of every MIM and the body of the rhigh resistor over the monitor's
-schematic, repeated instances included. MONITOR_BREAKDOWN The drawn rectifier takes 4.41 times the same
+schematic, repeated instances included. Its 175 devices hold 3,443 um2 of gate, 18,316 um2 of MIM and 260 um2 of
+rhigh. The drawn rectifier takes 4.41 times the same
 sum of its own devices, because of its trunks, tracks and wells, and the second line scales the
 monitor's sum by that ratio. The true figure depends on how the monitor is placed. Most of it is MIM,
 which is placed on the top metals and could sit over devices.
