@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -94,6 +95,7 @@ def mismatch():
     axes.hist(rising, bins=bins, color="tab:blue", edgecolor="white")
     axes.set_xlabel("rising trip (V)")
     axes.set_ylabel("samples")
+    axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axes.set_title(
         f"Rising trip, typ 27 C, {len(rising)} mismatch samples: mean {rising.mean():.3f} V, sigma {1000 * rising.std(ddof=1):.1f} mV",
         fontsize=9,

@@ -117,8 +117,10 @@ Drawn by `python3 doc/plots.py trip` from the `trip` runs of `make datasheet-dat
 | slow_cold | 1.7165 / 1.6912 / 1.6685 V | 1.5050 / 1.5023 / 1.4926 V | 211.5 / 188.9 / 175.9 mV |
 | fast_hot | 1.5970 / 1.5885 / 1.5809 V | 1.4235 / 1.4211 / 1.4184 V | 173.5 / 167.4 / 162.5 mV |
 
-The rising trip over 50 mismatch samples at typ and 27 C, untrimmed, from the schematic (datasheet run,
-the sign-off's fixed seeds): MISMATCH_SUMMARY
+The rising trip over 50 mismatch samples at typ and 27 C, untrimmed, from the schematic (datasheet run),
+lies between 1.6222 and 1.6719 V, with a mean of 1.646 V and a sigma of 9.8 mV. Every sample is inside
+the 1.35 to 1.85 V window. The run draws the same fixed seeds as the sign-off, and its range and sigma
+are those of the sim run in the results below.
 
 ![Rising trip over the mismatch run](trip_mismatch.png)
 
