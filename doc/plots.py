@@ -106,6 +106,8 @@ def mismatch():
 
 def pce():
     # The rectifier model's sweep goes here; make datasheet-data does not write pce_model.csv until the model exists
+    if not (DATA / "pce_model.csv").is_file():
+        raise FileNotFoundError("build/datasheet/pce_model.csv is missing; it needs the rectifier model's sweep")
     rows = read_csv(DATA / "pce_model.csv")
     figure, (pce_axes, vout_axes) = plt.subplots(1, 2, figsize=(7, 3.2))
     for corner, colour in CORNER_COLOURS.items():

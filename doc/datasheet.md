@@ -220,10 +220,11 @@ Other limits that an integrator should know, each from the open-items list of th
 
 - The auxiliary devices of the chain never conduct at -15 dBm, so the threshold compensation is static.
 - The pce, sensitivity, leakage and start-up runs simulate the extraction without the n-well junctions.
-  A run with them, made before the junction model was mended, fell to 0.97 V on the board at typ.
-- With 10 uA into 16 pF from 2.0 V, VSTOR overshoots to 3.212 V at slow_cold and 3.311 V at slow ss
-  transistors with bcs passives before the limiter acts (`clamp` bench, schematic). The settled clamp
-  is within its row.
+  A scratch run with them, made before the junction model's sidewall charge was fixed in the bench, fell
+  to 0.97 V on the board at typ, and that figure has not been repeated.
+- With 10 uA into 16 pF from 2.0 V, VSTOR overshoots to 3.212 V at slow_cold, and to 3.311 V with ss
+  transistors at 0 C and bcs passives (a crossing corner outside the sign-off), before the limiter acts
+  (`clamp` bench, schematic). The second is above the 3.3 V rating. The settled clamp is within its row.
 - At -25 dBm into 1 Mohm the extracted chain gives 26 mV at slow_cold, so it harvests nothing at the
   bottom of the input span with slow, cold transistors.
 
@@ -276,11 +277,11 @@ hold VSTOR against it.
 
 The monitor is not drawn, so its area is an estimate. `doc/monitor_area.py` sums the gate area (W x L)
 of every MOS, the plate area of every MIM and the body of the rhigh resistor over the monitor's
-schematic, repeated instances included. Its 175 devices hold 3,443 um2 of gate, 18,316 um2 of MIM and 260 um2 of
-rhigh. The drawn rectifier takes 4.41 times the same
-sum of its own devices, because of its trunks, tracks and wells, and the second line scales the
-monitor's sum by that ratio. The true figure depends on how the monitor is placed. Most of it is MIM,
-which is placed on the top metals and could sit over devices.
+schematic, repeated instances included. Its 175 devices hold 3,443 um2 of gate, 18,316 um2 of MIM and
+260 um2 of rhigh. The drawn rectifier takes 4.41 times the same sum over its own devices, the rest being
+trunks, tracks, wells and spacing, and the second line scales the monitor's sum by that ratio. The true
+figure depends on how the monitor is placed. Most of its area is MIM, which lies between the upper
+metals, so MIM placed over devices would bring it down.
 
 ![Rectifier layout](rectifier_layout.png)
 
