@@ -73,7 +73,7 @@ clean:
 	rm -rf build
 
 # Datasheet: the runs behind its curves and area, collected into build/datasheet. Never part of CI.
-# About 30 minutes, one simulation at a time; the startup run alone takes 15 to 20. The curves are then
+# About 55 minutes, one simulation at a time; the startup run alone takes about 20. The curves are then
 # drawn by doc/plots.py, which needs matplotlib.
 .PHONY: datasheet-data datasheet-plots
 DATASHEET_RUNS := build/signoff

@@ -96,7 +96,9 @@ The start-up curve is the whole circuit at typ: extracted rectifier, monitor on 
 board, 10 pF of storage charged to 1.2 V with RF off, 1 Mohm on VLOAD, then -15 dBm from time 0. VSTOR
 holds for about 1.5 us while the chain's inner capacitors fill, then rises at about 0.09 V/us. PG asserts
 8.16 us after RF on at VSTOR = 1.776 V. Before it PG stays at or below 0.099 V and VLOAD at or below
-0.020 V, and after it VLOAD sits 0.45 mV below VSTOR (datasheet run). Note that at the PG edge
+0.020 V, and after it VLOAD sits 0.45 mV below VSTOR (datasheet run). That run took gear steps; the
+startup bench now takes lightly damped trapezoidal ones, which are closer to the converged figure, and
+gives PG 7.10 us after RF on at typ and 6.25 us at fast_hot (sim). Note that at the PG edge
 VLOAD swings briefly to -0.26 V in this run, where nothing but 1 Mohm loads it. No row judges that
 excursion, and the radio's own decoupling on VLOAD was not simulated.
 
@@ -128,8 +130,9 @@ Drawn by `python3 doc/plots.py mismatch` from the 50-sample `trip` run of `make 
 
 ### PCE and VOUT against input power
 
-This curve comes from the Verilog-A rectifier model, which is not built yet, so it is not drawn. Its
-place in `doc/plots.py` is the `pce` plot, which reads `build/datasheet/pce_model.csv` (columns corner,
+This curve comes from the Verilog-A rectifier model (`model/rectifier.va`). The model is fitted at -15
+and -13 dBm only, and below -16 dBm its sweep reads far below the transistors (0.521 V against 1.053 V
+at -19 dBm, typ), so the curve is not drawn yet. Its place in `doc/plots.py` is the `pce` plot, which reads `build/datasheet/pce_model.csv` (columns corner,
 pav_dbm, pce_pct, vout_v) and writes `doc/pce_model.png`. Until then, the PCE figures at -15 dBm in the
 results below are the only ones, and they come from the extracted rectifier.
 
@@ -166,7 +169,8 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | startup_time_typ | at most 10 us | 8.16 us | typ | extracted chain | CI; 8.16 us datasheet | met |
 | startup_time | at most 10 us | PG not asserted 15 us after RF on; 8.37 us at typ, 6.96 us at fast_hot | slow_cold | extracted chain | sim | open (3) |
 | startup_pg_low | at most 0.2 V | 0.099 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
-| model_fit | within 60 mV | model not yet built | | model | | open (4) |
+| model_fit | within 60 mV | +4.4 mV at typ; not measured at slow_cold and fast_hot | typ | model against extracted chain | sim | open (4) |
+| model_pce | at least 15 % | 15.22 % | typ | model | sim | met |
 | pce_stretch | at least 25 % | 16.19 % | typ | extracted | sim | stretch, not met |
 | sensitivity_stretch | at most -20 dBm | -19.2 dBm | typ | extracted | sim | stretch, not met |
 
@@ -180,8 +184,8 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | supply_ready_vload | -0.5 to 0.1 V | 0.16 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | ref_ramp | at most 5 mV | 3.1 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | pg_ramp_lag | within 1.5 us | 1.34 us | all, 0 / 27 / 70 C | schematic | sim | met |
-| unloaded_peak | at most 3.0 V | 2.684 V at the end of the run, still rising | typ | extracted chain | sim | open (5) |
-| unloaded_settled | at most 3.0 V | not settled | typ | extracted chain | sim | open (5) |
+| unloaded_peak | at most 3.0 V | 2.695 V, extrapolated tail | typ | extracted chain | sim | open (5) |
+| unloaded_settled | at most 3.0 V | 2.695 V, extrapolated tail | typ | extracted chain | sim | open (5) |
 | limiter_clamp | 2.5 to 3.0 V | 2.926 V | slow_cold | schematic | sim | met |
 | limiter_current | at most 5 nA | 3.17 nA | typ | schematic | sim | met |
 | limiter_ready_ramp | at most 10 % | 5.06 % | fast_hot | schematic | sim | met |
@@ -206,10 +210,12 @@ Why the open rows are open:
    near 1.20 V for 5 us while the chain fills and then rises by about 18 mV/us, to 1.350 V at 14 us,
    against a trip near 1.69 V, because the chain's PCE there is 10 %. PG would come near 30 us. The rows
    that are read after PG asserts are not measured there.
-4. The Verilog-A rectifier model and its fit are not built yet.
-5. At typ VSTOR dips to 2.40 V while the chain fills and then rises to 2.684 V by the end of the 16 us
-   run, still moving 10.7 mV between its last two 2 us windows, so there is no settled figure. The run
-   needs about 5 us more of RF. In the CI run none of the three corners finished within 30 minutes. The
+4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At typ it lies 4.4 mV
+   above the extracted chain at -15 dBm into 1 Mohm. At slow_cold those runs are far from settled, and at
+   fast_hot one fit point lies past the chain's open-circuit voltage, so the bench gives no figure there.
+5. At typ VSTOR dips to 2.40 V while the chain fills and then relaxes towards the limiter with a time
+   constant of about 3 us. The bench extrapolates that tail, to 2.695 V (sim), under the 3.0 V limit,
+   but the run costs about 80 CPU s per us of RF. In the CI run none of the three corners finished within 30 minutes. The
    limiter alone holds 10 uA at 2.64 to 2.93 V (`clamp` bench).
 6. The kit's extraction leaves out the n-well to substrate junctions, which add 190 to 215 fF at RF.
    The extraction alone already gives a loaded Q of 18.3 at typ, and with the wells it is 43.1 at typ
