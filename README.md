@@ -56,7 +56,7 @@ schematic.
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
 | header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
 | startup_time_typ | PG 8.16 us after RF on with gear steps, extracted chain | typ | CI |
-| startup_time, startup_pg_low | PG 7.10 / 6.25 us after RF on with trapezoidal steps, PG at most 0.098 / 0.097 V before it, extracted chain | typ / fast_hot | sim |
+| startup_time, startup_pg_low | PG 7.10 / 6.25 us after RF on with trapezoidal steps, PG at most 0.098 / 0.097 V before it, extracted chain; at slow_cold PG has not asserted 15 us after RF on (VSTOR 1.494 V at 14 us) | typ / fast_hot | sim |
 | load_before_pg, load_after_pg | VLOAD at most 0.022 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
 | unloaded_peak, unloaded_settled | VSTOR relaxes towards 2.695 V (extrapolated tail of the 16 us gear run; 2.721 V with trapezoidal steps), extracted chain | typ | sim |
 | model_fit | model 4.4 mV above the extracted chain at -15 dBm into 1 Mohm, held out of the fit | typ | sim |

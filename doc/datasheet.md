@@ -167,7 +167,7 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | ref_settle | at most 200 us | 129.9 us | slow_cold | schematic | sim | met |
 | test_buffer_pm | at least 45 deg | 88.3 deg | all, at 1.35 and 3.0 V | schematic | sim | met |
 | startup_time_typ | at most 10 us | 8.16 us | typ | extracted chain | CI; 8.16 us datasheet | met |
-| startup_time | at most 10 us | PG not asserted 15 us after RF on; 8.37 us at typ, 6.96 us at fast_hot | slow_cold | extracted chain | sim | open (3) |
+| startup_time | at most 10 us | PG not asserted 15 us after RF on; 7.10 us at typ, 6.25 us at fast_hot | slow_cold | extracted chain | sim | open (3) |
 | startup_pg_low | at most 0.2 V | 0.099 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
 | model_fit | within 60 mV | +4.4 mV at typ; not measured at slow_cold and fast_hot | typ | model against extracted chain | sim | open (4) |
 | model_pce | at least 15 % | 15.22 % | typ | model | sim | met |
@@ -207,8 +207,8 @@ Why the open rows are open:
 2. At slow_cold the sensitivity bench does not settle within its 12 runs, because VOUT at -19 dBm still
    falls by about 4 mV a run as the gate nets drift. The figure, near -19 dBm, is therefore not measured.
 3. At slow_cold PG does not assert within the 15 us of RF that the start-up run simulates. VSTOR holds
-   near 1.20 V for 5 us while the chain fills and then rises by about 18 mV/us, to 1.350 V at 14 us,
-   against a trip near 1.69 V, because the chain's PCE there is 10 %. PG would come near 30 us. The rows
+   near 1.20 V for 3 us while the chain fills and then rises by about 28 mV/us, to 1.494 V at 14 us,
+   against a trip near 1.69 V, because the chain's PCE there is 10 %. PG would come near 21 us. The rows
    that are read after PG asserts are not measured there.
 4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At typ it lies 4.4 mV
    above the extracted chain at -15 dBm into 1 Mohm. At slow_cold those runs are far from settled, and at

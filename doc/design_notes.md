@@ -1047,7 +1047,13 @@ takes trap with xmu=0.499 at reltol 1e-4, which is both closer to the converged 
 cheaper. The `unloaded` deck keeps gear: with trap and xmu=0.499 its RF-off charge from 1.2 to 2.5 V
 stopped with 'timestep too small' at fast_hot (151.9 us, VSTOR near 1.51 V on the ramp, about where PG
 asserts) and at slow_cold (163.7 us, 5.7 us after the ramp ends), and we did not locate those events
-further. Its rows judge the limiter's level, which the damping moves far less than it moves t_pg. The settled-chain benches keep gear at a fixed 80 steps per cycle: there the step is
+further. Its rows judge the limiter's level, which the damping moves far less than it moves t_pg.
+With trapezoidal steps the `startup` bench gives PG 7.10 us after RF on at typ and 6.25 us at fast_hot,
+with PG at most 0.098 / 0.097 V and VLOAD at most 0.022 / 0.019 V before it (`signoff sim`, extracted
+chain). At slow_cold PG still does not assert within the 15 us of RF: VSTOR holds at 1.20 V for 3 us
+(5 us with gear) and then rises by about 28 mV/us (18 with gear), to 1.494 V at 14 us against a trip
+near 1.69 V, so PG would come near 21 us. That run took about 30 minutes on a machine loaded to about
+6 of 8 cores. The settled-chain benches keep gear at a fixed 80 steps per cycle: there the step is
 set by the gate nets and not by the error control, trap at the same step gave 16.28 % against
 16.19 % at typ, and trap with a 40-step ceiling moved the gate offsets by up to 50 mV (15.94 %, `pce`
 bench at typ, extracted).
