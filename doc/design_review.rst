@@ -242,6 +242,27 @@ ones that cover it now.
      - medium
      - Open: a stiffer hold costs current at fast_hot.
      - scratch runs at 80 to 640 steps per RF cycle (design notes)
+   * - K
+     - The whole-circuit start-up time depended on the integration method:
+       gear at reltol 1e-4 put PG at 8.16 us at typ, against 6.86 to 7.16 us
+       at reltol 3e-5, because its damping eats the RF swing.
+     - medium
+     - The ``startup`` deck takes trapezoidal steps with xmu=0.499 (7.10 us);
+       the ``unloaded`` deck keeps gear, since trap stopped in its RF-off
+       charge.
+     - ``startup`` bench at the three corners; scratch runs at five settings
+       (design notes)
+   * - L
+     - The model is fitted on forced runs that leave out -15 dBm into
+       1 Mohm. At typ it lies 4.4 mV above the extracted chain there, but at
+       slow_cold the 2 us runs are far from settled and the fit degenerates,
+       and at fast_hot a fixed fit point lies past the chain's open-circuit
+       voltage.
+     - medium
+     - Open: fit points that follow each corner's output, and runs long
+       enough for the gate nets.
+     - ``model`` bench (rows model_fit, model_pce); ``signoff/pending``
+       (model_fit, model_sweep_range)
 
 Review of the test divider
 --------------------------
