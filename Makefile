@@ -34,12 +34,18 @@ soa:
 # rectifier GDS from the PDK's PCells, and beside it the list of its n-well junctions; built, never committed
 layout: build/gds/rectifier.gds
 
+# The PDK's PCell library writes its preprocessed sources into the temporary folder under fixed names, so
+# two builds at once (the sign-off builds each layout fault in a copy of its own) need a folder each.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+
 build/gds/rectifier.gds: layout/rectifier.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout RECTIFIER_GDS=$@ klayout -zz -r layout/rectifier.py
+	mkdir -p $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout RECTIFIER_GDS=$@ klayout -zz -r layout/rectifier.py
 
 # the layout picture in the datasheet, drawn from the built GDS
 layout-png: build/gds/rectifier.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
+	mkdir -p $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
 
 # source-gate drive of main device 5 at typ; no row, and it probes a device, so it runs on the schematic
 gatedrive:
