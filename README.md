@@ -27,7 +27,10 @@ board, and the Verilog-A model (`model/rectifier.va`) is fitted and judged at ty
 ## Results
 
 "CI" is the whole `signoff run` of `.ci/run` on a clean clone of the design as committed (2026-12-23,
-exit 0, SIGNOFF OPEN, 21 of 31 spec items passed). "sim" is a `signoff sim` run of the bench at that corner,
+commit 7300f9e, spec OPEN with 22 of 32 items passed). That run ended in SIGNOFF FAIL at the faults
+check, because two layout fault builds ran at once and the PDK's PCell library shares its temporary
+files; the Makefile now gives each build a temporary folder of its own, and the faults were run again
+alone (`signoff run ... --only faults`). "sim" is a `signoff sim` run of the bench at that corner,
 made the same day while designing. "30 us run" is a transient of 30 us continuing a settled preset,
 made while designing the chain. Figures marked extracted come from the drawn rectifier; all others come from the
 schematic.
@@ -55,12 +58,12 @@ schematic.
 | limiter_ready_ramp, limiter_ready_gate | 1.89 / 1.94 / 5.06 % of the harvest, READY at most 50 mV | typ / slow_cold / fast_hot | sim |
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot | sim |
 | header_off | VLOAD at most 0.12 mV below the falling trip | all three | sim |
-| startup_time_typ | PG 8.16 us after RF on with gear steps, extracted chain | typ | CI |
+| startup_time_typ | PG 7.10 us after RF on, extracted chain | typ | CI |
 | startup_time, startup_pg_low | PG 7.10 / 6.25 us after RF on with trapezoidal steps, PG at most 0.098 / 0.097 V before it, extracted chain; at slow_cold PG has not asserted 15 us after RF on (VSTOR 1.494 V at 14 us) | typ / fast_hot | sim |
 | load_before_pg, load_after_pg | VLOAD at most 0.022 / 0.019 V before PG, 0.45 / 0.44 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
-| unloaded_peak, unloaded_settled | VSTOR relaxes towards 2.695 V (extrapolated tail of the 16 us gear run; 2.721 V with trapezoidal steps), extracted chain | typ | sim |
-| model_fit | model 4.4 mV above the extracted chain at -15 dBm into 1 Mohm, held out of the fit | typ | sim |
-| model_pce | 15.22 %, model | typ | sim |
+| unloaded_peak, unloaded_settled | peak 2.693 / 2.492 V, settled 2.693 / 1.854 V (typ from the extrapolated tail), extracted chain; the slow_cold run did not finish within 30 minutes | typ / fast_hot | CI |
+| model_fit | model 4.4 mV above the extracted chain at -15 dBm into 1 Mohm, held out of the fit; -34.8 mV at slow_cold from unsettled fit runs; no figure at fast_hot | typ | CI |
+| model_pce | 15.22 %, model | typ | CI |
 
 The board (`benches/board.spice`) is the L-section chosen on the extracted rectifier at typ, -15 dBm and
 1 Mohm: 0.419 pF and 37.03 nH. The extracted chain presents 404 fF with the pad in the pce bench at typ
@@ -92,7 +95,8 @@ the leakage row on the extracted netlist and its planted layout fault). The pict
 A whole-circuit run costs this much because every monitor device is evaluated at the chain's RF time
 step, about 48 steps per RF cycle with gear and about 30 with trapezoidal steps (design notes, "Start-up
 time depended on the integration method"). The clean-clone `.ci/run` of 2026-12-23 took 3118 s on 8
-cores, well over the 30 minute aim. The sign-off starts the startup and unloaded runs about 15 minutes in,
+cores, well over the 30 minute aim, and the one at 7300f9e, with the model bench, about 67 minutes (its spec
+check 3397 s, its faults 470 s). The sign-off starts the startup and unloaded runs about 15 minutes in,
 and they set the end; the pce and sens runs at slow_cold and the three unloaded runs ended at their
 time-outs. The startup bench has 40 minutes and the unloaded
 bench 30, so that each corner's run ends on its own rather than at a time-out.
