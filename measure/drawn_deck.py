@@ -10,6 +10,7 @@ what the deck prints and then runs the deck's post script, if any.
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -112,6 +113,7 @@ def main(argv=None):
         print(f"drawn_deck: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed))
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 
