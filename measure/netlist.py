@@ -115,3 +115,19 @@ def gate_nets(path, name="rectifier"):
             raise NetlistError(f"{name}: gate net {gate} drives main devices at {gates[gate]} and {cathode}")
         gates[gate] = cathode
     return gates
+
+
+def main_device(path, index, name="rectifier"):
+    """Return (anode, cathode, [(instance, model)] of its fingers) of main device `index` from VSS.
+
+    An extracted netlist lists each finger as a device of its own, some with drain and
+    source swapped, so every MOS channel across the pair of string nodes counts.
+    """
+    string = main_string(path, name)
+    if not 1 <= index < len(string):
+        raise NetlistError(f"{name}: no main device {index} in a string of {len(string) - 1}")
+    anode, cathode = string[index - 1], string[index]
+    _, body = subcircuit(path, name)
+    fingers = [(instance, model) for instance, nodes, model in body
+               if MOS.search(model) and len(nodes) == 4 and {nodes[0], nodes[2]} == {anode, cathode}]
+    return anode, cathode, fingers

@@ -82,6 +82,37 @@ def fundamental(time, signal, frequency, cycles=CYCLES):
     return 2 * np.trapezoid(x * np.exp(-2j * np.pi * frequency * t), t) / (t[-1] - t[0])
 
 
+def window_mean(time, signal, period, cycles=CYCLES):
+    """Mean of `signal` over the last `cycles` periods, the window's start interpolated."""
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise WaveformError("run is shorter than the averaging window")
+    inside = time > start
+    t = np.concatenate(([start], time[inside]))
+    x = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(np.trapezoid(x, t) / (t[-1] - t[0]))
+
+
+def loss_split(output, rf_power, inductor_power, available):
+    """Shares of the available power in percent, and the chain's own efficiency.
+
+    The series C and the pad are lossless, so what reaches neither the RF pin nor the
+    inductor's resistance was reflected to the source.
+    """
+    if rf_power <= 0:
+        raise WaveformError(f"the RF pin takes {rf_power:g} W, so the chain's efficiency has no meaning")
+    if inductor_power < 0:
+        raise WaveformError(f"the inductor's resistance takes {inductor_power:g} W")
+    rf_pct = 100 * rf_power / available
+    inductor_pct = 100 * inductor_power / available
+    return {
+        "p_rf_pct": rf_pct,
+        "chain_eff_pct": 100 * output / rf_power,
+        "inductor_pct": inductor_pct,
+        "reflected_pct": 100 - rf_pct - inductor_pct,
+    }
+
+
 def shunt_rc(voltage, current, frequency):
     """Parallel R and C that draw `current` (complex) at `voltage` (complex)."""
     admittance = current / voltage

@@ -80,21 +80,27 @@ def test_lsection_matches_50_ohm():
 
 STRING = ["VSS", "n1", "n2", "VOUT"]
 GATES = {"g2": "n2"}
+CHAIN = bench.Chain("cells.spice", ["XWn1_1 n1 VSS ddnwpsub w=2u l=12u"])
+
+
+SHOWMOD = "\n".join(f" model xdut.xwn1_1:{name}\n\n        fcs                   0.9\n" for name in ("doutcapco", "doutcapar"))
 
 
 def fake_simulate(vout_of_time):
-    """Stand-in for ngspice that writes the two tables of a settled run, presets met."""
+    """Stand-in for ngspice that writes the log and two tables of a settled run, presets met."""
     def simulate(folder, text):
         folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        (folder / "run.log").write_text(SHOWMOD)
         stop = float(text.split("\ntran ")[1].split()[1])
         time = np.linspace(0, stop, int(stop / bench.PERIOD) * 2 + 1)
-        vout = vout_of_time(time)
         preset = dict(item.split("=") for item in text.split("\n.ic ")[1].split("\n")[0].split())
-        columns = ["v(xdut.n1)", "v(xdut.n2)", "v(xdut.g2)"]
-        nodes = [np.full_like(time, float(preset[name])) for name in columns]
         rf = np.sin(2 * np.pi * bench.F_RF * time)
-        write(folder / "out.txt", ["time", "v(vout)", "v(rf)", "i(vsense)"], [time, vout, rf, rf / 1e4])
-        write(folder / "nodes.txt", ["time"] + columns, [time] + nodes)
+        waves = {"v(vout)": vout_of_time(time), "v(rf)": rf, "i(vsense)": rf / 1e4}
+        for name in ("out", "nodes"):
+            columns = text.split(f"\nwrdata {name}.txt ")[1].split("\n")[0].split()
+            values = [waves.get(column, np.full_like(time, float(preset.get(column, 0.5)))) for column in columns]
+            write(folder / f"{name}.txt", ["time"] + columns, [time] + values)
     return simulate
 
 
@@ -109,14 +115,14 @@ def test_failed_settling_fit_fails_clearly(tmp_path, monkeypatch):
     # an output that falls straight on towards zero has no usable exponential final value
     monkeypatch.setattr(bench, "simulate", fake_simulate(lambda time: 2.0 * (1 - time / 8e-6)))
     with pytest.raises(bench.BenchError, match="run 1 at -15 dBm: settling fit"):
-        bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+        bench.settled(tmp_path, -15.0, STRING, GATES, 2.0, CHAIN)
 
 
 def test_settled_output_passes_with_gate_offsets(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(bench, "simulate", fake_simulate(lambda time: 2.0 + 0.0 * time))
-    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0, CHAIN)
     assert figures["runs"] == 1
     assert figures["vout"] == pytest.approx(2.0)
     # gate preset one node step (2.0 V / 3) below its cathode
@@ -163,7 +169,7 @@ def test_restart_dip_is_left_out_of_the_fit(tmp_path, monkeypatch):
         return 2.0 - 0.005 * np.exp(-time / 0.05e-6)
 
     monkeypatch.setattr(bench, "simulate", fake_simulate(output))
-    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0)
+    figures = bench.settled(tmp_path, -15.0, STRING, GATES, 2.0, CHAIN)
     assert figures["runs"] == 2
     assert figures["vout"] == pytest.approx(2.0, rel=1e-4)
 
@@ -172,3 +178,82 @@ def test_fitted_windows():
     means = np.array([1.0, 0.9, 0.8, 0.85, 0.9, 0.92, 0.93])
     assert bench.fitted_windows(means, 1) == slice(2, None)
     assert bench.fitted_windows(means, 2) == slice(1, None)
+
+
+def test_real_power_of_a_sine_with_known_phase():
+    time = np.arange(201 * 64 + 1) * PERIOD / 64
+    voltage = 0.5 * np.sin(2 * np.pi * time / PERIOD)
+    for degrees in (0, 60, 90, 150):
+        current = 1e-4 * np.sin(2 * np.pi * time / PERIOD - np.radians(degrees))
+        power = pce.window_mean(time, voltage * current, PERIOD)
+        assert power == pytest.approx(0.5 * 1e-4 * np.cos(np.radians(degrees)) / 2, abs=1e-12)
+
+
+def test_loss_split_adds_up():
+    split = pce.loss_split(2e-6, 5e-6, 1e-6, 1e-5)
+    assert split == pytest.approx({"p_rf_pct": 50, "chain_eff_pct": 40, "inductor_pct": 10, "reflected_pct": 40})
+    with pytest.raises(WaveformError, match="RF pin takes"):
+        pce.loss_split(2e-6, -1e-7, 1e-6, 1e-5)
+
+
+def split_tables(case, name="pce_split.txt"):
+    table = read_table(case(name))
+    return {"out": table, "nodes": table, "mean_square": 4.0, "rp_kohm": 10.0, "cp_ff": 500.0}
+
+
+FINGERS = [("X11", "sg13_lv_pmos"), ("X55", "sg13_lv_pmos")]
+
+
+def test_split_of_a_known_run(case):
+    split = bench.split_figures(split_tables(case), -15.0, ("n4", "n5", FINGERS))
+    available = 1e-3 * 10 ** (-15 / 10)
+    assert split["p_rf_pct"] == pytest.approx(100 * 12.5e-6 / available, rel=1e-6)
+    assert split["chain_eff_pct"] == pytest.approx(100 * 4e-6 / 12.5e-6, rel=1e-6)
+    assert split["inductor_pct"] == pytest.approx(100 * 1e-6 / available, rel=1e-6)
+    assert split["reflected_pct"] == pytest.approx(100 - 100 * 13.5e-6 / available, rel=1e-6)
+    assert split["loaded_q"] == pytest.approx(2 * np.pi * 915e6 * 10e3 * 500e-15)
+    # two fingers, half sines of 2 uA and 10 nA peak
+    assert split["fwd_charge_fc"] == pytest.approx(2 * 2e-6 * PERIOD / np.pi * 1e15, rel=5e-3)
+    assert split["rev_charge_fc"] == pytest.approx(2 * 1e-8 * PERIOD / np.pi * 1e15, rel=5e-3)
+
+
+@pytest.mark.parametrize("reverse_first", [False, True])
+def test_device_charges_either_way_round(reverse_first):
+    time = np.arange(201 * 64 + 1) * PERIOD / 64
+    sine = np.sin(2 * np.pi * time / PERIOD) * (-1 if reverse_first else 1)
+    anode, cathode = 1.0 + 0.3 * sine, np.full_like(time, 1.0)
+    # the fingers sit drain-first and source-first, and PSP reports both as magnitudes
+    finger = np.where(sine > 0, 3e-6, 2e-8) * np.abs(sine)
+    out = {"time": time, "@n.xdut.x11.nsg13_lv_pmos[ids]": finger, "@n.xdut.x55.nsg13_lv_pmos[ids]": finger}
+    nodes = {"v(xdut.n4)": anode, "v(xdut.n5)": cathode}
+    forward, reverse = bench.device_charges(out, nodes, "n4", "n5", FINGERS)
+    assert forward == pytest.approx(2 * 3e-6 * PERIOD / np.pi, rel=1e-3)
+    assert reverse == pytest.approx(2 * 2e-8 * PERIOD / np.pi, rel=1e-3)
+    # named the other way round, the device's forward and reverse charges change places
+    assert bench.device_charges(out, {"v(xdut.n4)": cathode, "v(xdut.n5)": anode}, "n4", "n5", FINGERS) == \
+        pytest.approx((reverse, forward))
+
+
+def test_garbled_or_incomplete_split_fails(case):
+    with pytest.raises(WaveformError, match="not a number"):
+        split_tables(case, "pce_split_garbled.txt")
+    tables = split_tables(case)
+    del tables["out"]["@n.xdut.x55.nsg13_lv_pmos[ids]"]
+    with pytest.raises(bench.BenchError, match=r"saved no @n.xdut.x55"):
+        bench.split_figures(tables, -15.0, ("n4", "n5", FINGERS))
+    tables = split_tables(case)
+    tables["out"]["i(vsense)"] = -tables["out"]["i(vsense)"]
+    with pytest.raises(bench.BenchError, match="RF pin takes"):
+        bench.split_figures(tables, -15.0, ("n4", "n5", FINGERS))
+
+
+def test_pce_bench_prints_the_split(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    guess = np.sqrt(0.2 * bench.available_watts(-15.0) * bench.LOAD)
+    monkeypatch.setattr(bench, "simulate", fake_simulate(lambda time: np.full_like(time, guess)))
+    bench.pce_bench(tmp_path, STRING, GATES, CHAIN, ("n1", "n2", [("X3", "sg13_lv_pmos"), ("X4", "sg13_lv_pmos")]))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("pce_pct", "rp_kohm", "cp_ff", "p_rf_pct", "chain_eff_pct", "inductor_pct", "reflected_pct",
+                 "loaded_q", "fwd_charge_fc", "rev_charge_fc"):
+        assert name in printed
+    assert "@n.xdut.x3.nsg13_lv_pmos[ids]" in (tmp_path / "pce" / "run1" / "run.sp").read_text()

@@ -131,6 +131,27 @@ def pce_cases():
     write("pce_rf_pin.txt", [time, voltage, current], ["time", "v(rf)", "i(vsense)"])
 
 
+def split_cases():
+    """Settled pce run at -15 dBm for the loss split and main device 5's charges."""
+    period = 1 / F_RF
+    time = np.arange(201 * 32 + 1) * period / 32
+    phase = 2 * np.pi * F_RF * time
+    # 12.5 uW into the pin (0.5 V and 0.1 mA, 60 degrees apart), 1 uW in the inductor
+    voltage = 0.5 * np.sin(phase)
+    current = 1e-4 * np.sin(phase - np.pi / 3)
+    inductor = 1e-6 * (1 + np.sin(2 * phase))
+    # n4 above n5 in the first half cycle; each finger carries 2 uA peak forwards, 10 nA peak backwards
+    anode = 1.0 + 0.3 * np.sin(phase)
+    cathode = np.full_like(time, 1.0)
+    finger = np.where(np.sin(phase) > 0, 2e-6, 1e-8) * np.abs(np.sin(phase))
+    names = ["time", "v(rf)", "i(vsense)", "@n.xdut.x11.nsg13_lv_pmos[ids]", "@n.xdut.x55.nsg13_lv_pmos[ids]",
+             "@r.xboard.rshunt[p]", "v(xdut.n4)", "v(xdut.n5)"]
+    write("pce_split.txt", [time, voltage, current, finger, finger, inductor, anode, cathode], names)
+    clean = (HERE / "pce_split.txt").read_text().splitlines()
+    garbled = clean[:300] + [clean[300].replace("e-0", "e-O", 1)] + clean[301:400]
+    (HERE / "pce_split_garbled.txt").write_text("\n".join(garbled) + "\n")
+
+
 def testmode_cases():
     names = ["time", "v(vstor_n)", "v(pg_n)", "v(vstor_t)", "v(atb_div)", "v(atb_ref)"]
     time = np.linspace(0, 30e-3, 3001)
@@ -201,6 +222,7 @@ if __name__ == "__main__":
     trip_cases()
     startup_cases()
     pce_cases()
+    split_cases()
     testmode_cases()
     settling_cases()
     unloaded_cases()
