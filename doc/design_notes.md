@@ -521,6 +521,69 @@ of the 50 mismatch samples. The 0.5 us step ceiling and the solver options above
 The cause was found later in the comparator's logic nodes and the charge tolerance (Monitor, "Solver stops
 at the PG edge, found").
 
+### Loss split with the well junctions
+
+The `pce` and `sens` benches now simulate the extracted layout plus the kit's `ddnwpsub` junction for each
+drawn well, as `rfload` does, and the `pce` bench prints where the available power goes. The four shares
+below add up to 100 % of the available power:
+
+| figure | meaning |
+|---|---|
+| `p_rf_pct` | mean of V(RF) times I(VSENSE) over the last 200 cycles, so the power into the RF pin (the pad is on the board side) |
+| `chain_eff_pct` | output power over that power |
+| `inductor_pct` | mean power of the board's Rshunt, the Q = 30 loss of the shunt inductor |
+| `reflected_pct` | the rest, because the series capacitor and the pad are lossless |
+
+The bench also prints `loaded_q` (2 pi f Rp Cp, Cp with the pad) and `fwd_charge_fc` and `rev_charge_fc`,
+the charge per RF cycle that main device 5 (n4 to n5) passes forwards and backwards. That charge is summed
+over the device's fingers from the PSP channel current (`@n.xdut.x11.nsg13_lv_pmos[ids]` in the
+extracted netlist). We chose the channel current rather than a 0 V source in series with each drain,
+because a drain source also carries the drain junction's and the overlap's displacement current, which at
+915 MHz would blur forward and reverse charge. PSP reports the channel current as a magnitude for either
+orientation of a finger, so its sign is taken from V(n4) - V(n5).
+
+**Chain collapses on the stock board with the wells.** On the stock board (0.419 pF, 37.03 nH) the chain
+falls from its 2.51 V preset at every corner (`signoff sim ... pce`, extracted layout plus the kit's well
+junctions). At typ VOUT fell to 0.55 V at the end of the 5.9 us first run and to 0.24 V after eight
+runs, when the bench reached its 20-minute limit. At slow_cold and fast_hot the second run's settling
+fit found no final value and the bench stopped. Over the last 200 cycles of the first run, the RF pin
+saw a 0.18 V amplitude and drew the following (computed from the run's tables with the bench's own
+functions, because the bench prints nothing for a run that does not settle):
+
+| corner | Rp | Cp | VOUT | p_rf_pct | inductor_pct | reflected_pct |
+|---|---|---|---|---|---|---|
+| typ | 34.7 k | 643 fF | 0.548 V | 1.5 | 8.2 | 90.2 |
+| slow_cold | 86.6 k | 643 fF | 0.448 V | 0.6 | 8.4 | 91.0 |
+| fast_hot | 8.3 k | 643 fF | 0.549 V | 6.2 | 7.9 | 85.9 |
+
+The wells put about 240 fF more on RF than the 403.5 fF the stock board was tuned for, so the board is
+far off resonance and almost all of the power is reflected. The collapse then feeds itself, because the
+junctions grow as the nodes fall.
+
+**Choosing one board for the corners.** `python3 -m measure.lsection --corner NAME RP_KOHM CP_FF`, given
+once for each corner, searches for the board whose worst corner gets the largest share of the available
+power into Rp. For one corner with a lossless inductor it returns the board of `match()`. With Q = 30
+it does not, because a slightly larger inductor loses less and costs less in mismatch than it saves: at
+7.75 k and 403.5 fF the conjugate match delivers 45.2 % into Rp and the chosen board 46.3 %. From the
+three rows above it chose 0.287 pF and 32.65 nH, which we passed on the board instance (`--board
+"cseries=0.287p lshunt=32.65n"` in a copy of the configuration kept in `build/`). The stock board is
+unchanged. On that board, extracted layout plus the kit's well junctions:
+
+| corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | inductor_pct | reflected_pct | loaded Q | device 5 forward, reverse |
+|---|---|---|---|---|---|---|---|---|---|
+| typ, settled in 5 runs | 10.51 % | 1.823 V | 11.32 k, 631 fF | 29.41 | 35.74 | 58.85 | 11.74 | 41.1 | 2.16 fC, 0.164 fC |
+| slow_cold, not settled | 5.77 % | 1.350 V | 18.11 k, 646 fF | 21.74 | 26.52 | 69.61 | 8.65 | 67.2 | 1.46 fC, 0.004 fC |
+| fast_hot, settled in 2 runs | 8.75 % | 1.663 V | 5.34 k, 630 fF | 40.25 | 21.73 | 37.96 | 21.80 | 19.3 | 3.42 fC, 1.59 fC |
+
+The typ and fast_hot rows are what the bench printed. At fast_hot the device passes back almost half
+of the charge it passes forward, so the chain itself loses most of the pin's power there. The slow_cold row is the end of its eighth run, read the same way
+as the collapse rows: VOUT was still falling by about 8 mV a run when the bench reached its limit, and
+the well of n1 swung to -0.425 V, close to the 0.459 V limit of the junction model. The shares at typ
+agree with the L-section's own arithmetic for that board and load (29.2 % into the pin, 58.5 % in the
+inductor, 12.3 % reflected). With the wells the loaded Q is near 41 at typ, and at that Q an inductor of
+Q = 30 takes more power than the chain, so a better match alone cannot recover the 16 % of the chain
+without wells. The RF capacitance of the wells has to come down.
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
