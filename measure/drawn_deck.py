@@ -15,8 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.rectifier_bench import BenchError, simulate
-from measure.rfload import SIDEWALL_FC, SIDEWALL_MODELS, WELLS, check_sidewall_fix, instance_names, well_lines, with_wells
+from measure.rectifier_bench import (SIDEWALL_FC, SIDEWALL_MODELS, WELLS, BenchError, check_sidewall_fix,
+                                     instance_names, simulate, well_lines, with_wells)
 
 ROOT = Path(__file__).resolve().parents[1]
 ANALYSIS = re.compile(r"^\s*(tran|op|dc|ac|noise)\b", re.IGNORECASE)

@@ -20,8 +20,10 @@ from scipy.optimize import least_squares
 
 from measure import pce
 from measure.netlist import NetlistError, gate_nets, main_string
-from measure.rectifier_bench import (LOAD, PERIOD, BenchError, available_watts, chain_deck,
-                                     check_presets, first_preset, run_control, simulate)
+from measure.drawn_deck import sidewall_lines
+from measure.rectifier_bench import (LOAD, PERIOD, WELLS, BenchError, Chain, available_watts, chain_deck, check_forward,
+                                     check_presets, check_sidewall_fix, first_preset, patch_wells, run_control,
+                                     sidewall_fix, simulate)
 from measure.waveform import WaveformError, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -149,19 +151,23 @@ def fit(rows, temp=27.0, tolerance=0.02):
     return unpack(result.x), worst
 
 
-def forced_run(folder, dbm, vout, string, gates):
+def forced_run(folder, dbm, vout, string, gates, chain):
     """Mean current out of VOUT over the last 200 cycles with VOUT held at `vout`."""
     preset = first_preset(string, gates, vout)
-    text = chain_deck(f"rectifier at {dbm:g} dBm with VOUT forced to {vout:g} V", dbm, f"VFORCE vout 0 {vout:g}")
-    simulate(folder, text + run_control(preset, WINDOWS * pce.CYCLES * PERIOD, probes="i(vforce) v(rf)"))
+    text = chain_deck(f"rectifier at {dbm:g} dBm with VOUT forced to {vout:g} V", dbm, f"VFORCE vout 0 {vout:g}",
+                      netlist=chain.netlist, board=chain.board)
+    simulate(folder, text + run_control(preset, WINDOWS * pce.CYCLES * PERIOD, sidewall_fix(chain.wells) + "\n",
+                                        probes="i(vforce) v(rf)", nets=chain.nets(preset)))
+    check_sidewall_fix((folder / "run.log").read_text(errors="replace"))
     try:
-        out = read_table(folder / "out.txt", ["time", "i(vforce)"])
+        out = read_table(folder / "out.txt", ["time", "i(vforce)", "v(rf)"])
         nodes = read_table(folder / "nodes.txt", [f"v(xdut.{node})" for node in preset if node != "vout"])
     except WaveformError as error:
         raise BenchError(str(error)) from None
     first = {node: nodes[f"v(xdut.{node})"][0] for node in preset if node != "vout"}
     first["vout"] = vout
     check_presets(first, preset)
+    check_forward(dict(nodes, **{"v(xdut.rf)": out["v(rf)"]}), chain.wells)
     # the chain's current flows into VOUT and on through the forcing source
     _, means = pce.window_means(out["time"], out["i(vforce)"], PERIOD)
     if means[-1] <= 0:
@@ -171,22 +177,25 @@ def forced_run(folder, dbm, vout, string, gates):
     return float(means[-1]), float(drift)
 
 
-def leak_run(folder, voltages):
+def leak_run(folder, voltages, chain):
     """Reverse currents with RF off, one chain for each voltage, from a transient as the leak bench does."""
     lines = [f"* rectifier with RF off at {', '.join(f'{v:g}' for v in voltages)} V",
-             f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", ""]
+             f".include {os.environ['SIGNOFF_HEADER']}", f".include {chain.netlist}", ""]
     for index, voltage in enumerate(voltages):
         lines += [f"VSTORE{index} store{index} 0 pwl(0 0 10u {voltage:g})",
                   f"RSTORE{index} store{index} source{index} 1k",
                   f"VAMMETER{index} source{index} vout{index} 0",
                   f"X{index} 0 vout{index} 0 rectifier"]
     lines += ["", "* the string's inner nodes charge through nA, so wait out their millisecond time constants",
-              ".options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14", ".control", "tran 10u 40m 0 100u"]
+              ".options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14", ".control"]
+    lines += sidewall_lines(chain.wells, [f"x{index}" for index in range(len(voltages))])
+    lines += ["tran 10u 40m 0 100u"]
     lines += [f"meas tran irev{index} avg i(vammeter{index}) from=35m to=40m" for index in range(len(voltages))]
     lines += [f'echo "irev{index} = $&irev{index}"' for index in range(len(voltages))]
     lines += [".endc", ".end", ""]
     simulate(folder, "\n".join(lines))
     log = (folder / "run.log").read_text(errors="replace")
+    check_sidewall_fix(log)
     currents = []
     for index in range(len(voltages)):
         found = [line.split("=")[1] for line in log.splitlines() if line.startswith(f"irev{index} = ")]
@@ -253,10 +262,11 @@ def bench(folder):
     netlist = os.environ["SIGNOFF_NETLIST"]
     string, gates = main_string(netlist), gate_nets(netlist)
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    chain = Chain(*patch_wells(folder, netlist, WELLS))
 
     # fit points
-    leak = leak_run(folder / "leak", LEAK_VOLTAGES)
-    forced = pairs([lambda point=point: forced_run(folder / f"fit_{point[0]:g}_{point[1]:g}", *point, string, gates)
+    leak = leak_run(folder / "leak", LEAK_VOLTAGES, chain)
+    forced = pairs([lambda point=point: forced_run(folder / f"fit_{point[0]:g}_{point[1]:g}", *point, string, gates, chain)
                     for point in FIT_POINTS])
     rows = [(None, voltage, -current) for voltage, current in zip(LEAK_VOLTAGES, leak)]
     rows += [(dbm, vout, current) for (dbm, vout), (current, _) in zip(FIT_POINTS, forced)]
@@ -270,7 +280,7 @@ def bench(folder):
 
     # transistors at the held-out point
     levels = (vout_model - HELD_OUT_SPAN, vout_model + HELD_OUT_SPAN)
-    held = pairs([lambda level=level: forced_run(folder / f"held_{level:.3f}", HELD_OUT_DBM, level, string, gates)
+    held = pairs([lambda level=level: forced_run(folder / f"held_{level:.3f}", HELD_OUT_DBM, level, string, gates, chain)
                   for level in levels])
     vout_chain = load_line_crossing((levels[0], held[0][0]), (levels[1], held[1][0]), LOAD)
 
