@@ -7,6 +7,7 @@ two with RF off, set the model's parameters. The model then predicts VOUT at -15
 where the line through those two points meets the 1 Mohm load line.
 """
 
+import argparse
 import math
 import os
 import resource
@@ -258,11 +259,11 @@ def pairs(jobs):
         return [job.result() for job in [pool.submit(job) for job in jobs]]
 
 
-def bench(folder):
+def bench(folder, well_list=WELLS):
     netlist = os.environ["SIGNOFF_NETLIST"]
     string, gates = main_string(netlist), gate_nets(netlist)
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    chain = Chain(*patch_wells(folder, netlist, WELLS))
+    chain = Chain(*patch_wells(folder, netlist, well_list))
 
     # fit points
     leak = leak_run(folder / "leak", LEAK_VOLTAGES, chain)
@@ -301,12 +302,15 @@ def bench(folder):
     return params
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--wells", default=str(WELLS), help="well list written by layout/rectifier.py")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             os.environ[name]
-        bench(folder)
+        bench(folder, args.wells)
     except KeyError as error:
         print(f"model: {error} is not set; run it from signoff", file=sys.stderr)
         return 2
