@@ -53,20 +53,22 @@ def delivered_share(cseries, lshunt, rp, cp):
     return (1 - abs(reflection) ** 2) * (1 / rp) / conductance
 
 
-def choose(corners):
+def choose(corners, weights=None):
     """Return (cseries, lshunt, [share of each corner]) that maximise the lowest corner's share.
 
-    `corners` is a list of (Rp, Cp). We search a grid around the boards that match each
+    `corners` is a list of (Rp, Cp). With `weights` (each corner's chain efficiency) the lowest
+    share times weight, an estimate of the lowest PCE, is maximised instead. We search a grid around the boards that match each
     corner alone, then refine the best point; the lowest share has corners where the worst
     corner changes, so the refinement uses Nelder-Mead rather than a gradient method.
     """
     if not corners:
         raise ValueError("no corner to choose a board for")
     matched = np.array([match(rp, cp)[:2] for rp, cp in corners])
+    weights = weights or [1.0] * len(corners)
 
     def worst(x):
         cseries, lshunt = np.exp(x)
-        return -min(delivered_share(cseries, lshunt, rp, cp) for rp, cp in corners)
+        return -min(weight * delivered_share(cseries, lshunt, rp, cp) for (rp, cp), weight in zip(corners, weights))
 
     # coarse grid, a factor of 2 beyond the single-corner boards
     logs = np.log(matched)
@@ -87,22 +89,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("rp_kohm", type=float, nargs="?")
     parser.add_argument("cp_ff", type=float, nargs="?")
-    parser.add_argument("--corner", nargs=3, action="append", metavar=("NAME", "RP_KOHM", "CP_FF"),
-                        help="one corner's Rp and Cp as the pce bench prints them; give it once for each corner")
+    parser.add_argument("--corner", nargs="+", action="append", metavar="NAME RP_KOHM CP_FF [CHAIN_EFF_PCT]",
+                        help="one corner's Rp and Cp as the pce bench prints them, and optionally its chain_eff_pct, "
+                             "which makes the lowest PCE the figure to maximise; give it once for each corner")
     args = parser.parse_args(argv)
     if args.corner:
         if args.rp_kohm is not None:
             parser.error("give either one Rp and Cp or --corner, not both")
+        if any(len(corner) not in (3, 4) for corner in args.corner) or len({len(corner) for corner in args.corner}) > 1:
+            parser.error("each --corner takes NAME RP_KOHM CP_FF, and either every corner or none its CHAIN_EFF_PCT")
         try:
-            corners = [(name, float(rp) * 1e3, float(cp) * 1e-15) for name, rp, cp in args.corner]
-            cseries, lshunt, shares = choose([(rp, cp) for _, rp, cp in corners])
+            corners = [(name, float(rp) * 1e3, float(cp) * 1e-15) for name, rp, cp, *_ in args.corner]
+            weights = [float(corner[3]) / 100 for corner in args.corner] if len(args.corner[0]) == 4 else None
+            cseries, lshunt, shares = choose([(rp, cp) for _, rp, cp in corners], weights)
         except ValueError as error:
             print(f"lsection: {error}", file=sys.stderr)
             return 1
         print(f"cseries={cseries * 1e12:.3f}p lshunt={lshunt * 1e9:.2f}n")
-        print(f"{'corner':<12} {'rp_kohm':>8} {'cp_ff':>7} {'share into Rp':>14}")
-        for (name, rp, cp), share in zip(corners, shares):
-            print(f"{name:<12} {rp / 1e3:8.3f} {cp * 1e15:7.1f} {share:14.3f}")
+        print(f"{'corner':<12} {'rp_kohm':>8} {'cp_ff':>7} {'share into Rp':>14}" + (f" {'pce estimate':>13}" if weights else ""))
+        for index, ((name, rp, cp), share) in enumerate(zip(corners, shares)):
+            estimate = f" {100 * share * weights[index]:12.2f}%" if weights else ""
+            print(f"{name:<12} {rp / 1e3:8.3f} {cp * 1e15:7.1f} {share:14.3f}{estimate}")
         return 0
     if args.rp_kohm is None or args.cp_ff is None:
         parser.error("give Rp and Cp, or --corner for each corner")

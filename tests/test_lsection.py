@@ -62,3 +62,25 @@ def test_command_prints_the_board_and_each_corner(capsys):
 def test_command_refuses_a_corner_it_cannot_match(capsys):
     assert lsection.main(["--corner", "typ", "0.01", "403.5"]) == 1
     assert "no L-section matches" in capsys.readouterr().err
+
+
+def test_equal_chain_efficiencies_leave_the_board_as_it_was():
+    corners = [TYP, (12e3, 380e-15), (5e3, 430e-15)]
+    plain = lsection.choose(corners)
+    weighted = lsection.choose(corners, [0.3, 0.3, 0.3])
+    assert weighted[0] == pytest.approx(plain[0], rel=1e-3)
+    assert weighted[1] == pytest.approx(plain[1], rel=1e-3)
+
+
+def test_a_poor_chain_pulls_the_board_towards_its_corner():
+    # the fast corner's share is not the lowest, but its chain is the poorest
+    corners = [TYP, (12e3, 380e-15), (5e3, 430e-15)]
+    plain = lsection.choose(corners)[2]
+    weighted = lsection.choose(corners, [0.4, 0.4, 0.1])[2]
+    assert weighted[2] > plain[2] + 0.1
+    assert weighted[1] < plain[1]
+
+
+def test_command_refuses_a_chain_efficiency_on_some_corners_only(capsys):
+    with pytest.raises(SystemExit):
+        lsection.main(["--corner", "typ", "7.75", "403.5", "36", "--corner", "slow_cold", "12", "380"])
