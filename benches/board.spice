@@ -1,8 +1,9 @@
 * Bench board between the 50 ohm source and the RF pin
 * Series C from the source, shunt L at RF (also the DC return of RF). The inductor has Q = 30.
-* Tuned at typ, -15 dBm, 1 Mohm on VOUT, on the extracted rectifier, by measure/lsection.py from its
-* Rp and Cp with RF driven at the working amplitude of 0.478 V (7.75 kohm, 353.5 fF, plus the pad).
-.subckt board EMF RF VSS cseries=0.419p lshunt=37.03n
+* One board for every corner, chosen by measure/lsection.py for the largest share into Rp at the worst
+* corner from the pce bench's Rp and Cp at -15 dBm into 1 Mohm, on the extracted rectifier with compact odd
+* wells and the kit's well junctions (typ 8.82 k, 513 fF; slow_cold 14.3 k, 522 fF; fast_hot 4.38 k, 513 fF).
+.subckt board EMF RF VSS cseries=0.323p lshunt=36.00n
 Rsource EMF source 50
 Cseries source RF {cseries}
 Lshunt RF shunt {lshunt}
