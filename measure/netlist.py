@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_(pmos|nmos)$", re.IGNORECASE)
+MIM = re.compile(r"cap_(rf)?cmim$", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -48,21 +49,33 @@ def subcircuit(path, name):
 def main_string(path, name="rectifier"):
     """Nodes from VSS to VOUT along the longest chain of MOS channels.
 
-    Auxiliary devices bridge two stages, so a shortest path would skip nodes;
-    the longest simple path follows every main device instead. Only devices with
-    their well on one end of the channel count as steps.
+    A step of the string joins two chain nets: VSS, VOUT, or a net with a MIM to RF or to VSS.
+    A gate net's MIM goes to its own cathode, so auxiliaries and divider halves, which all touch
+    a gate net, are no steps. Auxiliaries of a diode chain can bridge two chain nets, so a shortest
+    path would skip nodes; the longest simple path follows every main device instead.
     """
     ports, body = subcircuit(path, name)
     if len(ports) != 3:
         raise NetlistError(f"{name} has ports {ports}, expected RF VOUT VSS")
     rf, vout, vss = ports
+
+    # chain nets
+    chain = {vss, vout}
+    for _, nodes, model in body:
+        if MIM.search(model) and len(nodes) >= 2:
+            top, bottom = nodes[:2]
+            if bottom in (rf, vss):
+                chain.add(top)
+            if top in (rf, vss):
+                chain.add(bottom)
+    chain.discard(rf)
+
+    # steps
     links = {}
     for _, nodes, model in body:
         if MOS.search(model) and len(nodes) == 4:
-            drain, _, source, well = nodes
-            # an auxiliary sits in its main device's well, away from its own channel,
-            # and must not open a detour through a gate net
-            if drain != source and rf not in (drain, source) and well in (drain, source):
+            drain, _, source, _ = nodes
+            if drain != source and drain in chain and source in chain:
                 links.setdefault(drain, set()).add(source)
                 links.setdefault(source, set()).add(drain)
 

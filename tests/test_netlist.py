@@ -37,3 +37,8 @@ def test_extracted_fingers_count_as_one_main_device(case):
 def test_gate_net_on_two_main_devices_fails(case):
     with pytest.raises(NetlistError, match="g2 drives main devices at n2 and n3"):
         gate_nets(case("rectifier_gate_shared.spice"))
+
+
+def test_odd_devices_in_the_well_above_stay_on_the_string(case):
+    assert main_string(case("rectifier_shared_wells.spice")) == ["VSS", "n1", "n2", "n3", "VOUT"]
+    assert gate_nets(case("rectifier_shared_wells.spice")) == {"g2": "n2", "g3": "n3"}
