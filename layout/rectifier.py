@@ -269,8 +269,93 @@ def pins_height(device):
     return device["w"] / device["ng"]
 
 
+def long_diode(x, y):
+    """The upper divider half turned upright, channel along y, with its gate pad on the right.
+
+    Returns the gate contact, the lower strip (gate net) and the upper strip (cathode).
+    """
+    l, w = UPPER["l"], UPPER["w"]
+    top.insert(pya.DCellInstArray(pcell(UPPER["kind"], w=um(w), l=um(l), ng=1).cell_index(),
+                                  pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))))
+    middle = y + 0.34 + l / 2
+    box(POLY, x + 0.18, middle - 0.15, x + 0.56, middle + 0.15)
+    box(CONT, x + 0.32, middle - 0.08, x + 0.48, middle + 0.08)
+    box(METAL1, x + 0.27, middle - 0.13, x + 0.53, middle + 0.13)
+    return {"gate": (x + 0.4, middle), "low": (x - w / 2, y + 0.15), "high": (x - w / 2, y + l + 0.53)}
+
+
+# Odd inner columns swing with RF, so their n-well holds only the devices: the main device, the upright
+# upper divider half beside it, then the lower half, the auxiliary and the tap. The gate cap and every
+# drop sit outside the well.
+def compact_column(k):
+    stage = (k - 1) // 2
+    x, y = stage * STAGE_PITCH + 2.0, DEVICE_Y + 2.0
+    anode, cathode, back = node(k - 1), node(k), node(k - 2)
+
+    # main device, anode dropped in place
+    main = mos(MAIN, x, y, False)
+    drop(anode, main["even"][0] - 0.58, main["even"][1], "Metal2")
+
+    # upper half; its lower strip joins the gate bus below the main device
+    upright = x + 2.2
+    upper = long_diode(upright, y)
+    gate_y = main["gate"][1]
+    box(METAL1, main["gate"][0] - 0.13, gate_y - 0.13, upright + 0.53, gate_y + 0.13)
+    box(METAL1, upright - UPPER["w"], gate_y - 0.13, upright + 0.53, upper["low"][1] + 0.08)
+    box(METAL1, upright + 0.27, gate_y - 0.13, upright + 0.53, upper["gate"][1] + 0.13)
+    spine = upright + 0.4
+
+    # lower half: diode from the gate net down to the node two back
+    left = x + 3.0
+    lower = mos(LOWER, left, y + 0.8, False)
+    strip = lower["right"] - 0.16
+    box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
+    box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
+
+    # auxiliary above it, flipped so its odd strip meets the lower half's
+    aux = mos(AUX, left, y + 3.8, True)
+    box(METAL1, aux["odd"][0] - 0.08, aux["top"], lower["right"], aux["top"] + 0.26)
+    back_y = aux["top"] + 0.13
+    drop(back, strip + 0.08, back_y, "Metal1")
+
+    # gate net: even strips of both small devices over to the spine on Metal2
+    for device in (lower, aux):
+        even_y = device["even"][1]
+        box(METAL2, spine - 0.2, even_y - 0.2, device["even"][0], even_y + 0.2)
+        box(VIA1, spine - 0.095, even_y - 0.095, spine + 0.095, even_y + 0.095)
+
+    # cathode bus over the top of the well: main, upper half, auxiliary gate and tap
+    bus_y = main["odd"][1]
+    riser = x + 9.0
+    box(METAL1, main["odd"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
+    box(METAL1, upright - UPPER["w"], upper["high"][1] - 0.08, upright, bus_y)
+    aux_gate = aux["gate"][0]
+    box(METAL1, aux_gate - 0.13, aux["gate"][1], aux_gate + 0.13, bus_y)
+    tap_x, tap_y = left + 1.0, y + 8.8
+    place(pcell("ntap1", w="1u", l="1u"), tap_x, tap_y)
+    box(METAL1, tap_x + 0.08, tap_y + 0.9, tap_x + 0.92, bus_y)
+    drop(cathode, riser, bus_y, "Metal1")
+
+    # gate cap above the well: top plate to the spine on Metal3, bottom plate to the cathode's drop
+    cap_x, cap_y = x + 7.0, y + 13.0
+    place(pcell("cmim", w=um(GATE_CAP), l=um(GATE_CAP)), cap_x, cap_y)
+    tab_y = cap_y + GATE_CAP / 2
+    box(TOPMETAL1, cap_x - 3.5, tab_y - 0.82, cap_x + 1.0, tab_y + 0.82)
+    stack("Metal3", "TopMetal1", cap_x - 2.7, tab_y)
+    stack("Metal1", "Metal3", spine, gate_y)
+    box(METAL3, spine - 0.3, gate_y - 0.3, spine + 0.3, tab_y + 0.3)
+    box(METAL3, spine - 0.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
+    stack("Metal4", "Metal5", riser, tab_y)
+
+    margin = 0.31
+    well(cathode, x - margin, y - margin, lower["right"] + 0.07 + margin, main["top"] - 0.46 + margin)
+
+
 for k in range(1, 2 * STAGES + 1):
-    column(k)
+    if k % 2 and 1 < k < 2 * STAGES:
+        compact_column(k)
+    else:
+        column(k)
 
 # caps: coupling on the RF trunk above, storage on the VSS trunk below
 for stage in range(STAGES):
