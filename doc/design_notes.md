@@ -639,7 +639,7 @@ fundamentals over the last ten RF cycles of 1.5 us at 80 steps per cycle. Cp inc
 figures come from the extracted netlist plus the kit's junction model, one instance per well. The rows
 with tight wells are `signoff sim` runs of the bench on the tight-well layout. The other rows ran the
 same script by hand with the same corner headers, on the extraction and well list of the layout with one
-well per column, which is the layout now ("before"), or on that extraction with a list whose only
+well per column, which was the layout before the odd columns were redrawn ("before"), or on that extraction with a list whose only
 junction sits from VSS to VSS ("none").
 
 | corner | wells | Rp | Cp | VOUT at 1.5 us | loaded Q |
@@ -666,6 +666,29 @@ typ with a list of one well of 6.2 by 12.3 um per inner column, as if the main d
 to take the three small devices beside its channel with the long divider device turned upright. This
 is not drawn. It gave 9.46 k, 527 fF and a loaded Q
 of 28.7. This is still well above 8, so the wells alone cannot bring the match within budget.
+
+**Small wells on the odd nodes.** The odd inner columns (n3 to n11) are now drawn that way. The main
+device keeps its two 10 um fingers, and the upper divider half (0.6/8) stands upright beside it with its
+gate pad on the far side. The lower half, the auxiliary and the well tap are stacked in a second column
+to the right. The gate cap sits above the well, the anode is dropped straight from the main device's
+Metal2, and the other drops leave from outside the well. Each of these wells is 6.3 by 10.6 um (66.9 um2
+and 33.8 um of edge, against 372 um2 and 78.2 um). The well of n1, the even columns and the blocker are
+as before, and so are the device sizes, the schematic and the bounding box (28,344 um2). We kept two
+fingers because Magic extracts every finger as a device of its own, and the edge is already under 40 um.
+The farthest point of the main device is about 10 um from the tap (LU.a allows 20 um).
+
+The figures come from `signoff sim` runs of the rfload bench on the new extraction and its well list,
+with the same drive and preset as the table above:
+
+| corner | Rp | Cp | VOUT at 1.5 us | loaded Q | loaded Q before |
+|---|---|---|---|---|---|
+| typ | 9.01 k | 492 fF | 2.183 V | 25.5 | 43.1 |
+| slow_cold | 30.13 k | 499 fF | 1.702 V | 86.4 | 144.4 |
+| fast_hot | 1.47 k | 493 fF | 2.685 V | 4.2 | 6.2 |
+
+Cp falls by 123 to 133 fF at every corner, a little more than the estimate above, and Rp falls with it
+towards the figure of the extraction alone, so the chain takes more of the same drive and VOUT rises by
+0.08 to 0.15 V. The loaded Q is still above the budget's 8 at typ and slow_cold.
 
 **Junction model stops the run.** With the wells added, the rfload run stopped with 'timestep too small'
 at 18.3 ns at typ, on an RF trough. A single `ddnwpsub` driven by a sine reproduces it. In forward bias
