@@ -584,6 +584,77 @@ inductor, 12.3 % reflected). With the wells the loaded Q is near 41 at typ, and 
 Q = 30 takes more power than the chain, so a better match alone cannot recover the 16 % of the chain
 without wells. The RF capacitance of the wells has to come down.
 
+### Wells taken off RF
+
+The wells of the odd columns sit on RF-coupled nodes, and their edges set most of their capacitance. We
+tried three ways of taking that capacitance off the RF pin. The first screen was made on the extracted
+netlist of the first drawing, edited by hand, on the `rfload` footing (0.478 V drive through 1 ohm, 1.5
+us from the bench's preset, kit's junction for each well, typ). These runs are not settled, so they rank
+the variants and say nothing of PCE.
+
+| variant | Rp | Cp | VOUT | loaded Q |
+|---|---|---|---|---|
+| extraction without any well | 7.77 k | 404 fF | 2.274 V | 18.1 |
+| wells as first drawn, one per column on its cathode | 12.00 k | 625 fF | 2.032 V | 43.1 |
+| every device of an odd position with body and well on n(K+1) | 21.37 k | 453 fF | 1.627 V | 55.7 |
+| odd main devices in a 2.6 x 11.6 um well on nK, their small devices moved to n(K+1) | 18.18 k | 553 fF | 1.794 V | 57.8 |
+| odd wells shrunk to 8 x 10 um on nK, nothing else changed | 9.41 k | 512 fF | 2.142 V | 27.7 |
+| the same with 0.5 pF coupling caps | 13.76 k | 463 fF | 1.855 V | 36.6 |
+| the same with the hv blocker behind a new storage node n12 (lv 20/0.13 diode into it) | 9.74 k | 515 fF | 1.988 V | 28.8 |
+| the same with 14 um main devices | 10.47 k | 478 fF | 2.129 V | 28.8 |
+| the same with 28 um main devices | 8.81 k | 554 fF | 2.101 V | 28.1 |
+
+**Odd wells on the quiet node above lose more than they save.** Putting each odd position's devices in
+the well of the even node above removes the junctions from RF (Rectifier layout, "Odd wells moved to the
+even node above", drawn and extracted). But the odd main devices then conduct with their source two node
+steps below their well, and their dividers shift with the body bias, so Rp rises further than Cp falls.
+On the settled-PCE bench the shared-well chain gave 6.44 % at typ, 6.12 % at fast_hot and 2.84 % at
+slow_cold, still falling after 12 runs (board 0.40 pF, 35.6 nH, scratch netlist with the odd wells moved
+by hand plus the kit's junctions). A divider search on that chain, 36 dividers screened and one run at
+the three corners, found none better (next section). Moving only the small devices off RF keeps the
+body-effect loss of their dividers and saves little, because the main device's well keeps its edge.
+
+**Smaller odd wells are the lever that works.** The 8 x 10 um screen cut the loaded Q from 43 to 28 with
+no body effect at all. The coupling caps, the blocker's position and the main width each moved Q by less
+than 10 %, so they stay as they are. The layout now draws the odd columns compactly, with 6.3 x 10.6 um
+wells (Rectifier layout, "Small wells on the odd nodes").
+
+### Gate level with shared wells
+
+A divider screen drove each divider with the chain's node voltages and RF fundamentals from a chain run
+at that corner and found its DC level and the conductance that holds it (the hold). On the baseline at
+fast_hot it lands within 4 to 11 mV of the settled chain. The stock divider trends the wrong way: its
+level is less negative at slow_cold than at fast_hot (even positions -0.16 to -0.11 V against -0.20 to
+-0.11 V, shared-well netlist). Only a narrow, short upper half (lv 0.15/0.13 over lv 2/0.5) turns the
+trend, and by only 10 to 30 mV. On the chain it raised the chain's own efficiency at fast_hot from 12.7 %
+to 20.5 %, but Rp rose, and it lost at typ (3.44 %) and slow_cold. hv halves made the hold weaker at
+slow_cold, or pulled the level towards zero at both corners. At slow_cold no divider screened holds its
+gate net by more than 0.3 nS, a time constant of hundreds of microseconds on about 80 fF. Against the
+integration error of about 16 pA that the bench's step leaves on the net, holding 5 mV needs 3 nS, so
+the slow_cold gate level is the preset drifting, not a level that the circuit sets. Every divider
+screened would fail the step test (80 against 160 steps per cycle), which was not run.
+
+### Where the chain stands
+
+With the compact odd wells and the board chosen for the worst corner (0.323 pF, 36.00 nH, chosen by
+`measure/lsection.py` from a first pass on the hand-edited 8 x 10 um screen), the `pce` bench on the
+extracted layout plus the kit's well junctions gives:
+
+| corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | inductor_pct | reflected_pct | loaded Q | device 5 forward, reverse |
+|---|---|---|---|---|---|---|---|---|---|
+| typ, settled in 1 run | 12.88 % | 2.018 V | 9.55 k, 494 fF | 34.40 | 37.44 | 52.68 | 12.92 | 27.1 | 2.48 fC, 0.31 fC |
+| slow_cold, not settled | SLOWCOLD |
+| fast_hot, settled in 2 runs | 9.49 % | 1.733 V | 4.41 k, 493 fF | 47.01 | 20.19 | 33.20 | 19.79 | 12.5 | 4.04 fC, 2.14 fC |
+
+The split says where each corner loses. At typ the inductor takes more than half of the available power,
+because the loaded Q is 27 against the budget's 8. At fast_hot the match is better, but main device 5
+passes back more than half of what it passes forward, so the chain's own efficiency halves: its gate
+offset of -0.19 to -0.21 V is right for typ and far too much for fast_hot's thresholds. At slow_cold Rp
+rises and the gate nets drift. Reaching 15 % at typ alone would need about 42 % into the pin, so a loaded
+Q near 20 at the same chain efficiency, or about 100 fF less at RF. The remaining RF load is the pad
+(50 fF), the wiring (about 150 fF, of which 62 fF on the RF trunk and 14 fF on each odd node's tracks),
+the devices and the six odd wells (about 15 fF each).
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
@@ -729,6 +800,49 @@ typ with a list of one well of 6.2 by 12.3 um per inner column, as if the main d
 to take the three small devices beside its channel with the long divider device turned upright. This
 is not drawn. It gave 9.46 k, 527 fF and a loaded Q
 of 28.7. This is still well above 8, so the wells alone cannot bring the match within budget.
+
+**Odd wells moved to the even node above, tried and not kept.** To take the wells off RF, every PMOS of an odd position K
+(the main device, its auxiliary and both divider halves, or M1 alone) was given its body on n(K+1), and
+the layout drew the two columns of each stage in one n-well on that even node. For the last stage
+the well was on VOUT, and device 11 with its small devices shared the hv blocker's well. The kit's deck
+accepts lv devices beside the thick-oxide one in one well, and column 11 lies 24 um from the
+blocker's ThickGateOx. Each column kept its own outline, and a strip of NWell across the gap joined the two
+where their heights overlap. The odd column kept its tap, dropped on Metal4 to the even node's
+track, because the even column's tap lies about 26 um from the odd main device and LU.a allows 20 um.
+Six wells remained (n2 at 441 um2, n4 to n10 at 835 um2 each, VOUT at 523 um2), the columns did not
+move, and the area stayed 28,344 um2. `signoff run signoff/rectifier.toml` passed with DRC, LVS, the
+leakage row and the planted RF feed fault. The blocker's planted fault then drew the blocker's well
+apart from device 11's and tapped it to n11, and it raised the leakage to 107 nA at fast_hot.
+
+With the odd bodies off their own channel, a main device no longer had its well on one end of its
+channel, so the netlist reader was changed to find the string another way, and it keeps that rule. A step now joins two chain nets, which
+are VSS, VOUT and every net with a MIM to RF or to VSS. Gate nets have their MIM on their own cathode,
+so the auxiliaries and divider halves stay off the string.
+
+The figures below come from the extracted layout plus one kit `ddnwpsub` per drawn well, on the
+`rfload` bench (`signoff sim` at each corner). The "before" rows are those of the layout with one
+well per column on its cathode (table above).
+
+| corner | wells | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|---|
+| typ | before | 12.00 k | 625 fF | 2.032 V | 43.1 |
+| typ | odd wells on n(K+1) | 20.11 k | 468 fF | 1.573 V | 54.1 |
+| typ | odd wells on n(K+1), no junctions | 20.39 k | 465 fF | 1.543 V | 54.5 |
+| slow_cold | before | 39.87 k | 630 fF | 1.623 V | 144.4 |
+| slow_cold | odd wells on n(K+1) | 59.57 k | 477 fF | 1.478 V | 163.2 |
+| fast_hot | before | 1.75 k | 616 fF | 2.575 V | 6.2 |
+| fast_hot | odd wells on n(K+1) | 4.35 k | 463 fF | 1.672 V | 11.6 |
+
+Cp falls by 153 to 157 fF at every corner, and the junctions no longer matter at RF (the row without
+them, run by hand with a list whose only junction sits from VSS to VSS, differs by 3 fF). Cp stays
+45 fF above the 420 fF of the old extraction alone, because the odd devices' drain and source
+junctions now sit between the chain nodes and a quiet well. The loaded Q still rises at every corner,
+and fast_hot no longer meets 8, because Rp rises further than Cp falls. At the same drive the chain
+delivers 0.46 V less at typ and 0.90 V less at fast_hot. Since the junctions do not cause it, the
+loss comes from the moved bodies. The odd main devices conduct with their source two node steps below
+their well, and the odd dividers and auxiliaries see body bias too, so the gain at RF is paid for
+with output. The chain went back to wells on the cathodes (Rectifier, "Wells taken off RF"); this drawing is kept
+in the record only.
 
 **Small wells on the odd nodes.** The odd inner columns (n3 to n11) are now drawn that way. The main
 device keeps its two 10 um fingers, and the upper divider half (0.6/8) stands upright beside it with its
