@@ -643,8 +643,18 @@ extracted layout plus the kit's well junctions gives:
 | corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | inductor_pct | reflected_pct | loaded Q | device 5 forward, reverse |
 |---|---|---|---|---|---|---|---|---|---|
 | typ, settled in 1 run | 12.88 % | 2.018 V | 9.55 k, 494 fF | 34.40 | 37.44 | 52.68 | 12.92 | 27.1 | 2.48 fC, 0.31 fC |
-| slow_cold, not settled | SLOWCOLD |
+| slow_cold, not settled | 8.87 % | 1.675 V | 14.50 k, 502 fF | 28.11 | 31.56 | | | 41.9 | |
 | fast_hot, settled in 2 runs | 9.49 % | 1.733 V | 4.41 k, 493 fF | 47.01 | 20.19 | 33.20 | 19.79 | 12.5 | 4.04 fC, 2.14 fC |
+
+The slow_cold row is the end of run 9 of 12, read from the run's tables with the bench's own functions,
+because the bench prints nothing for a run that does not settle. VOUT was still falling by 6 to 10 mV a
+run, as the gate nets drift.
+
+With the same chain and board the whole-circuit `startup` bench (extracted chain plus the kit's well
+junctions, monitor schematic) asserts PG 7.78 us after RF on at typ and 9.49 us at fast_hot, with PG at
+most 0.099 V and 0.100 V before it. The model bench at typ fits the chain within -1.3 mV at the held-out
+point, and the model's PCE there is 10.97 % (chain output 1.863 V from its forced runs, against 2.018 V
+from the settled pce run).
 
 The split says where each corner loses. At typ the inductor takes more than half of the available power,
 because the loaded Q is 27 against the budget's 8. At fast_hot the match is better, but main device 5
