@@ -24,8 +24,10 @@ RTEST test test_pin 10k
 Xdut rf vstor vload pg test_pin atb_div atb_ref 0 smidgen_wake
 Xpads pg atb_div atb_ref 0 pads_normal
 
-* Gear steps: trap, even lightly damped, stops at the PG edge of the RF-off charge at slow_cold and fast_hot
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14
+* Gear steps: trap, even lightly damped, stops at the PG edge of the RF-off charge at slow_cold and fast_hot.
+* The charge tolerance is the monitor decks' own, because the default lets the step skip the start of the
+* PG edge on the way to 2.5 V, where the run then stopped with the wells added.
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-17
 .control
 set wr_singlescale
 set wr_vecnames

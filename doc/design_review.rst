@@ -322,3 +322,54 @@ quiescent current (20 pA at fast_hot 70 C from the test divider), the hv
 rating (at most 3.0 V on any device) or the start-up with TEST left open.
 Nothing drawn or extracted, and no whole-circuit run with RF, was part of the
 review.
+
+Review of the plan for the chain redesign
+-----------------------------------------
+
+The plan changed after the second landing (one board for the worst corner,
+the wells in every bench of the drawn chain, the printed loss split, channel
+length as a free variable, a CPU bound for CI). One review read those changes
+against the rest by hand calculation. Findings 15 to 17 concern the limiter
+and the test path and are still open (``signoff/pending``, rows
+limiter_mismatch, test_trip_mismatch and test_mode_tracking). The two below
+concern the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Channel length judged on DC at equal width. A 0.5 um main device has
+       3.85 times the gate area of a 0.13 um one, so per unit of gate
+       capacitance it carries 0.49 and 0.10 times the current at ss 0 C and
+       ff 70 C, and its weak-inversion transit time (0.5 to 0.9 ns) nears the
+       0.55 ns half cycle, where the kit's quasi-static default is wrong.
+     - medium
+     - Lengths are compared at equal RF capacitance, and a main device longer
+       than the minimum is signed with ``rfmode=1`` or a row that shows both
+       models within 0.5 % of PCE. The chain that lands keeps its main
+       devices at 0.13 um, so the quasi-static model serves. Main width was
+       screened at 14, 20 and 28 um on the RF load (loaded Q 28.8, 27.7 and
+       28.1 at typ) and stays at 20 um. Longer mains were not searched on the
+       board with the wells in this round.
+     - The ``rfload`` screen in the design notes (Rectifier, "Wells taken off
+       RF"); no length search yet, so no ``rfmode=1`` run is needed for the
+       chain as it stands.
+   * - 19
+     - CPU bound against the whole-circuit runs. Start-up, unloaded and
+       crossing runs add up to about 120 us of whole-circuit RF, at 40 to 80
+       CPU s/us 80 to 160 of the 200 CPU minutes, before the settled chain,
+       the model fits, the fault reruns, the mismatch run and the layout
+       checks.
+     - medium
+     - Each bench prints or is timed for its CPU seconds, and the README's CI
+       table gives them from the clean-clone run (``doc/ci_table.py``). The
+       sum is still above 200 CPU minutes, so the row ci_time stays open in
+       ``signoff/pending``. The whole-circuit start-up run costs about 800 CPU
+       s at typ and 900 s at fast_hot with the wells counted.
+     - README CI table; clean-clone ``.ci/run``; pending row ci_time.

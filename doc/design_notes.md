@@ -619,6 +619,15 @@ no body effect at all. The coupling caps, the blocker's position and the main wi
 than 10 %, so they stay as they are. The layout now draws the odd columns compactly, with 6.3 x 10.6 um
 wells (Rectifier layout, "Small wells on the odd nodes").
 
+**Unloaded run stopped at the PG edge of its RF-off charge.** With the wells added, the `unloaded` run
+stopped with 'timestep too small' at 152.19 us at fast_hot and slow_cold, while the bench source took
+VSTOR from 1.2 to 2.5 V and VSTOR passed the rising trip (1.55 V). ngspice named the well junction of
+n1, but n1 sat at +1 mV, so that junction was only where the error showed. It is the PG edge that the
+monitor decks already met (Monitor, "Solver stops at the PG edge, found"): the default charge tolerance
+lets the step run over the start of the regenerative edge. The unloaded deck now sets `chgtol=1e-17` as
+the monitor decks do, and the same RF-off charge at fast_hot then runs through (a rerun to 153 us; a
+shunt of 1e12 ohm on every node also passed, and was not kept).
+
 ### Gate level with shared wells
 
 A divider screen drove each divider with the chain's node voltages and RF fundamentals from a chain run
