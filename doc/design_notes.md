@@ -1,7 +1,37 @@
 # Design notes
 
-Each design failure met on the way to the first cut, with its cause and the fix. Figures are from
-the schematic at the typical corner unless a corner is named.
+## The design as it stands
+
+```
+ 50 ohm ~ --[0.323 pF]--+-- RF --+-- 1 pF --n1   n3 ... n11 (odd nodes ride on RF)
+                        |        |
+                     36.00 nH   50 fF pad    VSS -M1-> n1 -M2-> n2 -M3-> ... n11 -M12 (hv)-> VOUT = VSTOR
+                     (Q = 30)                          |            even nodes hold 0.49 pF to VSS
+                                                       gK: 38 fF to nK, diode divider nK..n(K-2), auxiliary
+```
+
+The rectifier is a six-stage single-ended PMOS doubler chain. Main devices M1 to M11 are lv 20/0.13 um
+in two fingers, M12 is the hv leakage blocker (100/0.45 um). Each inner main device MK drives its gate
+from a net gK of its own, which a 38 fF MIM keeps riding on its cathode nK and a diode divider (lv
+0.6/8 over lv 2.4/2) holds about one node step below it. An auxiliary PMOS sits from gK to n(K-2). Every
+PMOS of position K has its well on nK. The wells of the odd columns ride on RF, so they are drawn small
+(6.3 by 10.6 um). The monitor (reference, divider, comparator, limiter, test path and load switch) is
+unchanged from the sections below.
+
+Figures of the drawn chain, from `signoff sim` runs of the benches on the extracted layout plus the
+kit's junction for each drawn well, -15 dBm into 1 Mohm on the board above:
+
+| corner | PCE | VOUT | share into RF | chain efficiency | loaded Q | PG after RF on |
+|---|---|---|---|---|---|---|
+| typ | 12.88 % | 2.018 V | 34.4 % | 37.4 % | 27.1 | 7.78 us |
+| slow_cold | 8.87 %, not settled | 1.675 V | 28.1 % | 31.6 % | 41.9 | not within 15 us |
+| fast_hot | 9.49 % | 1.733 V | 47.0 % | 20.2 % | 12.5 | 9.49 us |
+
+The chain misses the 15 % row at every corner. At typ and slow_cold the board's inductor takes most of
+the power, because the RF pin still carries about 490 fF. At fast_hot the gate offset, a fixed share of
+the node step, opens the reverse path. The sections below keep every design failure met so far, with its
+cause and fix, in the order they were met. Their figures are from the schematic at the typical corner
+unless a corner or the extracted layout is named.
 
 ## Monitor
 
@@ -661,7 +691,9 @@ run, as the gate nets drift.
 
 With the same chain and board the whole-circuit `startup` bench (extracted chain plus the kit's well
 junctions, monitor schematic) asserts PG 7.78 us after RF on at typ and 9.49 us at fast_hot, with PG at
-most 0.099 V and 0.100 V before it. The model bench at typ fits the chain within -1.3 mV at the held-out
+most 0.099 V and 0.100 V before it. At slow_cold PG does not assert within the run's 15 us of RF: VSTOR
+holds near 1.20 V for 4 us while the chain fills and then rises by about 35 mV/us, to 1.603 V at 15 us,
+against a trip near 1.69 V. The model bench at typ fits the chain within -1.3 mV at the held-out
 point, and the model's PCE there is 10.97 % (chain output 1.863 V from its forced runs, against 2.018 V
 from the settled pce run).
 
