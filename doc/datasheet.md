@@ -54,7 +54,7 @@ made.
 
 The `soa` bench takes every device's largest terminal-to-terminal voltage in four cases (chain at
 -15 dBm with VOUT held at 3.0 V, chain at -15 dBm unloaded, chain with RF off and 3.0 V on VSTOR, monitor
-at 3.0 V). It has no row, so the sign-off does not run it. At typ (datasheet run, extracted rectifier,
+at 3.0 V). It has no row, so the sign-off does not run it. At typ (datasheet run, extracted first drawing of the rectifier without its well junctions,
 monitor on the schematic):
 
 | case | largest voltage on an lv device | on an hv device |
@@ -73,7 +73,7 @@ monitor takes 0.676 mA, nearly all of it in the shunt (same run).
 | item | range |
 |---|---|
 | input power, available from 50 ohm | -25 to -15 dBm at 915 MHz |
-| board match | series 0.419 pF from the source, shunt 37.03 nH (Q = 30) at RF, chosen at typ on the extracted rectifier |
+| board match | series 0.323 pF from the source, shunt 36.00 nH (Q = 30) at RF, one board for every corner, chosen for the worst corner on the extracted rectifier with its well junctions |
 | VSTOR | 0 to 3.0 V |
 | temperature | 0 to 70 C |
 | storage capacitor | 10 pF in the start-up rows; a larger one takes longer to reach the trip |
@@ -92,15 +92,15 @@ starts from a 1.2 V step within 132 us at slow_cold. Once VSTOR passes 5 VREF, P
 closes. When the radio draws VSTOR below 4.5 VREF, PG falls and the header opens, and VLOAD stays
 below 0.1 V with 1 Mohm on it.
 
-The start-up curve is the whole circuit at typ: extracted rectifier, monitor on the schematic, the bench
-board, 10 pF of storage charged to 1.2 V with RF off, 1 Mohm on VLOAD, then -15 dBm from time 0. VSTOR
-holds for about 1.5 us while the chain's inner capacitors fill, then rises at about 0.09 V/us. PG asserts
-8.16 us after RF on at VSTOR = 1.776 V. Before it PG stays at or below 0.099 V and VLOAD at or below
-0.020 V, and after it VLOAD sits 0.45 mV below VSTOR (datasheet run). That run took gear steps; the
-startup bench now takes lightly damped trapezoidal ones, which are closer to the converged figure, and
-gives PG 7.10 us after RF on at typ and 6.25 us at fast_hot (sim). Note that at the PG edge
-VLOAD swings briefly to -0.26 V in this run, where nothing but 1 Mohm loads it. No row judges that
-excursion, and the radio's own decoupling on VLOAD was not simulated.
+The start-up curve below is the whole circuit at typ on the first drawing of the chain, without the n-well
+junctions that the kit's extraction leaves out and on the board of that drawing (0.419 pF, 37.03 nH):
+extracted rectifier, monitor on the schematic, 10 pF of storage charged to 1.2 V with RF off, 1 Mohm on
+VLOAD, then -15 dBm from time 0. PG asserted there 8.16 us after RF on (datasheet run, gear steps). It
+has not been drawn again for the chain as it stands. With the wells counted, the compact odd wells and
+today's board, the startup bench gives PG 7.78 us after RF on at typ and 9.49 us at fast_hot, with PG at
+most 0.100 V and VLOAD at most 0.022 V before it and 0.45 mV below VSTOR after it (CI). Note that at the
+PG edge VLOAD swung briefly to -0.26 V in the datasheet run, where nothing but 1 Mohm loads it. No row
+judges that excursion, and the radio's own decoupling on VLOAD was not simulated.
 
 ![Start-up at typ](startup_typ.png)
 
@@ -142,8 +142,11 @@ Every row of the specification, of the macro's sign-off configuration and of the
 configuration, with the worst figure over the corners and temperatures that the row names. The run
 labels are:
 
-- CI: the whole `signoff run` of the CI script on a clean clone, 2026-12-23 (SIGNOFF OPEN, 21 of 31
-  spec items passed).
+- CI: the whole `signoff run` of the CI script on a clean clone at commit 4c6574c, 2026-12-23
+  (SIGNOFF OPEN, 21 of 32 spec items passed). The monitor's rows did not change since the previous
+  clean-clone run and read the same there.
+- With wells: the drawn rectifier's extraction plus the kit's n-well junction for each drawn well, which
+  the extraction leaves out. Every figure of the drawn chain in this table counts them.
 - sim: a `signoff sim` run of the bench at that corner, made the same day while designing.
 - datasheet: the runs of `make datasheet-data` behind the curves above.
 
@@ -155,9 +158,9 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 
 | row | limit | worst figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| pce | at least 15 % | 9.98 % (VOUT 1.777 V); 16.19 % at typ, 10.03 % at fast_hot | slow_cold | extracted | sim | open (1) |
-| sensitivity | at most -18 dBm | -19.2 dBm; -19.6 dBm at fast_hot (sens bench, as the open-items list gives it); not measured at slow_cold | typ | extracted | sim | open (2) |
-| leakage | at most 5 nA | 0.40 nA | fast_hot | extracted | CI; 0.399 nA datasheet | met |
+| pce | at least 15 % | 8.87 % (VOUT 1.675 V, not settled); 12.88 % at typ, 9.49 % at fast_hot | slow_cold | extracted, with wells | sim; CI for typ and fast_hot | open (1) |
+| sensitivity | at most -18 dBm | not measured at typ and slow_cold (time-out, above -19 dBm); -19.2 dBm at fast_hot | typ | extracted, with wells | CI | open (2) |
+| leakage | at most 5 nA | 0.40 nA | fast_hot | extracted, with wells | CI | met |
 | trip_rise | 1.35 to 1.85 V | 1.717 V | slow_cold, 0 C | schematic | sim; 1.7165 V datasheet | met |
 | trip_rise_mismatch | 1.35 to 1.85 V, every sample | 1.622 to 1.672 V, sigma 9.8 mV | typ, 50 samples | schematic | sim | met |
 | hysteresis | 100 to 300 mV | 163 mV | fast_hot, 70 C | schematic | sim; 162.5 mV datasheet | met |
@@ -166,26 +169,26 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | ref_startup | at most 200 us | 131.9 us | slow_cold | schematic | sim | met |
 | ref_settle | at most 200 us | 129.9 us | slow_cold | schematic | sim | met |
 | test_buffer_pm | at least 45 deg | 88.3 deg | all, at 1.35 and 3.0 V | schematic | sim | met |
-| startup_time_typ | at most 10 us | 8.16 us | typ | extracted chain | CI; 8.16 us datasheet | met |
-| startup_time | at most 10 us | PG not asserted 15 us after RF on; 7.10 us at typ, 6.25 us at fast_hot | slow_cold | extracted chain | sim | open (3) |
-| startup_pg_low | at most 0.2 V | 0.099 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
-| model_fit | within 60 mV | +4.4 mV at typ; not measured at slow_cold and fast_hot | typ | model against extracted chain | sim | open (4) |
-| model_pce | at least 15 % | 15.22 % | typ | model | sim | met |
-| pce_stretch | at least 25 % | 16.19 % | typ | extracted | sim | stretch, not met |
-| sensitivity_stretch | at most -20 dBm | -19.2 dBm | typ | extracted | sim | stretch, not met |
+| startup_time_typ | at most 10 us | 7.78 us | typ | extracted chain, with wells | CI | met |
+| startup_time | at most 10 us | PG not asserted 15 us after RF on; 7.78 us at typ, 9.49 us at fast_hot | slow_cold | extracted chain, with wells | sim; CI for typ and fast_hot | open (3) |
+| startup_pg_low | at most 0.2 V | 0.100 V; not measured at slow_cold | fast_hot | extracted chain, with wells | CI | open (3) |
+| model_fit | within 60 mV | -1.3 mV at typ, +27.6 mV at slow_cold from unsettled runs; no figure at fast_hot | typ | model against extracted chain, with wells | CI | open (4) |
+| model_pce | at least 15 % | 10.97 % | typ | model, fitted with wells | CI | open (7) |
+| pce_stretch | at least 25 % | 12.88 % | typ | extracted, with wells | CI | stretch, not met |
+| sensitivity_stretch | at most -20 dBm | not measured (above -19 dBm) | typ | extracted, with wells | CI | stretch, not met |
 
 ### Rows of the sign-off configurations
 
 | row | limit | worst figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| load_before_pg | at most 0.1 V | 0.021 V; not measured at slow_cold | typ | extracted chain | sim | open (3) |
-| load_after_pg | at most 50 mV | 0.45 mV; not measured at slow_cold | typ | extracted chain | sim | open (3) |
+| load_before_pg | at most 0.1 V | 0.022 V; not measured at slow_cold | typ | extracted chain, with wells | CI | open (3) |
+| load_after_pg | at most 50 mV | 0.45 mV; not measured at slow_cold | typ | extracted chain, with wells | CI | open (3) |
 | supply_ready_pg | -0.5 to 0.1 V | 18 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | supply_ready_vload | -0.5 to 0.1 V | 0.16 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | ref_ramp | at most 5 mV | 3.1 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | pg_ramp_lag | within 1.5 us | 1.34 us | all, 0 / 27 / 70 C | schematic | sim | met |
-| unloaded_peak | at most 3.0 V | 2.695 V, extrapolated tail | typ | extracted chain | sim | open (5) |
-| unloaded_settled | at most 3.0 V | 2.695 V, extrapolated tail | typ | extracted chain | sim | open (5) |
+| unloaded_peak | at most 3.0 V | not measured (time-out at every corner); 2.695 V at typ before the wells | typ | extracted chain, with wells | CI | open (5) |
+| unloaded_settled | at most 3.0 V | not measured (time-out at every corner); 2.695 V at typ before the wells | typ | extracted chain, with wells | CI | open (5) |
 | limiter_clamp | 2.5 to 3.0 V | 2.926 V | slow_cold | schematic | sim | met |
 | limiter_current | at most 5 nA | 3.17 nA | typ | schematic | sim | met |
 | limiter_ready_ramp | at most 10 % | 5.06 % | fast_hot | schematic | sim | met |
@@ -193,41 +196,41 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | header_drop | at most 50 mV | 35.5 mV | slow_cold | schematic | sim | met |
 | header_off | -0.05 to 0.1 V | 0.12 mV | all three | schematic | sim | met |
 | ref_level | 0.27 to 0.37 V | 0.341 V | slow_cold | schematic | sim | met |
-| loaded_q | at most 8 | 144.4 | slow_cold | extracted, plus the kit's n-well junctions | CI | open (6) |
-| rectifier: leakage | at most 5 nA | 0.399 nA | fast_hot | extracted | datasheet | met |
+| loaded_q | at most 8 | 86.4; 25.5 at typ, 4.2 at fast_hot | slow_cold | extracted, plus the kit's n-well junctions | sim | open (6) |
+| rectifier: leakage | at most 5 nA | 0.40 nA | fast_hot | extracted, with wells | CI | met |
 | rectifier: DRC, LVS, planted layout fault | zero errors, match, caught | passed | | drawn rectifier | datasheet | met |
 
 Why the open rows are open:
 
-1. On the board chosen for the extracted chain, the chain's input resistance at slow_cold rises to
-   14.0 kohm against the inductor's 6.4 kohm of loss, so only 31 % of the available power reaches it. At
-   fast_hot the main devices' gate offset of -0.20 to -0.23 V opens the reverse path. Eight gate
-   wirings were tried and none gives 15 % at every corner. In the CI run the slow_cold pce run did
-   not finish within its 20 minutes.
-2. At slow_cold the sensitivity bench does not settle within its 12 runs, because VOUT at -19 dBm still
-   falls by about 4 mV a run as the gate nets drift. The figure, near -19 dBm, is therefore not measured.
+1. Every figure of the drawn chain counts the n-well junctions that the kit's extraction leaves out. The
+   RF pin still carries about 490 fF, so at typ the board's Q = 30 inductor takes 52.7 % of the available
+   power and 34.4 % enters the chain, whose own efficiency is 37.4 %. At fast_hot the main devices' gate
+   offset of -0.19 to -0.21 V opens the reverse path, and the chain's efficiency falls to 20.2 %. At
+   slow_cold the gate nets drift, and the pce run does not settle within its 20 minutes. The wirings and
+   layouts tried are in the design notes.
+2. With the wells counted the sensitivity is -19.2 dBm at fast_hot (CI). At typ the chain gives 0.59 V at
+   -19 dBm and at slow_cold 0.32 V, still falling, so the 1.0 V point lies above -19 dBm there, and the
+   sens bench reached its 25 minutes at both corners before it had a bracketing pair (CI).
 3. At slow_cold PG does not assert within the 15 us of RF that the start-up run simulates. VSTOR holds
-   near 1.20 V for 3 us while the chain fills and then rises by about 28 mV/us, to 1.494 V at 14 us,
-   against a trip near 1.69 V, because the chain's PCE there is 10 %. PG would come near 21 us. The rows
-   that are read after PG asserts are not measured there.
-4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At typ it lies 4.4 mV
-   above the extracted chain at -15 dBm into 1 Mohm. At slow_cold those runs are far from settled, and at
+   near 1.20 V for 4 us while the chain fills and then rises by about 35 mV/us, to 1.603 V at 15 us,
+   against a trip near 1.69 V. PG would come near 17.5 us. The rows that are read after PG asserts are
+   not measured there.
+4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At typ it lies 1.3 mV
+   below the extracted chain at -15 dBm into 1 Mohm. At slow_cold those runs are far from settled, and at
    fast_hot one fit point lies past the chain's open-circuit voltage, so the bench gives no figure there.
-5. At typ VSTOR dips to 2.40 V while the chain fills and then relaxes towards the limiter with a time
-   constant of about 3 us. The bench extrapolates that tail, to 2.695 V (sim), under the 3.0 V limit,
-   but the run costs about 80 CPU s per us of RF. In the CI run none of the three corners finished within 30 minutes. The
+5. With the wells counted none of the three unloaded runs finished within its 30 minutes (CI). Before
+   the wells, the typ run gave 2.695 V from the extrapolated tail of VSTOR, under the 3.0 V limit. The
    limiter alone holds 10 uA at 2.64 to 2.93 V (`clamp` bench).
-6. The kit's extraction leaves out the n-well to substrate junctions, which add 190 to 215 fF at RF.
-   The extraction alone already gives a loaded Q of 18.3 at typ, and with the wells it is 43.1 at typ
-   and 144.4 at slow_cold. It meets 8 at fast_hot (6.2) only because the open reverse path lowers the
+6. The kit's extraction leaves out the n-well to substrate junctions. With the odd columns' wells drawn
+   small the loaded Q is 25.5 at typ and 86.4 at slow_cold (43.1 and 144.4 with the first drawing's
+   wells), against a budget of 8. It meets 8 at fast_hot only because the open reverse path lowers the
    input resistance there.
+7. The model's PCE follows the chain's, which misses 15 % at typ with the wells counted. The planted
+   coupling-cap fault, which the row was to catch, can catch nothing until the row is met.
 
 Other limits that an integrator should know, each from the open-items list of the sign-off:
 
 - The auxiliary devices of the chain never conduct at -15 dBm, so the threshold compensation is static.
-- The pce, sensitivity, leakage and start-up runs simulate the extraction without the n-well junctions.
-  A scratch run with them, made before the junction model's sidewall charge was fixed in the bench, fell
-  to 0.97 V on the board at typ, and that figure has not been repeated.
 - With 10 uA into 16 pF from 2.0 V, VSTOR overshoots to 3.212 V at slow_cold, and to 3.311 V with ss
   transistors at 0 C and bcs passives (a crossing corner outside the sign-off), before the limiter acts
   (`clamp` bench, schematic). The second is above the 3.3 V rating. The settled clamp is within its row.
@@ -277,7 +280,7 @@ hold VSTOR against it.
 
 | block | area | source |
 |---|---|---|
-| rectifier, drawn | 28,344 um2 (0.028 mm2) | `signoff run signoff/rectifier.toml`, datasheet run (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
+| rectifier, drawn | 28,344 um2 (0.028 mm2) | `signoff run signoff/rectifier.toml`, CI (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
 | monitor, devices only | 22,019 um2 (0.022 mm2) | estimate, `doc/monitor_area.py` |
 | monitor, with the rectifier's overhead | 97,210 um2 (0.097 mm2) | estimate, `doc/monitor_area.py` |
 
@@ -304,9 +307,9 @@ Q of 30.
 | figure | published chip, measured | smidgen-wake, simulated (typ) |
 |---|---|---|
 | chain | 12 stages | 6 doubler stages, 12 main devices |
-| PCE at -15 dBm into 1 Mohm | 32 % | 16.19 % (9.98 % at slow_cold) |
-| VOUT at -15 dBm into 1 Mohm | 3.2 V | 2.263 V |
-| input power for 1.0 V across 1 Mohm | -20.5 dBm | -19.2 dBm |
+| PCE at -15 dBm into 1 Mohm | 32 % | 12.88 % (8.87 % at slow_cold), with the well junctions |
+| VOUT at -15 dBm into 1 Mohm | 3.2 V | 2.018 V |
+| input power for 1.0 V across 1 Mohm | -20.5 dBm | above -19 dBm (0.59 V at -19 dBm), with the well junctions |
 | PCE above 20 % | 15 to 78 uW of input | no sweep yet (it comes from the model) |
 | rectifier area | 0.25 mm2 active die area | 0.028 mm2 drawn |
 
