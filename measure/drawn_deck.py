@@ -15,8 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.rectifier_bench import (SIDEWALL_FC, SIDEWALL_MODELS, WELLS, BenchError, check_sidewall_fix,
-                                     instance_names, simulate, well_lines, with_wells)
+from measure.rectifier_bench import (WELLS, BenchError, check_sidewall_fix, sidewall_lines, simulate, well_lines,
+                                     with_wells)
 
 ROOT = Path(__file__).resolve().parents[1]
 ANALYSIS = re.compile(r"^\s*(tran|op|dc|ac|noise)\b", re.IGNORECASE)
@@ -37,14 +37,6 @@ def rectifier_paths(deck):
     if not paths:
         raise BenchError("the deck instantiates no rectifier, so it has no wells to add")
     return paths
-
-
-def sidewall_lines(wells, paths):
-    names = instance_names(wells)
-    lines = [f"altermod {path}.{name}:{model}_mod fcs = {SIDEWALL_FC}"
-             for path in paths for name in names for model in SIDEWALL_MODELS]
-    lines += [f"showmod d.{paths[0]}.{names[0]}.{model} : fcs" for model in SIDEWALL_MODELS]
-    return lines
 
 
 def included(line):

@@ -21,10 +21,9 @@ from scipy.optimize import least_squares
 
 from measure import pce
 from measure.netlist import NetlistError, gate_nets, main_string
-from measure.drawn_deck import sidewall_lines
 from measure.rectifier_bench import (LOAD, PERIOD, WELLS, BenchError, Chain, available_watts, chain_deck, check_forward,
                                      check_presets, check_sidewall_fix, first_preset, patch_wells, run_control,
-                                     sidewall_fix, simulate)
+                                     sidewall_fix, sidewall_lines, simulate)
 from measure.waveform import WaveformError, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -105,12 +105,17 @@ def well_nets(wells):
     return sorted({line.split()[1].lower() for line in wells} - {"vss", "vout"})
 
 
+def sidewall_lines(wells, paths):
+    """altermod lines for the wells of every rectifier instance in `paths`, and showmod lines to check them."""
+    names = instance_names(wells)
+    lines = [f"altermod {path}.{name}:{model}_mod fcs = {SIDEWALL_FC}"
+             for path in paths for name in names for model in SIDEWALL_MODELS]
+    lines += [f"showmod d.{paths[0]}.{names[0]}.{model} : fcs" for model in SIDEWALL_MODELS]
+    return lines
+
+
 def sidewall_fix(wells):
-    lines = [f"altermod xdut.{name}:{model}_mod fcs = {SIDEWALL_FC}"
-             for name in instance_names(wells) for model in SIDEWALL_MODELS]
-    first = instance_names(wells)[0]
-    lines += [f"showmod d.xdut.{first}.{model} : fcs" for model in SIDEWALL_MODELS]
-    return "\n".join(lines)
+    return "\n".join(sidewall_lines(wells, ["xdut"]))
 
 
 def check_sidewall_fix(log):
