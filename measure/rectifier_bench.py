@@ -35,6 +35,12 @@ WINDOWS = 6
 # 3 mV/us, more than their bias holds at slow_cold; 80 steps cut it to about 0.2 mV/us.
 STEPS_PER_CYCLE = 80
 RUNS = 12
+# The sensitivity search starts at the row's limit and walks in 2 dB steps. A run at
+# low power that still drifts after 8 runs fails there, well inside the bench's minutes.
+SENS_START = (-18.0, -16.0)
+SENS_STEP = 2.0
+SENS_POWERS = 5
+SENS_RUNS = 8
 PRESET_TOLERANCE = 0.01
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # main device whose charge per cycle the pce bench prints, counted from VSS
@@ -275,7 +281,7 @@ def fitted_windows(means, run):
     return slice(monotonic_tail(means), None) if run == 1 else slice(1, None)
 
 
-def settled(folder, dbm, string, gates, vout_guess, chain):
+def settled(folder, dbm, string, gates, vout_guess, chain, runs=RUNS):
     """Run until settled; return a dict of figures of the last run, with its two tables.
 
     Each restart presets every net, gate nets included, to its own mean over the last
@@ -285,7 +291,7 @@ def settled(folder, dbm, string, gates, vout_guess, chain):
     preset = first_preset(string, gates, vout_guess)
     label = f"{dbm:g} dBm"
     history = []
-    for run in range(1, RUNS + 1):
+    for run in range(1, runs + 1):
         run_folder = folder / f"run{run}"
         windows = FIRST_WINDOWS if run == 1 else WINDOWS
         simulate(run_folder, deck(dbm, preset, windows * pce.CYCLES * PERIOD, chain))
@@ -330,7 +336,7 @@ def settled(folder, dbm, string, gates, vout_guess, chain):
                 "nodes": nodes,
             }
         preset = {node: float(np.mean(wave[last])) for node, wave in waves.items()}
-    raise BenchError(f"not settled after {RUNS} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
+    raise BenchError(f"not settled after {runs} runs at {label} (gaps {', '.join(f'{100 * g:.2f} %' for g in history)})")
 
 
 def current_probe(instance, model):
@@ -394,24 +400,37 @@ def pce_bench(folder, string, gates, chain, device):
 
 
 def sens_bench(folder, string, gates, chain, target=1.0):
-    pairs = [(-22.0, -19.0), (-19.0, -17.0), (-25.0, -22.0)]
+    """Available power for `target` across the load, interpolated in dB between two settled powers."""
     guess = lambda dbm: np.sqrt(0.08 * available_watts(dbm) * LOAD)
-    for index, (low, high) in enumerate(pairs):
+    vout = {}
+
+    def solve(powers):
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(settled, folder / f"sens{index}_{dbm:g}", dbm, string, gates, guess(dbm), chain)
-                    for dbm in (low, high)]
-            results = [job.result() for job in jobs]
-        vlow, vhigh = results[0]["vout"], results[1]["vout"]
-        if vlow <= target <= vhigh:
-            # interpolate in dB between the bracketing runs
-            slope = (high - low) / (20 * np.log10(vhigh / vlow))
-            pav = low + slope * 20 * np.log10(target / vlow)
-            emit("pav_dbm", round(pav, 1))
-            emit("vout_low_v", vlow)
-            emit("vout_high_v", vhigh)
-            return
-        print(f"{low:g} and {high:g} dBm give {vlow:.3f} and {vhigh:.3f} V: no bracket", file=sys.stderr)
-    raise BenchError("no pair of runs brackets 1.0 V across 1 Mohm")
+            jobs = {dbm: pool.submit(settled, folder / f"sens_{dbm:g}", dbm, string, gates, guess(dbm), chain, SENS_RUNS)
+                    for dbm in powers}
+            for dbm, job in jobs.items():
+                vout[dbm] = job.result()["vout"]
+                print(f"{dbm:g} dBm gives {vout[dbm]:.4f} V", file=sys.stderr)
+
+    solve(SENS_START)
+    while True:
+        known = sorted(vout)
+        for low, high in zip(known, known[1:]):
+            if vout[low] <= target <= vout[high]:
+                slope = (high - low) / (20 * np.log10(vout[high] / vout[low]))
+                emit("pav_dbm", round(low + slope * 20 * np.log10(target / vout[low]), 1))
+                emit("vout_low_v", vout[low])
+                emit("vout_high_v", vout[high])
+                emit("settled_powers", len(vout))
+                return
+        if len(vout) >= SENS_POWERS:
+            raise BenchError(f"no pair of the {len(vout)} settled powers brackets {target:g} V across 1 Mohm")
+        if vout[known[0]] > target:
+            solve([known[0] - SENS_STEP])
+        elif vout[known[-1]] < target:
+            solve([known[-1] + SENS_STEP])
+        else:
+            raise BenchError("the output does not rise with the input power")
 
 
 def main(argv=None):

@@ -2,11 +2,10 @@
 
 The peak is the highest VSTOR after RF on. The settled value is the mean VSTOR over the
 last window when it lies within the drift limit of the window before it. Otherwise VSTOR
-is still relaxing towards the limiter's level with the storage's time constant of a few
-microseconds, so an exponential is fitted to the window means past the steepest step after
-their last turn, and
-its final value counts as settled when the last mean lies within the tail limit of it. A
-rise that ends at that final value peaks there.
+is still relaxing towards its final level, and the last three window means are extrapolated
+as a geometric series (Aitken's delta-squared). That extrapolation counts as settled only
+when the steps shrink by a steady ratio below 0.8 and the remaining tail lies within the
+tail limit. A rise that ends at that final value peaks there.
 """
 
 import argparse
@@ -14,13 +13,12 @@ import sys
 
 import numpy as np
 
-from measure.pce import extrapolate
 from measure.waveform import WaveformError, emit, read_table
 
 WINDOW = 2e-6
 DRIFT_LIMIT = 3e-3
-FIT_WINDOW = 0.5e-6
 TAIL_LIMIT = 20e-3
+MAX_RATIO = 0.8
 
 
 def window_mean(time, signal, start, end):
@@ -30,21 +28,21 @@ def window_mean(time, signal, start, end):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def fitted_final(time, vstor, rf_on, window=FIT_WINDOW, tail_limit=TAIL_LIMIT):
-    """Final value of the exponential tail after the last turn of the window means."""
-    edges = np.arange(time[-1], rf_on, -window)[::-1]
-    means = np.array([window_mean(time, vstor, start, end) for start, end in zip(edges[:-1], edges[1:])])
-    centres = (edges[:-1] + edges[1:]) / 2
-    steps = np.diff(means)
-    turns = np.nonzero(np.sign(steps[1:]) * np.sign(steps[:-1]) < 0)[0]
-    after_turn = turns[-1] + 1 if len(turns) else 0
-    # the rise speeds up before it slows down, so only windows past its steepest step relax exponentially
-    start = after_turn + int(np.argmax(np.abs(steps[after_turn:]))) + 1
-    final, _, _ = extrapolate(centres[start:], means[start:], span_limit=2.0)
-    tail = final - means[-1]
+def fitted_final(time, vstor, rf_on, window=WINDOW, tail_limit=TAIL_LIMIT):
+    """Final value of the last three window means, extrapolated as a geometric series."""
+    end = time[-1]
+    if end - 3 * window < rf_on:
+        raise WaveformError(f"the run ends {1e6 * (end - rf_on):.2f} us after RF on, shorter than three windows")
+    means = [window_mean(time, vstor, end - (k + 1) * window, end - k * window) for k in (2, 1, 0)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    ratio = second / first if first != 0 else np.inf
+    if not 0 < ratio < MAX_RATIO:
+        raise WaveformError(f"VSTOR still moves by {1000 * second:+.1f} mV a window and its steps do not shrink "
+                            f"(ratio {ratio:.2f})")
+    tail = second * ratio / (1 - ratio)
     if abs(tail) > tail_limit:
-        raise WaveformError(f"VSTOR still moves: the fitted tail ends {1000 * tail:.1f} mV from the last window")
-    return final
+        raise WaveformError(f"VSTOR still moves: the extrapolated tail ends {1000 * tail:.1f} mV from the last window")
+    return means[2] + tail
 
 
 def unloaded(time, vstor, rf_on, window=WINDOW, drift_limit=DRIFT_LIMIT):

@@ -79,3 +79,28 @@ def test_cli(case, capsys):
     # a VLOAD column that is not there, and a truncated file, both fail
     assert startup.main([str(case("startup_slow_edge.txt")), "--rf-on", "10e-6", "--vload", "v(vload)"]) == 1
     assert startup.main([str(case("broken_truncated.txt")), "--rf-on", "10e-6"]) == 1
+
+
+def test_release_gap_and_unloaded_storage(case, capsys):
+    assert startup.main([str(case("startup_release.txt")), "--rf-on", "10e-6", "--vload", "v(vload)",
+                         "--timer", "v(timer)"]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    # PG passes 1.0 V about 0.29 us into its 15 us edge, and the load comes off 3 us later
+    assert figures["t_release_us"] == pytest.approx(8.29, abs=0.02)
+    # the gap is read while the load is still on, not at the end of the run where it is zero
+    assert figures["vload_gap_mv"] == pytest.approx(20, abs=0.1)
+    assert figures["vstor_peak_v"] == pytest.approx(2.9, abs=2e-3)
+    assert figures["vstor_settled_v"] == pytest.approx(2.75, abs=1e-3)
+
+
+def test_release_that_never_comes_fails(case, capsys):
+    assert startup.main([str(case("startup_no_release.txt")), "--rf-on", "10e-6", "--vload", "v(vload)",
+                         "--timer", "v(timer)"]) == 1
+    assert "never reaches 3 V" in capsys.readouterr().err
+
+
+def test_release_before_assertion_fails(case):
+    table = read_table(case("startup_release.txt"))
+    with pytest.raises(WaveformError, match="released before power-good asserts"):
+        startup.load_release(table["time"], table["v(vstor)"], table["v(vload)"], 15.3e-6, 15.0e-6)

@@ -22,8 +22,17 @@ def test_peak_and_settled(case, name, peak, settled):
 
 
 def test_still_rising_fails(case):
-    with pytest.raises(WaveformError, match=r"still moves: the fitted tail ends [0-9]+\.[0-9] mV"):
+    # a straight rise has steps that never shrink, so it has no final value to extrapolate
+    with pytest.raises(WaveformError, match=r"still moves by \+59\.[0-9] mV a window and its steps do not shrink"):
         run(case, "unloaded_rising.txt")
+
+
+def test_long_tail_fails(case):
+    # 8 us earlier the relaxing tail still lies about 60 mV below its final value
+    table = read_table(case("unloaded_relaxing.txt"))
+    keep = table["time"] <= 22e-6
+    with pytest.raises(WaveformError, match=r"the extrapolated tail ends [0-9]+\.[0-9] mV"):
+        unloaded.unloaded(table["time"][keep], table["v(vstor)"][keep], RF_ON)
 
 
 def test_relaxing_tail_is_extrapolated(case):

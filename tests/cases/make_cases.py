@@ -207,6 +207,32 @@ def unloaded_cases():
     write("unloaded_relaxing.txt", [time, vstor, pg], names)
 
 
+def release_cases():
+    """Start-up whose load comes off 3 us after PG passes 1.0 V, then on to a clamp at 2.75 V."""
+    names = ["time", "v(vstor)", "v(pg)", "v(vload)", "v(timer)"]
+    time = np.linspace(0, 40e-6, 4001)
+    vstor = np.where(time < 10e-6, 1.2, 1.2 + 0.1e6 * (time - 10e-6))
+    pg = edge_to_vstor(time, vstor, np.full_like(time, 0.02), 15e-6, 0.5e-6)
+    pg_at_one = time[np.argmax(pg > 1.0)]
+    timer = np.clip(1e6 * (time - pg_at_one), 0, None)
+    released = pg_at_one + 3e-6
+
+    # unloaded, VSTOR climbs at 0.3 V/us to 2.9 V and settles at 2.75 V with tau 1 us
+    v_release = np.interp(released, time, vstor)
+    t_peak = released + (2.9 - v_release) / 0.3e6
+    after = time >= released
+    vstor[after] = v_release + 0.3e6 * (time[after] - released)
+    falling = time >= t_peak
+    vstor[falling] = 2.75 + 0.15 * np.exp(-(time[falling] - t_peak) / 1e-6)
+    pg = np.where(time >= 15.5e-6, vstor, pg)
+    vload = np.where(time >= 15.55e-6, vstor - 0.02, 0.01)
+    vload[after] = vstor[after]
+    write("startup_release.txt", [time, vstor, pg, vload, timer], names)
+
+    # a timer that stops short of 3 V never leaves VLOAD open
+    write("startup_no_release.txt", [time, vstor, pg, vload, np.clip(timer, 0, 2.5)], names)
+
+
 def broken_cases():
     clean = (HERE / "trip_clean.txt").read_text().splitlines()
     garbled = clean[:50] + [clean[50].replace("e-0", "e-O", 1)] + clean[51:100]
@@ -226,4 +252,5 @@ if __name__ == "__main__":
     testmode_cases()
     settling_cases()
     unloaded_cases()
+    release_cases()
     broken_cases()

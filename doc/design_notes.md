@@ -345,8 +345,9 @@ one divider at its settled node step). The lower half (2.4/2) is four times wide
 than the upper half (0.6/8), which puts gK 20 to 30 mV past the midpoint. The auxiliary of the trials
 (lv 0.5/0.13 from gK to n(K-2), gate on nK) is kept.
 
-Settled figures of this wiring, from the schematic at -15 dBm into 1 Mohm on the stock board, each from a
-run of 30 us that continues a settled preset, at 80 steps per RF cycle:
+Settled figures of this wiring, from the schematic at -15 dBm into 1 Mohm, each from a run of 30 us that
+continues a settled preset, at 80 steps per RF cycle. They were run on the board of that time (0.333 pF in
+series, 50.63 nH in shunt), chosen for the schematic before the layout existed, without any well junction:
 
 | corner | PCE | VOUT | Rp, Cp | gate offsets gK - nK | offset drift, last 10 us | PCE, last 10 us |
 |---|---|---|---|---|---|---|
