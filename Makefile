@@ -47,9 +47,10 @@ layout-png: build/gds/rectifier.gds
 	mkdir -p $(KLAYOUT_TMP)
 	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
 
-# source-gate drive of main device 5 at typ; no row, and it probes a device, so it runs on the schematic
-gatedrive:
-	signoff sim signoff/smidgen-wake.toml gatedrive --corner typ --samples 0 --schematic
+# drive of main device 5 and the charge its auxiliary moves, settled at -15 and -10 dBm with and without the
+# auxiliaries, on the drawn chain at typ; no row uses it, so the sign-off skips this bench
+gatedrive: layout
+	signoff sim signoff/smidgen-wake.toml gatedrive --corner typ --samples 0 --out build/signoff/gatedrive
 
 # Block benches at the crossing corners, run once and never in CI, one simulation at a time. The other
 # benches hold their own supply, so at fast_hot_low they would repeat the fast_hot runs of the sign-off.

@@ -142,7 +142,7 @@ PG and the load release; they are the last three rows.
        budget allows, and its own offset counts about nine times.
      - medium
      - The limiter has its own threshold budget, centred near 2.75 V.
-     - ``unloaded`` bench (own rows on VSTOR peak and settled)
+     - ``startup`` bench, unloaded part (own rows on VSTOR peak and settled)
    * - 13
      - The header drop checked at 1.6 V lies inside the hysteresis band.
        Reached from below the header is off; the radio draws storage down to
@@ -157,13 +157,13 @@ PG and the load release; they are the last three rows.
      - medium
      - The peak of VSTOR is judged as well as its settled value, and the
        limiter's bias grows with VSTOR.
-     - ``unloaded`` bench (own row on the peak)
+     - ``startup`` bench, unloaded part (own row on the peak)
    * - A
      - RF stays at -15 dBm with the radio asleep. Nothing absorbs the
        harvest, and VSTOR climbs past 3.0 V towards the hv rating.
      - high
      - The limiter leaf (rows 12 and 14).
-     - ``unloaded`` bench at every corner
+     - ``startup`` bench, unloaded part, at every corner
    * - B
      - PG rises to 0.5 V two microseconds after RF on and lingers there for
        6 us before it asserts. pg_low reads 0.1 V and the fall-back check
@@ -247,9 +247,10 @@ ones that cover it now.
        gear at reltol 1e-4 put PG at 8.16 us at typ, against 6.86 to 7.16 us
        at reltol 3e-5, because its damping eats the RF swing.
      - medium
-     - The ``startup`` deck takes trapezoidal steps with xmu=0.499 (7.10 us);
-       the ``unloaded`` deck keeps gear, since trap stopped in its RF-off
-       charge.
+     - The ``startup`` deck takes trapezoidal steps with xmu=0.499 (7.10 us).
+       The ``unloaded`` deck, since merged into it, kept gear because trap
+       stopped in its RF-off charge to 2.5 V, which the merged run no
+       longer makes.
      - ``startup`` bench at the three corners; scratch runs at five settings
        (design notes)
    * - L
@@ -369,7 +370,12 @@ concern the chain.
      - medium
      - Each bench prints or is timed for its CPU seconds, and the README's CI
        table gives them from the clean-clone run (``doc/ci_table.py``). The
-       sum is still above 200 CPU minutes, so the row ci_time stays open in
-       ``signoff/pending``. The whole-circuit start-up run costs about 800 CPU
-       s at typ and 900 s at fast_hot with the wells counted.
-     - README CI table; clean-clone ``.ci/run``; pending row ci_time.
+       unloaded deck is gone: the one whole-circuit run of each corner
+       judges PG and VLOAD, takes the 1 Mohm off 3 us after PG, and runs on
+       until the storage has settled (at most 30 us of RF), with its stop
+       decided by count in the deck. The sensitivity search starts at the
+       row's limit and stops a drifting power after 8 runs. The sum is
+       still above 200 CPU minutes, so the row ci_time stays open in
+       ``signoff/pending``.
+     - README CI table; clean-clone ``.ci/run``; ``startup`` bench; pending
+       row ci_time.

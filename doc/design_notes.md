@@ -1310,6 +1310,23 @@ set by the gate nets and not by the error control, trap at the same step gave 16
 16.19 % at typ, and trap with a 40-step ceiling moved the gate offsets by up to 50 mV (15.94 %, `pce`
 bench at typ, extracted).
 
+**One whole-circuit run a corner.** The unloaded rows had a deck of their own, which charged the storage
+to 2.5 V with RF off and then started RF. With the wells counted none of its three runs finished within
+30 minutes, because the empty chain first pulled VSTOR down while it filled. The `startup` deck now
+carries on past PG instead. A timer in the bench starts when PG passes 1.0 V and, 3 us later, opens a
+switch that takes the 1 Mohm off VLOAD. The gap VSTOR - VLOAD is read just before that, and from there
+on the run is the unloaded case with PG high. The deck looks at VSTOR every 2 us and ends once the
+last three 2 us means step by less than 2 mV, or shrink by a steady ratio whose geometric tail is
+below 10 mV, with at most 30 us of RF. The post script extrapolates the same way (Aitken's
+delta-squared over the last three 2 us windows) and refuses a tail above 20 mV. The exponential fit
+that the unloaded deck used had started at the steepest step, so it took the near-linear climb for the
+head of an exponential and put the end 79 mV too high. At typ, on the chain as it stood before the
+tracking bias, PG came 7.78 us after RF on, the load came off at 10.78 us, and VSTOR climbed from 1.75 V
+at about 95 mV/us and then settled with its steps shrinking by 0.58 every 2 us, to 2.664 V, 15 mV past
+the end of the 30 us (`signoff sim ... startup --corner typ`, extracted chain plus the kit's well
+junctions, monitor schematic). That run took about 43 minutes of one core, so the whole-circuit run
+of a corner costs about 86 CPU s per microsecond of RF.
+
 ## Crossing corners
 
 The sign-off corners pair slow transistors with cold and fast ones with hot, and put the passives on
