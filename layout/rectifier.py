@@ -34,6 +34,10 @@ COUPLING_Y = HIGH_TRACKS[1] + 3.4
 TRACK_WIDTH = 0.6
 SMALL_Y = tuple(MAIN["w"] / MAIN["ng"] + offset for offset in (5.5, 8.0, 12.5, 15.5))
 
+# Odd columns sit at the top of the row, because every micron of drop on an odd node loads RF. Their
+# gate cap stays 1.8 um under the odd tracks for TopMetal1 space to the coupling caps' straps (TM1.b).
+COMPACT_Y = HIGH_TRACKS[0] - TRACK_WIDTH / 2 - 1.8 - (13.0 + GATE_CAP + 0.6)
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -79,9 +83,10 @@ def um(value):
 def mos(device, x, y, flip):
     """One multi-finger PMOS with its gates joined below the channel.
 
-    Returns the pin spots: gate on Metal1 below, the odd strips joined on Metal1 above, and the even
-    strips joined on Metal2 across the middle. With flip the device is mirrored about its middle, so
-    gate and odd strips swap sides.
+    Returns the pin spots: gate on Metal1 below, the "up" pin joined on Metal1 above and the "across"
+    pin joined on Metal2 across the middle. On a device of one finger the up pin is the right strip.
+    On more fingers it is the outer strips and every second one between, so the across pin gets the
+    inner strips. With flip the device is mirrored about its middle, so gate and up pin swap sides.
     """
     l, ng = device["l"], device["ng"]
     w = device["w"] / ng
@@ -103,14 +108,14 @@ def mos(device, x, y, flip):
         box(CONT, centre - 0.08, yy(-0.48), centre + 0.08, yy(-0.32))
     box(METAL1, gates[0] + l / 2 - 0.13, yy(-0.53), gates[-1] + l / 2 + 0.13, yy(-0.27))
 
-    # odd strips up to a Metal1 bar
-    for left in strips[1::2]:
+    # outer strips up to a Metal1 bar, inner ones to a Metal2 bar through Via1 pads
+    up, across = (strips[1::2], strips[0::2]) if ng == 1 else (strips[0::2], strips[1::2])
+    for left in up:
         box(METAL1, left, yy(w), left + 0.16, yy(w + 0.46))
-    box(METAL1, strips[1], yy(w + 0.2), strips[-1 if ng % 2 else -2] + 0.16, yy(w + 0.46))
+    box(METAL1, up[0], yy(w + 0.2), up[-1] + 0.16, yy(w + 0.46))
 
-    # even strips to a Metal2 bar through Via1 pads
     middle = w / 2
-    for left in strips[0::2]:
+    for left in across:
         box(METAL1, left - 0.025, yy(middle - 0.145), left + 0.185, yy(middle + 0.145))
         box(VIA1, left - 0.015, yy(middle - 0.095), left + 0.175, yy(middle + 0.095))
     box(METAL2, strips[0] - 0.06, yy(middle - 0.2), strips[-1] + 0.22, yy(middle + 0.2))
@@ -119,15 +124,15 @@ def mos(device, x, y, flip):
         box(THICKOX, x - 0.62, yy(-0.9), x + strips[-1] - x + 0.85, yy(w + 0.9))
     return {
         "gate": (gates[0] + l / 2, yy(-0.4)),
-        "odd": (strips[1] + 0.08, yy(w + 0.33)),
-        "even": (strips[-1] + 0.08, yy(middle)),
+        "up": (strips[1] + 0.08, yy(w + 0.33)),
+        "across": (strips[-1] + 0.08, yy(middle)),
         "right": strips[-1] + 0.16,
         "top": yy(w + 0.46),
         "height": w,
     }
 
 
-# chain nets: device K runs from node K-1 (anode, even strips) to node K (cathode, odd strips)
+# chain nets: device K runs from node K-1 (anode, inner strips) to node K (cathode, outer strips)
 def node(index):
     return "VSS" if index == 0 else "VOUT" if index == 2 * STAGES else f"n{index}"
 
@@ -167,7 +172,7 @@ def drop(net, x, y_from, bottom):
 def column(k):
     stage = (k - 1) // 2
     x = stage * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
-    flip = k % 2 == 0
+    flip = k % 2 == 0 or k == 1
     sign = -1 if flip else 1
     base = DEVICE_Y + (ROW_HEIGHT if flip else 0.0)
 
@@ -181,18 +186,18 @@ def column(k):
     gate = f"g{k}" if inner else cathode
 
     # cathode strips and the well tap
-    odd_x, odd_y = pins["odd"]
-    box(METAL1, odd_x, odd_y - 0.13, pins["right"] + 1.35, odd_y + 0.13)
-    drop(cathode, pins["right"] + 1.0, odd_y, "Metal1")
+    up_x, up_y = pins["up"]
+    box(METAL1, up_x, up_y - 0.13, pins["right"] + 1.35, up_y + 0.13)
+    drop(cathode, pins["right"] + 1.0, up_y, "Metal1")
     tap_y = pins["top"] + sign * 0.3
-    tap = pya.DBox(odd_x - 0.08, tap_y, odd_x + 0.92, tap_y + sign * 1.0)
+    tap = pya.DBox(up_x - 0.08, tap_y, up_x + 0.92, tap_y + sign * 1.0)
     place(pcell("ntap1", w="1u", l="1u"), tap.left, tap.bottom)
-    box(METAL1, odd_x - 0.08, pins["top"], odd_x + 0.92, tap_y + sign * 0.4)
+    box(METAL1, up_x - 0.08, pins["top"], up_x + 0.92, tap_y + sign * 0.4)
 
     # anode strips
-    even_x, even_y = pins["even"]
-    box(METAL2, even_x, even_y - 0.2, pins["right"] + 2.75, even_y + 0.2)
-    drop(anode, pins["right"] + 2.4, even_y, "Metal2")
+    across_x, across_y = pins["across"]
+    box(METAL2, across_x, across_y - 0.2, pins["right"] + 2.75, across_y + 0.2)
+    drop(anode, pins["right"] + 2.4, across_y, "Metal2")
 
     # main gate
     gate_x, gate_y = pins["gate"]
@@ -215,26 +220,26 @@ def column(k):
         # auxiliary: gate on the cathode, from the gate net to the node two back
         aux = mos(AUX, left, yy(SMALL_Y[0]) - (AUX["w"] if flip else 0.0), flip)
         lane(cathode, 0, aux["gate"][0], aux["gate"][1])
-        lane(back, 1, aux["odd"][0], aux["odd"][1])
-        gate_pins.append((left - 1.2, aux["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, aux["even"][1] - 0.2, aux["even"][0], aux["even"][1] + 0.2)
+        lane(back, 1, aux["up"][0], aux["up"][1])
+        gate_pins.append((left - 1.2, aux["across"][1], "Metal2"))
+        box(METAL2, left - 1.55, aux["across"][1] - 0.2, aux["across"][0], aux["across"][1] + 0.2)
 
         # lower divider half: diode from the gate net down to the node two back
         lower = mos(LOWER, left, yy(SMALL_Y[1]) - (LOWER["w"] if flip else 0.0), flip)
-        lane(back, 2, lower["odd"][0], lower["odd"][1])
+        lane(back, 2, lower["up"][0], lower["up"][1])
         strip = lower["right"] - 0.16
         box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-        box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
-        gate_pins.append((left - 1.2, lower["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, lower["even"][1] - 0.2, lower["even"][0], lower["even"][1] + 0.2)
+        box(METAL1, strip, lower["gate"][1], lower["right"], lower["up"][1])
+        gate_pins.append((left - 1.2, lower["across"][1], "Metal2"))
+        box(METAL2, left - 1.55, lower["across"][1] - 0.2, lower["across"][0], lower["across"][1] + 0.2)
 
         # upper divider half: diode from the cathode down to the gate net
         upper = mos(UPPER, left, yy(SMALL_Y[2]) - (UPPER["w"] if flip else 0.0), flip)
-        lane(cathode, 3, upper["odd"][0], upper["odd"][1])
+        lane(cathode, 3, upper["up"][0], upper["up"][1])
         box(METAL1, left + 0.07, upper["gate"][1] - 0.13, upper["gate"][0], upper["gate"][1] + 0.13)
-        box(METAL1, left + 0.07, upper["gate"][1], left + 0.23, upper["even"][1])
-        gate_pins.append((left - 1.2, upper["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, upper["even"][1] - 0.2, upper["even"][0], upper["even"][1] + 0.2)
+        box(METAL1, left + 0.07, upper["gate"][1], left + 0.23, upper["across"][1])
+        gate_pins.append((left - 1.2, upper["across"][1], "Metal2"))
+        box(METAL2, left - 1.55, upper["across"][1] - 0.2, upper["across"][0], upper["across"][1] + 0.2)
 
         # gate net on Metal3
         for pin_x, pin_y, pin_layer in gate_pins:
@@ -289,12 +294,12 @@ def long_diode(x, y):
 # drop sit outside the well.
 def compact_column(k):
     stage = (k - 1) // 2
-    x, y = stage * STAGE_PITCH + 2.0, DEVICE_Y + 2.0
+    x, y = stage * STAGE_PITCH + 2.0, COMPACT_Y
     anode, cathode, back = node(k - 1), node(k), node(k - 2)
 
     # main device, anode dropped in place
     main = mos(MAIN, x, y, False)
-    drop(anode, main["even"][0] - 0.58, main["even"][1], "Metal2")
+    drop(anode, main["across"][0] - 0.58, main["across"][1], "Metal2")
 
     # upper half; its lower strip joins the gate bus below the main device
     upright = x + 2.2
@@ -310,24 +315,24 @@ def compact_column(k):
     lower = mos(LOWER, left, y + 0.8, False)
     strip = lower["right"] - 0.16
     box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-    box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
+    box(METAL1, strip, lower["gate"][1], lower["right"], lower["up"][1])
 
-    # auxiliary above it, flipped so its odd strip meets the lower half's
+    # auxiliary above it, flipped so its right strip meets the lower half's
     aux = mos(AUX, left, y + 3.8, True)
-    box(METAL1, aux["odd"][0] - 0.08, aux["top"], lower["right"], aux["top"] + 0.26)
+    box(METAL1, aux["up"][0] - 0.08, aux["top"], lower["right"], aux["top"] + 0.26)
     back_y = aux["top"] + 0.13
     drop(back, strip + 0.08, back_y, "Metal1")
 
-    # gate net: even strips of both small devices over to the spine on Metal2
+    # gate net: left strips of both small devices over to the spine on Metal2
     for device in (lower, aux):
-        even_y = device["even"][1]
-        box(METAL2, spine - 0.2, even_y - 0.2, device["even"][0], even_y + 0.2)
-        box(VIA1, spine - 0.095, even_y - 0.095, spine + 0.095, even_y + 0.095)
+        across_y = device["across"][1]
+        box(METAL2, spine - 0.2, across_y - 0.2, device["across"][0], across_y + 0.2)
+        box(VIA1, spine - 0.095, across_y - 0.095, spine + 0.095, across_y + 0.095)
 
     # cathode bus over the top of the well: main, upper half, auxiliary gate and tap
-    bus_y = main["odd"][1]
+    bus_y = main["up"][1]
     riser = x + 9.0
-    box(METAL1, main["odd"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
+    box(METAL1, main["up"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
     box(METAL1, upright - UPPER["w"], upper["high"][1] - 0.08, upright, bus_y)
     aux_gate = aux["gate"][0]
     box(METAL1, aux_gate - 0.13, aux["gate"][1], aux_gate + 0.13, bus_y)
