@@ -1,9 +1,9 @@
 # Rectifier chain layout from the PDK's SG13_dev PCells: klayout -zz -r layout/rectifier.py
 #
-# Coupling caps sit in the top row on a merged Metal5 RF trunk, storage caps in the bottom row on a
-# merged Metal5 VSS trunk, and the devices between them, one column and one n-well per main device.
-# Odd chain nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel
-# below, and Metal4 drops join device pins to their tracks.
+# Coupling caps sit in the top row on one merged Metal5 plate (RF), storage caps in the bottom row on a
+# Metal5 VSS trunk, and the devices between them, one column and one n-well per main device. Odd chain
+# nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel below, and
+# Metal4 drops join device pins to their tracks.
 
 import os
 
@@ -13,7 +13,7 @@ OUT = os.environ.get("RECTIFIER_GDS", "build/gds/rectifier.gds")
 WELLS = os.path.splitext(OUT)[0] + "_wells.spice"
 
 STAGES = 6
-STAGE_PITCH = 48.0
+STAGE_PITCH = 30.0
 COUPLING = 26.0
 STORAGE = 18.0
 MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=2)
@@ -23,20 +23,19 @@ UPPER = dict(kind="pmos", w=0.6, l=8.0, ng=1)
 LOWER = dict(kind="pmos", w=2.4, l=2.0, ng=1)
 GATE_CAP = 5.0
 
-# rows, bottom to top; small devices and the gate cap sit at these heights above the main device's
-# base, counted towards the cathode's channel
+# rows, bottom to top
 STORAGE_Y = 0.0
 LOW_TRACKS = (21.0, 22.6)
 DEVICE_Y = 25.0
-ROW_HEIGHT = MAIN["w"] / MAIN["ng"] + 26.0
-HIGH_TRACKS = (DEVICE_Y + ROW_HEIGHT + 2.0, DEVICE_Y + ROW_HEIGHT + 3.6)
-COUPLING_Y = HIGH_TRACKS[1] + 3.4
 TRACK_WIDTH = 0.6
-SMALL_Y = tuple(MAIN["w"] / MAIN["ng"] + offset for offset in (5.5, 8.0, 12.5, 15.5))
 
-# Odd columns sit at the top of the row, because every micron of drop on an odd node loads RF. Their
-# gate cap stays 1.8 um under the odd tracks for TopMetal1 space to the coupling caps' straps (TM1.b).
-COMPACT_Y = HIGH_TRACKS[0] - TRACK_WIDTH / 2 - 1.8 - (13.0 + GATE_CAP + 0.6)
+# The gate cap of an inner column stays 1.8 um under the odd tracks, for TopMetal1 space to the
+# coupling caps' straps (TM1.b).
+INNER_Y = DEVICE_Y + 2.0
+ODD_TRACK = INNER_Y + 13.0 + GATE_CAP + 0.6 + 1.8 + TRACK_WIDTH / 2
+HIGH_TRACKS = (ODD_TRACK, ODD_TRACK + 1.6)
+ROW_TOP = HIGH_TRACKS[0] - 2.0
+COUPLING_Y = HIGH_TRACKS[1] + 3.4
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -167,107 +166,36 @@ def drop(net, x, y_from, bottom):
     drops.setdefault(net, []).append(x)
 
 
-# one column per main device: the main device, its well tap and, on inner devices, the auxiliary,
-# the gate-net divider and the gate cap, all in the n-well on the cathode
-def column(k):
-    stage = (k - 1) // 2
-    x = stage * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
-    flip = k % 2 == 0 or k == 1
-    sign = -1 if flip else 1
-    base = DEVICE_Y + (ROW_HEIGHT if flip else 0.0)
-
-    def yy(value):
-        return base + sign * value
-
+# End columns: M1 and the hv blocker alone with their well tap, at the top of the row and mirrored,
+# so the gate and the RF-side pins face the odd tracks
+def end_column(k):
+    x = (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
     device = BLOCKER if k == 2 * STAGES else MAIN
-    pins = mos(device, x, yy(2.0) - (pins_height(device) if flip else 0.0), flip)
-    anode, cathode, back = node(k - 1), node(k), node(k - 2) if k > 1 else None
-    inner = 1 < k < 2 * STAGES
-    gate = f"g{k}" if inner else cathode
+    pins = mos(device, x, ROW_TOP - 2.0 - pins_height(device), True)
+    anode, cathode = node(k - 1), node(k)
 
     # cathode strips and the well tap
     up_x, up_y = pins["up"]
     box(METAL1, up_x, up_y - 0.13, pins["right"] + 1.35, up_y + 0.13)
     drop(cathode, pins["right"] + 1.0, up_y, "Metal1")
-    tap_y = pins["top"] + sign * 0.3
-    tap = pya.DBox(up_x - 0.08, tap_y, up_x + 0.92, tap_y + sign * 1.0)
+    tap_y = pins["top"] - 0.3
+    tap = pya.DBox(up_x - 0.08, tap_y, up_x + 0.92, tap_y - 1.0)
     place(pcell("ntap1", w="1u", l="1u"), tap.left, tap.bottom)
-    box(METAL1, up_x - 0.08, pins["top"], up_x + 0.92, tap_y + sign * 0.4)
+    box(METAL1, up_x - 0.08, pins["top"], up_x + 0.92, tap_y - 0.4)
 
     # anode strips
     across_x, across_y = pins["across"]
     box(METAL2, across_x, across_y - 0.2, pins["right"] + 2.75, across_y + 0.2)
     drop(anode, pins["right"] + 2.4, across_y, "Metal2")
 
-    # main gate
+    # gate on the cathode
     gate_x, gate_y = pins["gate"]
     box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
-    if not inner:
-        drop(cathode, x - 1.0, gate_y, "Metal1")
-        well_right, well_far = pins["right"], abs(tap_y + sign * 1.0 - base)
-    else:
-        gate_pins = [(x - 1.0, gate_y, "Metal1")]
-        left = x + 7.0
+    drop(cathode, x - 1.0, gate_y, "Metal1")
 
-        # Drops of the small devices run in lanes right of the widest one, so no Metal4 drop
-        # passes another's pin stack on its way to the channel.
-        lanes = [left + UPPER["l"] + 1.6 + 1.2 * i for i in range(5)]
-
-        def lane(net, index, pin_x, pin_y):
-            box(METAL1, pin_x, pin_y - 0.13, lanes[index] + 0.35, pin_y + 0.13)
-            drop(net, lanes[index], pin_y, "Metal1")
-
-        # auxiliary: gate on the cathode, from the gate net to the node two back
-        aux = mos(AUX, left, yy(SMALL_Y[0]) - (AUX["w"] if flip else 0.0), flip)
-        lane(cathode, 0, aux["gate"][0], aux["gate"][1])
-        lane(back, 1, aux["up"][0], aux["up"][1])
-        gate_pins.append((left - 1.2, aux["across"][1], "Metal2"))
-        box(METAL2, left - 1.55, aux["across"][1] - 0.2, aux["across"][0], aux["across"][1] + 0.2)
-
-        # lower divider half: diode from the gate net down to the node two back
-        lower = mos(LOWER, left, yy(SMALL_Y[1]) - (LOWER["w"] if flip else 0.0), flip)
-        lane(back, 2, lower["up"][0], lower["up"][1])
-        strip = lower["right"] - 0.16
-        box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-        box(METAL1, strip, lower["gate"][1], lower["right"], lower["up"][1])
-        gate_pins.append((left - 1.2, lower["across"][1], "Metal2"))
-        box(METAL2, left - 1.55, lower["across"][1] - 0.2, lower["across"][0], lower["across"][1] + 0.2)
-
-        # upper divider half: diode from the cathode down to the gate net
-        upper = mos(UPPER, left, yy(SMALL_Y[2]) - (UPPER["w"] if flip else 0.0), flip)
-        lane(cathode, 3, upper["up"][0], upper["up"][1])
-        box(METAL1, left + 0.07, upper["gate"][1] - 0.13, upper["gate"][0], upper["gate"][1] + 0.13)
-        box(METAL1, left + 0.07, upper["gate"][1], left + 0.23, upper["across"][1])
-        gate_pins.append((left - 1.2, upper["across"][1], "Metal2"))
-        box(METAL2, left - 1.55, upper["across"][1] - 0.2, upper["across"][0], upper["across"][1] + 0.2)
-
-        # gate net on Metal3
-        for pin_x, pin_y, pin_layer in gate_pins:
-            stack(pin_layer, "Metal3", pin_x, pin_y)
-            box(METAL3, min(pin_x, x - 1.0) - 0.3, pin_y - 0.3, max(pin_x, x - 1.0) + 0.3, pin_y + 0.3)
-
-        # gate cap: top plate on the gate net, bottom plate to the cathode's lane
-        cap_x, cap_y = left + 3.0, yy(SMALL_Y[3]) - (GATE_CAP if flip else 0.0)
-        place(pcell("cmim", w=um(GATE_CAP), l=um(GATE_CAP)), cap_x, cap_y)
-        tab_y = yy(SMALL_Y[3] + GATE_CAP / 2)
-        box(TOPMETAL1, cap_x - 3.5, tab_y - 0.82, cap_x + 1.0, tab_y + 0.82)
-        stack("Metal3", "TopMetal1", cap_x - 2.7, tab_y)
-        box(METAL3, x - 1.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
-        spine = [pin_y for _, pin_y, _ in gate_pins] + [tab_y]
-        box(METAL3, x - 1.3, min(spine) - 0.3, x - 0.7, max(spine) + 0.3)
-        box(METAL5, cap_x + GATE_CAP / 2, tab_y - 0.35, lanes[4] + 0.35, tab_y + 0.35)
-        stack("Metal4", "Metal5", lanes[4], tab_y)
-        drop(cathode, lanes[4], tab_y, "Metal4")
-        well_right = upper["right"]
-        well_far = max(abs(tap_y + sign * 1.0 - base), abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5)
-
-    # one n-well around the column's devices and taps
-    # Tight wells, one per device, were tried: the model's edge and corner terms then outweigh the saved
-    # area, and the RF node sees 11 fF more.
     margin = 0.62 if device["kind"] == "pmosHV" else 0.31
-    near = yy(2.0 - margin - 0.6)
-    far = base + sign * (well_far + margin)
-    well(cathode, x - margin, near, well_right + 0.07 + margin, far)
+    well(cathode, x - margin, ROW_TOP - 2.0 + margin + 0.6, pins["right"] + 0.07 + margin,
+         tap_y - 1.0 - margin)
 
 
 def pins_height(device):
@@ -289,12 +217,13 @@ def long_diode(x, y):
     return {"gate": (x + 0.4, middle), "low": (x - w / 2, y + 0.15), "high": (x - w / 2, y + l + 0.53)}
 
 
-# Odd inner columns swing with RF, so their n-well holds only the devices: the main device, the upright
+# Inner columns, odd and even alike. The n-well holds only the devices: the main device, the upright
 # upper divider half beside it, then the lower half, the auxiliary and the tap. The gate cap and every
-# drop sit outside the well.
-def compact_column(k):
-    stage = (k - 1) // 2
-    x, y = stage * STAGE_PITCH + 2.0, COMPACT_Y
+# drop sit outside the well, and the column sits at the top of the row, so odd nodes (on RF) get short
+# drops and even nodes take the long ones.
+def inner_column(k):
+    x = (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
+    y = INNER_Y
     anode, cathode, back = node(k - 1), node(k), node(k - 2)
 
     # main device, anode dropped in place
@@ -339,7 +268,7 @@ def compact_column(k):
     tap_x, tap_y = left + 1.0, y + 8.8
     place(pcell("ntap1", w="1u", l="1u"), tap_x, tap_y)
     box(METAL1, tap_x + 0.08, tap_y + 0.9, tap_x + 0.92, bus_y)
-    drop(cathode, riser, bus_y, "Metal1")
+    stack("Metal1", "Metal4", riser, bus_y)
 
     # gate cap above the well: top plate to the spine on Metal3, bottom plate to the cathode's drop
     cap_x, cap_y = x + 7.0, y + 13.0
@@ -351,18 +280,19 @@ def compact_column(k):
     box(METAL3, spine - 0.3, gate_y - 0.3, spine + 0.3, tab_y + 0.3)
     box(METAL3, spine - 0.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
     stack("Metal4", "Metal5", riser, tab_y)
+    drop(cathode, riser, bus_y if k % 2 else tab_y, "Metal4")
 
     margin = 0.31
     well(cathode, x - margin, y - margin, lower["right"] + 0.07 + margin, main["top"] - 0.46 + margin)
 
 
 for k in range(1, 2 * STAGES + 1):
-    if k % 2 and 1 < k < 2 * STAGES:
-        compact_column(k)
+    if 1 < k < 2 * STAGES:
+        inner_column(k)
     else:
-        column(k)
+        end_column(k)
 
-# caps: coupling on the RF trunk above, storage on the VSS trunk below
+# caps: coupling on the RF plate above, storage on the VSS trunk below
 for stage in range(STAGES):
     x0 = stage * STAGE_PITCH
     place(pcell("cmim", w=um(COUPLING), l=um(COUPLING)), x0, COUPLING_Y)
@@ -384,9 +314,10 @@ for net, xs in drops.items():
     y = channel(net)
     box(METAL3, min(xs) - 0.35, y - TRACK_WIDTH / 2, max(xs) + 0.35, y + TRACK_WIDTH / 2)
 
-# trunks on Metal5 joining the bottom plates
+# Metal5 joining the bottom plates: the coupling caps' plates merge into one, which has less edge to
+# the substrate than plates joined by a trunk
 right = (STAGES - 1) * STAGE_PITCH
-box(METAL5, -0.6, COUPLING_Y + COUPLING, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 4.0)
+box(METAL5, -0.6, COUPLING_Y - 0.6, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 0.6)
 box(METAL5, -0.6, STORAGE_Y - 4.0, right + STORAGE + 0.6, STORAGE_Y)
 
 # substrate ties under the VSS trunk
@@ -396,7 +327,7 @@ for stage in range(STAGES):
     stack("Metal1", "Metal5", x + 1.0, STORAGE_Y - 2.0)
 
 # ports
-label(67, "RF", 1.0, COUPLING_Y + COUPLING + 2.0)
+label(67, "RF", 1.0, COUPLING_Y + COUPLING / 2)
 label(67, "VSS", 1.0, STORAGE_Y - 2.0)
 label(30, "VOUT", max(drops["VOUT"]), channel("VOUT"))
 
