@@ -709,10 +709,13 @@ the devices and the six odd wells (about 15 fF each).
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
-coupling caps above on a Metal5 RF trunk and the storage caps below on a Metal5 VSS trunk. Odd nodes
-run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track by a
-Metal4 drop. The first drawing of the diode chain passed DRC and LVS at 15,563 um2; the compensated
-chain with its small devices and gate caps takes 28,344 um2 (`signoff run signoff/rectifier.toml`).
+coupling caps above on one merged Metal5 plate (RF) and the storage caps below on a Metal5 VSS trunk.
+Odd nodes run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track
+by a Metal4 drop. Every inner column is drawn compactly at the top of the row, with the anode of each
+main device on its inner diffusion strip, and the stage pitch is 30 um. The first drawing of the diode
+chain passed DRC and LVS at 15,563 um2. The compensated chain took 28,344 um2 until its RF load was
+taken out of the drawing (below), and now takes 14,901 um2 (`signoff run signoff/rectifier.toml`). The
+subsections below are in the order they were met, so the earlier ones describe drawings since replaced.
 
 **Gate contact off the poly bar.** The first gate bar was drawn from the first finger's edge, so the
 contact at the finger's centre stuck out by 15 nm (Cnt.g). The bar now extends 0.15 um past the
@@ -946,6 +949,82 @@ A stiffer hold costs its current at fast_hot, where the same divider already car
 gate net g7 appeared on two main devices and the pce and sens benches stopped before simulating in the
 first clean-clone run. The reader now accepts several devices across the same pair of string nodes and
 still refuses a gate net on two different main devices (`tests/test_netlist.py`).
+
+**RF load taken out of the drawing.** On the Q = 30 board every femtofarad at RF is power lost in the
+inductor, and at the settled typ point the pin carried 494 fF. Everything from RF, an odd node or an
+odd gate net to a quiet net (VSS, VOUT, an even node or an even gate net) loads the pin. In the rfload
+run at typ the odd nodes follow RF at 0.94 to 0.95 of its fundamental and the odd gate nets at 0.82 to
+0.83, so a capacitance on an odd node costs about 0.95 of itself at the pin. We took three steps, each
+checked by DRC, LVS and an rfload run at typ (0.478 V drive, extracted chain plus the kit's junction
+for each drawn well, Cp with the pad):
+
+| drawing | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|
+| compact odd wells, 48 um pitch (before) | 9.01 k | 491.7 fF | 2.183 V | 25.5 |
+| anode on the inner diffusion strip | 8.49 k | 455.8 fF | 2.248 V | 22.3 |
+| odd columns and M1 at the top of the row | 8.42 k | 446.5 fF | 2.257 V | 21.6 |
+| every inner column compact, 30 um pitch, one coupling plate | 8.57 k | 417.0 fF | 2.240 V | 20.6 |
+
+The first step is in the devices, not the wiring. A main device of two fingers has two outer diffusion
+strips and one inner strip that its fingers share. Magic gives an outer strip 3.4 um2 and 20.7 um of
+edge per finger, and the inner strip 1.9 um2 and 10.4 um. The cathode strips are shorted to their
+own well, but the anode's junction to the cathode's well always joins an odd and an even node (VSS and
+n1 for M1, n11 and VOUT for the blocker), so it loads RF. The anode now sits on the inner strip and the
+cathode on the outer ones. By the kit's PSP junction parameters (0.86 fF/um2 of bottom and 0.032 fF/um
+of STI edge) that takes about 3 fF off each main device at zero bias, and the blocker's n11 moves from
+two outer and four inner strips to its five inner ones. The schematic is unchanged, because LVS
+exchanges source and drain freely. The rfload run shows 36 fF less.
+
+The second step moved the odd columns and M1 to the top of the row, next to the odd tracks, which cut
+about 30 um of Metal4 drop from every odd node. The third redrew the even columns, which still had
+the wide first layout (a 16.3 by 22.8 um well around the upper divider half lying flat), as the same
+compact column as the odd ones, also at the top of the row. The odd node of an even column (its anode)
+keeps a short drop, and the even nodes take the long drops down to their tracks. The stage pitch falls
+from 48 to 30 um, the odd tracks get about 18 um shorter, and the six coupling caps' bottom plates, now
+2.8 um apart, merge into one Metal5 plate with no trunk, which has far less edge than six plates on a
+trunk. The even wells are now 6.3 by 10.6 um like the odd ones, and the area falls from 28,344 to 14,901
+um2. The extracted wiring, counted with `python3 doc/rf_wiring.py` on the netlists of the first and
+last rfload runs (run folder, `netlists/rectifier.spice`):
+
+| net | to VSS, before | to all quiet nets, before | to VSS, now | to all quiet nets, now |
+|---|---|---|---|---|
+| RF | 62.0 fF | 62.0 fF | 44.5 fF | 44.8 fF |
+| n1 | 16.1 fF | 19.6 fF | 12.6 fF | 15.5 fF |
+| n3 | 12.4 fF | 18.6 fF | 8.1 fF | 13.4 fF |
+| n5 | 12.1 fF | 18.5 fF | 8.0 fF | 13.3 fF |
+| n7 | 12.4 fF | 18.6 fF | 8.1 fF | 13.4 fF |
+| n9 | 12.1 fF | 18.4 fF | 8.0 fF | 13.3 fF |
+| n11 | 10.0 fF | 21.5 fF | 7.3 fF | 18.5 fF |
+| g3 to g11, each | 2.4 fF | 3.2 fF | 2.3 fF | 2.7 fF |
+| all of them | 149.3 fF | 193.3 fF | 108.0 fF | 146.0 fF |
+
+At slow_cold the rfload run now gives 29.34 k, 421.1 fF and a loaded Q of 71.0 (86.4 before), and at
+fast_hot 1.31 k, 425.0 fF and 3.2 (4.2 before).
+
+Some options were worked out and not drawn:
+
+- Turning the coupling MIM, so that its TopMetal1 plate is on RF and its Metal5 plate on the odd node,
+  does not help. The Metal5 plate would still load the pin at 0.95 of itself, and six plates on six odd
+  nodes could no longer merge. By the kit's extraction rules six separate plates hold about 50 fF to
+  the substrate, or 47 fF at the pin, against 44.5 fF for the merged plate on RF, before any RF link
+  between the top plates.
+- Thinner or higher RF wiring saves little, because edge capacitance dominates on these layers (Metal5
+  7.1 aF/um2 of area and 27.5 aF/um of edge to the substrate, TopMetal1 5.6 aF/um2 and 37.4 aF/um).
+  The extraction has no resistance either, so it would not show what a narrow RF feed costs. Merging
+  the plates removes edge instead.
+- The odd wells stay 6.3 by 10.6 um. The main device's 10 um fingers set the height and the small
+  devices beside them the width, and stacking the small devices above the main device gives more edge.
+- The blocker's 8.8 fF from n11 to VOUT is mostly its ten fingers' Metal1 strips beside their VOUT
+  gates and strips, inside the PCell. Moving the Metal1 bar that joins the outer strips 0.16 um
+  further from the inner strips' ends changed it by less than 0.01 fF, so it was not kept. The 2.4 to
+  2.6 fF between neighbouring odd and even nodes is likewise mostly inside the main devices.
+
+The first move of the odd columns failed DRC (TM1.b, two errors at x = 108.5 and 204.5 um). The gate
+cap's TopMetal1 plate came within 1.1 um of the TopMetal1 pad of the coupling cap's strap on the lower
+odd track, and TM1.b needs 1.64 um. The gate cap now stays 1.8 um under the odd tracks. The three
+planted faults that patch the layout script were regenerated against the new drawing. With their
+patched schematics, the blocker and coupling-cap faults still pass DRC and LVS, and the blocker fault
+still fails the leakage row (143.6 nA at fast_hot, at most 5 nA).
 
 ## Rectifier model
 
