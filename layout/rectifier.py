@@ -86,6 +86,9 @@ def mos(device, x, y, flip):
     pin joined on Metal2 across the middle. On a device of one finger the up pin is the right strip.
     On more fingers it is the outer strips and every second one between, so the across pin gets the
     inner strips. With flip the device is mirrored about its middle, so gate and up pin swap sides.
+
+    Columns put the anode on the across pin. Its junction to the cathode's well joins an odd and an
+    even node, so it loads RF, and the inner strips have the least diffusion and edge.
     """
     l, ng = device["l"], device["ng"]
     w = device["w"] / ng
@@ -280,8 +283,12 @@ def inner_column(k):
     box(METAL3, spine - 0.3, gate_y - 0.3, spine + 0.3, tab_y + 0.3)
     box(METAL3, spine - 0.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
     stack("Metal4", "Metal5", riser, tab_y)
+
+    # An odd cathode rises from the bus past the cap to the odd tracks, an even one falls from the cap
+    # past the bus to the even tracks.
     drop(cathode, riser, bus_y if k % 2 else tab_y, "Metal4")
 
+    # one n-well around the devices and the tap
     margin = 0.31
     well(cathode, x - margin, y - margin, lower["right"] + 0.07 + margin, main["top"] - 0.46 + margin)
 
