@@ -62,7 +62,7 @@ notes' runs, schematic:
 The board (`benches/board.spice`) is one L-section for every corner, 0.323 pF in series and 36.00 nH
 in shunt, chosen by `python3 -m measure.lsection --corner ...` for the largest share of the available
 power into Rp at the worst corner, from the pce bench's Rp and Cp at the three corners. The drawn
-rectifier takes 28,344 um2 (`signoff run signoff/rectifier.toml`, which passes DRC, LVS, the leakage
+rectifier takes 14,901 um2 (`signoff run signoff/rectifier.toml`, which passes DRC, LVS, the leakage
 row on the extracted netlist with its wells and its planted layout fault). The picture is
 `doc/rectifier_layout.png`, drawn by `make layout-png`.
 

@@ -280,14 +280,14 @@ hold VSTOR against it.
 
 | block | area | source |
 |---|---|---|
-| rectifier, drawn | 28,344 um2 (0.028 mm2) | `signoff run signoff/rectifier.toml`, CI (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
+| rectifier, drawn | 14,901 um2 (0.015 mm2) | `signoff run signoff/rectifier.toml`, CI (SIGNOFF PASS: DRC, LVS, leakage, layout fault) |
 | monitor, devices only | 22,019 um2 (0.022 mm2) | estimate, `doc/monitor_area.py` |
-| monitor, with the rectifier's overhead | 97,210 um2 (0.097 mm2) | estimate, `doc/monitor_area.py` |
+| monitor, with the rectifier's overhead | 51,106 um2 (0.051 mm2) | estimate, `doc/monitor_area.py` |
 
 The monitor is not drawn, so its area is an estimate. `doc/monitor_area.py` sums the gate area (W x L)
 of every MOS, the plate area of every MIM and the body of the rhigh resistor over the monitor's
 schematic, repeated instances included. Its 175 devices hold 3,443 um2 of gate, 18,316 um2 of MIM and
-260 um2 of rhigh. The drawn rectifier takes 4.41 times the same sum over its own devices, the rest being
+260 um2 of rhigh. The drawn rectifier takes 2.32 times the same sum over its own devices, the rest being
 trunks, tracks, wells and spacing, and the second line scales the monitor's sum by that ratio. The true
 figure depends on how the monitor is placed. Most of its area is MIM, which lies between the upper
 metals, so MIM placed over devices would bring it down.
@@ -311,7 +311,7 @@ Q of 30.
 | VOUT at -15 dBm into 1 Mohm | 3.2 V | 2.018 V |
 | input power for 1.0 V across 1 Mohm | -20.5 dBm | above -19 dBm (0.59 V at -19 dBm), with the well junctions |
 | PCE above 20 % | 15 to 78 uW of input | no sweep yet (it comes from the model) |
-| rectifier area | 0.25 mm2 active die area | 0.028 mm2 drawn |
+| rectifier area | 0.25 mm2 active die area | 0.015 mm2 drawn |
 
 Note that the published figures are bench measurements of a chip, while ours are simulations that
 include the loss of our own board. The area figures are not like for like either: theirs is the active
