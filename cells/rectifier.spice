@@ -19,86 +19,100 @@ XC1 n1 RF cap_cmim w=26u l=26u
 *   XM   main device, 20/0.13 in two fingers for the current of six stages
 *   XG   38 fF MIM that keeps gK riding on nK
 *   XA   auxiliary, gate on nK, from gK to n(K-2)
-*   XBU, XBD  diode divider from nK to n(K-2) that holds gK about one node step below nK.
-*        The lower half is four times wider and four times shorter, which puts gK 20 to 30 mV
-*        past the midpoint. Long devices keep the pair's current in the nA range at fast_hot.
+*   XBU  lv diode from nK to gK. At the few nA that XSN sinks, its drop follows the main
+*        device's threshold: about 0.26 V at slow_cold, 0.20 V at typ, 0.09 V at fast_hot.
+*   XSN  lv NMOS sink to VSS with its gate on n2, just above threshold, so its current moves
+*        about 15 times across the corners where a subthreshold half moves 460 times.
+*        It is long to keep that current near 1 nA at slow_cold and 10 nA at fast_hot.
+*   XCN  hv NMOS cascode with its gate on n6; it holds the lv sink's drain below n6 while gK
+*        reaches 2.3 V at the top of the chain.
 XM2 n2 g2 n1 n2 sg13_lv_pmos w=20u l=0.13u ng=2
 XG2 g2 n2 cap_cmim w=5u l=5u
 XA2 g2 n2 VSS n2 sg13_lv_pmos w=0.5u l=0.13u
-XBU2 g2 g2 n2 n2 sg13_lv_pmos w=0.6u l=8u
-XBD2 VSS VSS g2 n2 sg13_lv_pmos w=2.4u l=2u
+XBU2 g2 g2 n2 n2 sg13_lv_pmos w=2u l=0.13u
+XSN2 c2 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN2 g2 n6 c2 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC2 n2 VSS cap_cmim w=18u l=18u
 
 * compensated main device 3
 XM3 n3 g3 n2 n3 sg13_lv_pmos w=20u l=0.13u ng=2
 XG3 g3 n3 cap_cmim w=5u l=5u
 XA3 g3 n3 n1 n3 sg13_lv_pmos w=0.5u l=0.13u
-XBU3 g3 g3 n3 n3 sg13_lv_pmos w=0.6u l=8u
-XBD3 n1 n1 g3 n3 sg13_lv_pmos w=2.4u l=2u
+XBU3 g3 g3 n3 n3 sg13_lv_pmos w=2u l=0.13u
+XSN3 c3 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN3 g3 n6 c3 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC3 n3 RF cap_cmim w=26u l=26u
 
 * compensated main device 4
 XM4 n4 g4 n3 n4 sg13_lv_pmos w=20u l=0.13u ng=2
 XG4 g4 n4 cap_cmim w=5u l=5u
 XA4 g4 n4 n2 n4 sg13_lv_pmos w=0.5u l=0.13u
-XBU4 g4 g4 n4 n4 sg13_lv_pmos w=0.6u l=8u
-XBD4 n2 n2 g4 n4 sg13_lv_pmos w=2.4u l=2u
+XBU4 g4 g4 n4 n4 sg13_lv_pmos w=2u l=0.13u
+XSN4 c4 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN4 g4 n6 c4 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC4 n4 VSS cap_cmim w=18u l=18u
 
 * compensated main device 5
 XM5 n5 g5 n4 n5 sg13_lv_pmos w=20u l=0.13u ng=2
 XG5 g5 n5 cap_cmim w=5u l=5u
 XA5 g5 n5 n3 n5 sg13_lv_pmos w=0.5u l=0.13u
-XBU5 g5 g5 n5 n5 sg13_lv_pmos w=0.6u l=8u
-XBD5 n3 n3 g5 n5 sg13_lv_pmos w=2.4u l=2u
+XBU5 g5 g5 n5 n5 sg13_lv_pmos w=2u l=0.13u
+XSN5 c5 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN5 g5 n6 c5 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC5 n5 RF cap_cmim w=26u l=26u
 
 * compensated main device 6
 XM6 n6 g6 n5 n6 sg13_lv_pmos w=20u l=0.13u ng=2
 XG6 g6 n6 cap_cmim w=5u l=5u
 XA6 g6 n6 n4 n6 sg13_lv_pmos w=0.5u l=0.13u
-XBU6 g6 g6 n6 n6 sg13_lv_pmos w=0.6u l=8u
-XBD6 n4 n4 g6 n6 sg13_lv_pmos w=2.4u l=2u
+XBU6 g6 g6 n6 n6 sg13_lv_pmos w=2u l=0.13u
+XSN6 c6 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN6 g6 n6 c6 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC6 n6 VSS cap_cmim w=18u l=18u
 
 * compensated main device 7
 XM7 n7 g7 n6 n7 sg13_lv_pmos w=20u l=0.13u ng=2
 XG7 g7 n7 cap_cmim w=5u l=5u
 XA7 g7 n7 n5 n7 sg13_lv_pmos w=0.5u l=0.13u
-XBU7 g7 g7 n7 n7 sg13_lv_pmos w=0.6u l=8u
-XBD7 n5 n5 g7 n7 sg13_lv_pmos w=2.4u l=2u
+XBU7 g7 g7 n7 n7 sg13_lv_pmos w=2u l=0.13u
+XSN7 c7 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN7 g7 n6 c7 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC7 n7 RF cap_cmim w=26u l=26u
 
 * compensated main device 8
 XM8 n8 g8 n7 n8 sg13_lv_pmos w=20u l=0.13u ng=2
 XG8 g8 n8 cap_cmim w=5u l=5u
 XA8 g8 n8 n6 n8 sg13_lv_pmos w=0.5u l=0.13u
-XBU8 g8 g8 n8 n8 sg13_lv_pmos w=0.6u l=8u
-XBD8 n6 n6 g8 n8 sg13_lv_pmos w=2.4u l=2u
+XBU8 g8 g8 n8 n8 sg13_lv_pmos w=2u l=0.13u
+XSN8 c8 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN8 g8 n6 c8 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC8 n8 VSS cap_cmim w=18u l=18u
 
 * compensated main device 9
 XM9 n9 g9 n8 n9 sg13_lv_pmos w=20u l=0.13u ng=2
 XG9 g9 n9 cap_cmim w=5u l=5u
 XA9 g9 n9 n7 n9 sg13_lv_pmos w=0.5u l=0.13u
-XBU9 g9 g9 n9 n9 sg13_lv_pmos w=0.6u l=8u
-XBD9 n7 n7 g9 n9 sg13_lv_pmos w=2.4u l=2u
+XBU9 g9 g9 n9 n9 sg13_lv_pmos w=2u l=0.13u
+XSN9 c9 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN9 g9 n6 c9 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC9 n9 RF cap_cmim w=26u l=26u
 
 * compensated main device 10
 XM10 n10 g10 n9 n10 sg13_lv_pmos w=20u l=0.13u ng=2
 XG10 g10 n10 cap_cmim w=5u l=5u
 XA10 g10 n10 n8 n10 sg13_lv_pmos w=0.5u l=0.13u
-XBU10 g10 g10 n10 n10 sg13_lv_pmos w=0.6u l=8u
-XBD10 n8 n8 g10 n10 sg13_lv_pmos w=2.4u l=2u
+XBU10 g10 g10 n10 n10 sg13_lv_pmos w=2u l=0.13u
+XSN10 c10 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN10 g10 n6 c10 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC10 n10 VSS cap_cmim w=18u l=18u
 
 * compensated main device 11
 XM11 n11 g11 n10 n11 sg13_lv_pmos w=20u l=0.13u ng=2
 XG11 g11 n11 cap_cmim w=5u l=5u
 XA11 g11 n11 n9 n11 sg13_lv_pmos w=0.5u l=0.13u
-XBU11 g11 g11 n11 n11 sg13_lv_pmos w=0.6u l=8u
-XBD11 n9 n9 g11 n11 sg13_lv_pmos w=2.4u l=2u
+XBU11 g11 g11 n11 n11 sg13_lv_pmos w=2u l=0.13u
+XSN11 c11 n2 VSS VSS sg13_lv_nmos w=0.15u l=80u
+XCN11 g11 n6 c11 VSS sg13_hv_nmos w=0.3u l=0.45u
 XC11 n11 RF cap_cmim w=26u l=26u
 
 * output device: hv leakage blocker, wide for a small forward drop, about 0.4 nA off at fast_hot
