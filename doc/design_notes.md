@@ -706,6 +706,64 @@ Q near 20 at the same chain efficiency, or about 100 fF less at RF. The remainin
 (50 fF), the wiring (about 150 fF, of which 62 fF on the RF trunk and 14 fF on each odd node's tracks),
 the devices and the six odd wells (about 15 fF each).
 
+### Tracking gate bias
+
+The divider sets gK at a fixed share of the node step, because both halves are subthreshold diodes and
+their thresholds cancel. For the level to follow the threshold, the element that sets the drop from nK
+must be a diode and the element that pulls gK down must carry a current that hardly depends on the
+threshold. We keep the upper half as a short lv diode (lv 2/0.13 from nK to gK) and replace the lower
+half by a sink to VSS: an lv NMOS 0.15/80 with its gate on n2, under an hv NMOS 0.3/0.45 cascode with its
+gate on n6. n2 sits 0.24 to 0.29 V above VSS at every corner, just above the lv NMOS threshold, so the
+sink carries about 1.4 nA at slow_cold and 21 nA at fast_hot for L = 40 um (15 times, DC operating
+points at Vds = 0.5 V), against 460 times for a subthreshold half. The upper diode at a fixed 1 nA drops
+0.29, 0.17 and 0.04 V at slow_cold, typ and fast_hot for lv 1/0.13 (DC operating points), so the level
+follows the threshold less the log of the sink's spread. The cascode holds the lv sink's drain below n6,
+because gK at the top of the chain reaches 2.3 V at typ (n11 at 2.12 V with a 0.43 V swing).
+
+`python3 -m measure.gate_screen` drives any bias wiring with the chain's node voltages and RF
+fundamentals (the divider screen, generalized), and gives each net's level and hold. With the node
+figures of the drawn chain as it stands:
+
+| wiring | slow_cold level, hold | typ level | fast_hot level, hold |
+|---|---|---|---|
+| divider (as drawn) | -0.198 to -0.154 V, 0.17 to 1.6 nS | -0.25 to -0.24 V | -0.195 to -0.160 V, 54 to 155 nS |
+| lv 2/0.13 diode, NMOS sink 0.15/80 on n2, hv cascode on n6 | -0.257 to -0.121 V, 19 to 41 nS | -0.202 to -0.177 V | -0.088 to -0.077 V, 273 to 328 nS |
+
+Without the cascode the sink gives levels 15 to 30 mV more negative at slow_cold and about the same at
+fast_hot, but its drain then sees the full gate voltage. g3 is the exception at slow_cold (-0.12 V),
+because g3 swings below VSS at the RF trough, so the sink runs backwards for part of the cycle.
+
+Figures on the edited extracted netlist (every divider of the drawn chain rewired by
+`measure/gate_wiring.py`, kit well junctions added, gate nets preset at their screened levels) on the
+board as it stands (0.323 pF, 36.00 nH), from `python3 -m measure.gate_trial pce`:
+
+| corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | loaded Q | offsets gK - nK | device 5 forward, reverse | status |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 10.32 % | 1.806 V | 11.16 k, 496 fF | 31.81 | 32.44 | 31.8 | -0.195 to -0.168 V | 2.08 fC, 0.086 fC | not settled, VOUT falling 12 mV a run, stopped in run 3 |
+| slow_cold | 8.80 % | 1.668 V | 14.64 k, 504 fF | 28.13 | 31.28 | 42.4 | -0.249 to -0.222 V, g3 -0.132 V | 1.66 fC, 0.012 fC | not settled, VOUT falling 6 mV a window |
+| fast_hot | 10.57 % | 1.829 V | 9.48 k, 489 fF | 33.26 | 31.79 | 26.6 | -0.108 to -0.089 V | 2.40 fC, 0.26 fC | settled in 1 run |
+
+At fast_hot the reverse charge of main device 5 fell from 2.14 to 0.26 fC a cycle and the chain's own
+efficiency rose from 20.2 to 31.8 %. Rp doubled (4.41 to 9.48 k), so the board as it stands now leaves
+half of the power in the inductor there. At slow_cold the level and the chain are about where the
+divider left them (offsets -0.21 to -0.24 V before), so that corner gains nothing yet, and it stays
+limited by its loaded Q of 42. At typ the level moved to -0.17 to -0.20 V, less than the -0.24 V
+that the divider gave and that suits typ, so the forward drive fell with the reverse charge, the chain's
+efficiency fell from 37.4 to 32.4 % and VOUT from 2.018 to 1.806 V (still falling). The worst corner is
+therefore not raised: slow_cold stays near 8.8 % and typ drops below fast_hot. A narrower upper diode
+(lv 0.5/0.13 screens at -0.26 to -0.29 V at typ and -0.14 to -0.18 V at fast_hot, without the cascode)
+and a board chosen again for these Rp and Cp are the next trials.
+
+The step test continues the settled fast_hot run for 1.3 us (about four time constants of the gate nets
+there) at 80 and at 160 steps per RF cycle: the mean gK - nK of every net moved by at most 0.51 mV
+(`python3 -m measure.gate_trial step`). At slow_cold the test was stopped before its 160-step run.
+
+**Slow_cold run stopped on the settling fit.** The second run at slow_cold fell almost linearly, from
+1.693 to 1.668 V over five windows, so the exponential fit returned a negative final value and the
+harness stopped. The gate nets had settled (offsets moved by at most 3 mV between the runs, g3 apart),
+and the output was still on the chain's slow tail from the 2.5 V preset, so the run needs a preset
+near 1.6 V or runs of more windows.
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
