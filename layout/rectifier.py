@@ -3,7 +3,8 @@
 # Coupling caps sit in the top row on one merged Metal5 plate (RF), storage caps in the bottom row on a
 # Metal5 VSS trunk, and the devices between them, one column and one n-well per main device. Odd chain
 # nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel below, and
-# Metal4 drops join device pins to their tracks.
+# Metal4 drops join device pins to their tracks. The long sinks of the gate bias lie in a bank under
+# the storage caps.
 
 import os
 
@@ -19,12 +20,16 @@ STORAGE = 18.0
 MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=2)
 BLOCKER = dict(kind="pmosHV", w=100.0, l=0.45, ng=10)
 AUX = dict(kind="pmos", w=0.5, l=0.13, ng=1)
-UPPER = dict(kind="pmos", w=0.6, l=8.0, ng=1)
-LOWER = dict(kind="pmos", w=2.4, l=2.0, ng=1)
 GATE_CAP = 5.0
+
+# gate bias of the compensated devices: diode in the column's well, cascode under it, sink in the bank
+BIAS_DIODE = dict(kind="pmos", w=2.0, l=0.13, ng=1)
+CASCODE = dict(kind="nmosHV", w=0.3, l=0.45, ng=1)
+SINK = dict(kind="nmos", w=0.15, l=80.0, ng=1)
 
 # rows, bottom to top
 STORAGE_Y = 0.0
+BANK_Y = 1.0
 LOW_TRACKS = (21.0, 22.6)
 DEVICE_Y = 25.0
 TRACK_WIDTH = 0.6
@@ -134,6 +139,11 @@ def mos(device, x, y, flip):
     }
 
 
+def column_x(k):
+    """Left edge of column k: odd columns at the start of their stage, even ones halfway."""
+    return (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
+
+
 # chain nets: device K runs from node K-1 (anode, inner strips) to node K (cathode, outer strips)
 def node(index):
     return "VSS" if index == 0 else "VOUT" if index == 2 * STAGES else f"n{index}"
@@ -172,7 +182,7 @@ def drop(net, x, y_from, bottom):
 # End columns: M1 and the hv blocker alone with their well tap, at the top of the row and mirrored,
 # so the gate and the RF-side pins face the odd tracks
 def end_column(k):
-    x = (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
+    x = column_x(k)
     device = BLOCKER if k == 2 * STAGES else MAIN
     pins = mos(device, x, ROW_TOP - 2.0 - pins_height(device), True)
     anode, cathode = node(k - 1), node(k)
@@ -205,27 +215,49 @@ def pins_height(device):
     return device["w"] / device["ng"]
 
 
-def long_diode(x, y):
-    """The upper divider half turned upright, channel along y, with its gate pad on the right.
+def nmos(device, x, y):
+    """One NMOS PCell at (x, y) with a gate contact on a poly tab below its channel.
 
-    Returns the gate contact, the lower strip (gate net) and the upper strip (cathode).
+    Returns the pin spots: left and right contact and the gate contact.
     """
-    l, w = UPPER["l"], UPPER["w"]
-    top.insert(pya.DCellInstArray(pcell(UPPER["kind"], w=um(w), l=um(l), ng=1).cell_index(),
-                                  pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))))
-    middle = y + 0.34 + l / 2
-    box(POLY, x + 0.18, middle - 0.15, x + 0.56, middle + 0.15)
-    box(CONT, x + 0.32, middle - 0.08, x + 0.48, middle + 0.08)
-    box(METAL1, x + 0.27, middle - 0.13, x + 0.53, middle + 0.13)
-    return {"gate": (x + 0.4, middle), "low": (x - w / 2, y + 0.15), "high": (x - w / 2, y + l + 0.53)}
+    cell = pcell(device["kind"], w=um(device["w"]), l=um(device["l"]), ng=device["ng"])
+    place(cell, x, y)
+    contacts = sorted((shape.dbbox() for shape in cell.shapes(CONT).each()), key=lambda shape: shape.left)
+    gate = next(cell.shapes(POLY).each()).dbbox()
+    centre = x + gate.center().x
+    tab_bottom = gate.bottom - 0.42
+    box(POLY, x + gate.left, y + tab_bottom, x + gate.right, y + gate.bottom)
+    box(CONT, centre - 0.08, y + tab_bottom + 0.09, centre + 0.08, y + tab_bottom + 0.25)
+    box(METAL1, centre - 0.13, y + tab_bottom + 0.04, centre + 0.13, y + tab_bottom + 0.30)
+    if device["kind"] == "nmosHV":
+        outline = cell.dbbox()
+        box(THICKOX, x + outline.left, y + tab_bottom - 0.3, x + outline.right, y + outline.top)
+    return {
+        "left": (x + contacts[0].center().x, y + contacts[0].center().y),
+        "right": (x + contacts[-1].center().x, y + contacts[-1].center().y),
+        "gate": (centre, y + tab_bottom + 0.17),
+    }
 
 
-# Inner columns, odd and even alike. The n-well holds only the devices: the main device, the upright
-# upper divider half beside it, then the lower half, the auxiliary and the tap. The gate cap and every
-# drop sit outside the well, and the column sits at the top of the row, so odd nodes (on RF) get short
-# drops and even nodes take the long ones.
+def via1_pad(x, y):
+    box(METAL1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+    box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# NMOS of the gate bias, outside the wells. Each column's cascode sits just under its well, so the
+# gate net reaches its drain through a few um of Metal1, and the sinks lie in a bank under the
+# storage caps (below). cascode_drains[k] is where the cascode's source leaves for the bank.
+cascode_drains = {}
+cascode_gates = []
+
+
+# Inner columns, odd and even alike. The n-well holds only the devices: the main device, then beside
+# it the bias diode, the auxiliary and the tap. The gate cap and every drop sit outside the well, and
+# the column sits at the top of the row, so odd nodes (on RF) get short drops and even nodes take the
+# long ones.
 def inner_column(k):
-    x = (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
+    x = column_x(k)
     y = INNER_Y
     anode, cathode, back = node(k - 1), node(k), node(k - 2)
 
@@ -233,42 +265,44 @@ def inner_column(k):
     main = mos(MAIN, x, y, False)
     drop(anode, main["across"][0] - 0.58, main["across"][1], "Metal2")
 
-    # upper half; its lower strip joins the gate bus below the main device
-    upright = x + 2.2
-    upper = long_diode(upright, y)
+    # gate net spine, from the gate bus under the main device up past the small devices
+    spine = x + 1.85
     gate_y = main["gate"][1]
-    box(METAL1, main["gate"][0] - 0.13, gate_y - 0.13, upright + 0.53, gate_y + 0.13)
-    box(METAL1, upright - UPPER["w"], gate_y - 0.13, upright + 0.53, upper["low"][1] + 0.08)
-    box(METAL1, upright + 0.27, gate_y - 0.13, upright + 0.53, upper["gate"][1] + 0.13)
-    spine = upright + 0.4
+    box(METAL1, main["gate"][0] - 0.13, gate_y - 0.13, spine + 0.13, gate_y + 0.13)
 
-    # lower half: diode from the gate net down to the node two back
-    left = x + 3.0
-    lower = mos(LOWER, left, y + 0.8, False)
-    strip = lower["right"] - 0.16
-    box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-    box(METAL1, strip, lower["gate"][1], lower["right"], lower["up"][1])
+    # bias diode from the cathode to the gate net: left strip and gate on the spine, right strip on
+    # the cathode through the main device's outer strip
+    left = x + 2.5
+    diode = mos(BIAS_DIODE, left, y + 0.8, False)
+    diode_gate_y = diode["gate"][1]
+    box(METAL1, spine - 0.13, diode_gate_y - 0.13, diode["gate"][0] + 0.13, diode_gate_y + 0.13)
 
-    # auxiliary above it, flipped so its right strip meets the lower half's
-    aux = mos(AUX, left, y + 3.8, True)
-    box(METAL1, aux["up"][0] - 0.08, aux["top"], lower["right"], aux["top"] + 0.26)
+    # auxiliary above it, its gate joined to the diode's right strip
+    aux = mos(AUX, left, diode["top"] + 0.54, False)
+    strip = diode["right"] - 0.16
+    aux_gate_x, aux_gate_y = aux["gate"]
+    box(METAL1, aux_gate_x - 0.13, diode["top"] - 0.06, diode["right"] + 0.025, aux_gate_y + 0.13)
+    cathode_y = aux_gate_y - 0.06
+    outer = main["right"] - 0.08
+    via1_pad(strip + 0.08, cathode_y)
+    via1_pad(outer, cathode_y)
+    box(METAL2, outer - 0.2, cathode_y - 0.2, strip + 0.28, cathode_y + 0.2)
     back_y = aux["top"] + 0.13
-    drop(back, strip + 0.08, back_y, "Metal1")
+    drop(back, aux["right"] - 0.08, back_y, "Metal1")
 
     # gate net: left strips of both small devices over to the spine on Metal2
-    for device in (lower, aux):
+    for device in (diode, aux):
         across_y = device["across"][1]
         box(METAL2, spine - 0.2, across_y - 0.2, device["across"][0], across_y + 0.2)
         box(VIA1, spine - 0.095, across_y - 0.095, spine + 0.095, across_y + 0.095)
+    box(METAL1, spine - 0.13, gate_y - 0.13, spine + 0.13, aux["across"][1] + 0.145)
 
-    # cathode bus over the top of the well: main, upper half, auxiliary gate and tap
+    # cathode bus over the top of the well: main device and tap
     bus_y = main["up"][1]
     riser = x + 9.0
     box(METAL1, main["up"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
-    box(METAL1, upright - UPPER["w"], upper["high"][1] - 0.08, upright, bus_y)
-    aux_gate = aux["gate"][0]
-    box(METAL1, aux_gate - 0.13, aux["gate"][1], aux_gate + 0.13, bus_y)
-    tap_x, tap_y = left + 1.0, y + 8.8
+    # The tap keeps its nBuLay within the height of the one the deck grows inside the well (NBL.a).
+    tap_x, tap_y = left, y + 8.0
     place(pcell("ntap1", w="1u", l="1u"), tap_x, tap_y)
     box(METAL1, tap_x + 0.08, tap_y + 0.9, tap_x + 0.92, bus_y)
     stack("Metal1", "Metal4", riser, bus_y)
@@ -290,7 +324,20 @@ def inner_column(k):
 
     # one n-well around the devices and the tap
     margin = 0.31
-    well(cathode, x - margin, y - margin, lower["right"] + 0.07 + margin, main["top"] - 0.46 + margin)
+    well_bottom = y - margin
+    well(cathode, x - margin, well_bottom, max(diode["right"] + 0.07 + margin, tap_x + 1.24),
+         main["top"] - 0.46 + margin)
+
+    # Cascode under the well, drain up to the spine. Its active keeps 0.62 um from the n-well (NW.d1).
+    cascode_x = spine - 0.15
+    cascode_y = well_bottom - 0.62 - CASCODE["w"] - 0.1
+    cascode = nmos(CASCODE, cascode_x, cascode_y)
+    drain_x, drain_y = cascode["left"]
+    box(METAL1, drain_x - 0.08, drain_y - 0.15, drain_x + 0.08, gate_y)
+    cascode_gates.append(cascode["gate"])
+    source_x, source_y = cascode["right"]
+    via1_pad(source_x, source_y)
+    cascode_drains[k] = (source_x, source_y)
 
 
 for k in range(1, 2 * STAGES + 1):
@@ -298,6 +345,68 @@ for k in range(1, 2 * STAGES + 1):
         inner_column(k)
     else:
         end_column(k)
+
+# Sink bank under the storage caps, one row per sink, all quiet nets under the VSS plates. Each
+# column's source line drops on Metal2 straight to its sink's drain, so the sinks of the left half of
+# the chain run right from their columns and those of the right half run left. Every sink then
+# crosses one common stretch, where their gates share one Metal1 line on n2. Sources drop to the VSS
+# trunk on Metal1, and a tap at the top of each such line keeps the cascodes within LU.b.
+sink = pcell(SINK["kind"], w=um(SINK["w"]), l=um(SINK["l"]), ng=SINK["ng"])
+sink_box = sink.dbbox()
+sink_contacts = sorted((shape.dbbox().center() for shape in sink.shapes(CONT).each()), key=lambda spot: spot.x)
+row_pitch = sink_box.height() + 0.42 + 0.6
+columns = sorted(cascode_drains)
+halfway = columns[len(columns) // 2]
+sink_gates = []
+ties = []
+for row, k in enumerate(columns):
+    drain_x, drain_y = cascode_drains[k]
+    rightward = k < halfway
+    contact = sink_contacts[0] if rightward else sink_contacts[-1]
+    other = sink_contacts[-1] if rightward else sink_contacts[0]
+    sink_x = drain_x - contact.x
+    sink_y = BANK_Y + 0.6 + row * row_pitch
+    sink_gates.append((sink_x + sink_box.left, sink_x + sink_box.right, sink_y))
+
+    # drain line from the cascode
+    via1_pad(drain_x, sink_y + contact.y)
+    box(METAL2, drain_x - 0.2, sink_y + contact.y, drain_x + 0.2, drain_y)
+    ties.append(sink_x + other.x)
+
+    place(sink, sink_x, sink_y)
+
+# gates on n2 where every sink overlaps
+common_left = max(left for left, _, _ in sink_gates) + 1.0
+common_right = min(right for _, right, _ in sink_gates) - 1.0
+if common_right - common_left < 2.0:
+    raise RuntimeError("sinks too short to share one gate line; redraw the bank")
+gate_line = (common_left + common_right) / 2
+poly = next(sink.shapes(POLY).each()).dbbox()
+for _, _, sink_y in sink_gates:
+    top_y = sink_y + poly.top
+    box(POLY, gate_line - 0.18, top_y - 0.1, gate_line + 0.18, top_y + 0.42)
+    box(CONT, gate_line - 0.08, top_y + 0.18, gate_line + 0.08, top_y + 0.34)
+n2_y = BANK_Y + 0.6 + len(columns) * row_pitch + 1.6
+box(METAL1, gate_line - 0.13, sink_gates[0][2] + poly.top + 0.13, gate_line + 0.13, n2_y + 0.13)
+# n2 joins its track between column 3 and the left end of the n4 track
+n2_x = column_x(3) + 4.0
+box(METAL1, n2_x, n2_y - 0.13, gate_line + 0.13, n2_y + 0.13)
+drop("n2", n2_x, n2_y, "Metal1")
+
+# sources to the trunk, with a tap at the top of each line
+tie_y = n2_y - 1.4
+for tie_x in ties:
+    box(METAL1, tie_x - 0.13, STORAGE_Y - 1.0, tie_x + 0.13, tie_y + 0.5)
+    place(pcell("ptap1", w="1u", l="1u"), tie_x - 0.5, tie_y)
+    stack("Metal1", "Metal5", tie_x, STORAGE_Y - 1.0)
+
+# cascode gates on n6, one Metal1 line under the columns
+n6_y = min(gate_y for _, gate_y in cascode_gates) - 0.8
+for gate_x, gate_y in cascode_gates:
+    box(METAL1, gate_x - 0.13, n6_y, gate_x + 0.13, gate_y)
+n6_x = column_x(6) + 5.0
+box(METAL1, cascode_gates[0][0] - 0.13, n6_y - 0.15, cascode_gates[-1][0] + 0.13, n6_y + 0.15)
+drop("n6", n6_x, n6_y, "Metal1")
 
 # caps: coupling on the RF plate above, storage on the VSS trunk below
 for stage in range(STAGES):
