@@ -770,10 +770,13 @@ near 1.6 V or runs of more windows.
 coupling caps above on one merged Metal5 plate (RF) and the storage caps below on a Metal5 VSS trunk.
 Odd nodes run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track
 by a Metal4 drop. Every inner column is drawn compactly at the top of the row, with the anode of each
-main device on its inner diffusion strip, and the stage pitch is 30 um. The first drawing of the diode
-chain passed DRC and LVS at 15,563 um2. The compensated chain took 28,344 um2 until its RF load was
-taken out of the drawing (below), and now takes 14,901 um2 (`signoff run signoff/rectifier.toml`). The
-subsections below are in the order they were met, so the earlier ones describe drawings since replaced.
+main device on its inner diffusion strip, and the stage pitch is 30 um. The NMOS of the tracking gate
+bias sit outside the wells: each column's cascode just under its well, and the ten sinks in a bank
+under the storage caps. The first drawing of the diode chain passed DRC and LVS at 15,563 um2. The
+compensated chain took 28,344 um2 until its RF load was taken out of the drawing (below), and now takes
+14,901 um2 with the tracking gate bias drawn in the same outline (`signoff run signoff/rectifier.toml`).
+The subsections below are in the order they were met, so the earlier ones describe drawings since
+replaced.
 
 **Gate contact off the poly bar.** The first gate bar was drawn from the first finger's edge, so the
 contact at the finger's centre stuck out by 15 nm (Cnt.g). The bar now extends 0.15 um past the
@@ -1083,6 +1086,62 @@ odd track, and TM1.b needs 1.64 um. The gate cap now stays 1.8 um under the odd 
 planted faults that patch the layout script were regenerated against the new drawing. With their
 patched schematics, the blocker and coupling-cap faults still pass DRC and LVS, and the blocker fault
 still fails the leakage row (143.6 nA at fast_hot, at most 5 nA).
+
+**Tracking gate bias drawn.** The two divider halves are gone from the columns. The bias diode (lv
+2/0.13) takes the lower half's place beside the main device, under the auxiliary, in the same well on
+nK. Its left strip and gate join the gK spine. Its right strip gets the cathode on Metal2 from the main
+device's outer strip and passes it on to the auxiliary's gate, so only the tap still climbs to the
+cathode bus. Without the upright 0.6/8 half every inner well shrinks from 6.3 by 10.6 um to 4.05 by
+10.6 um (43.0 um2 and 29.3 um of edge, against 66.9 um2 and 33.8 um).
+
+The NMOS are placed so that only one short wire touches a net that rides on RF. The hv cascode sits
+0.72 um under each well (NW.d1 asks 0.62 um). Its drain is a 1 um Metal1 stub from the gK spine's via
+stack, and its gate is on one Metal1 line on n6 that runs under all ten columns and joins the n6 track.
+Everything on the far side of the cascode (cK, n2, n6 and VSS) is quiet. An 80 um sink does not fit
+in a 15 um column, so the sinks lie in a bank of ten rows at 1.53 um pitch under the storage caps, where
+the Metal5 VSS plates cover them. Each cK drops on Metal2 straight from its cascode to its sink's drain,
+so the sinks of columns 2 to 6 run right from their column and those of columns 7 to 11 run left. All
+ten then overlap between x = 80 and 94 um, and their gates are contacted there on one Metal1 line that
+goes up to the n2 track. Each source drops on Metal1 to the VSS trunk, and a ptap at the top of every
+such line keeps the cascodes within 20 um of a substrate tie (LU.b). Every sink is drawn as one device,
+so the schematic is unchanged. The sizes are the parameters `BIAS_DIODE`, `CASCODE` and `SINK` at the
+top of `layout/rectifier.py`, and the bank is placed from the PCell's outline. The script stops with an
+error if the sinks get shorter than about 64 um, because they then no longer share a stretch for the
+gate line.
+
+The first drawing failed DRC twice. The Metal1 pads under the Via1s on the cascode sources and the sink
+drains were 0.06 um2 (M1.d asks 0.09 um2), so they are now 0.26 by 0.36 um. The deck also grows its own
+nBuLay inside every well wider than 3 um, and at the narrower well the tap's nBuLay stuck out above
+that region and left a notch of 0.89 um (NBL.a, two errors per column). The tap now sits 0.8 um lower,
+inside the height of the grown layer.
+
+`signoff run signoff/rectifier.toml` passes DRC, LVS (74 devices), the leakage row (0.40 nA at
+fast_hot) and the planted RF feed fault, which LVS catches. The three layout fault patches were
+regenerated against this drawing. With its patched schematic the blocker fault passes DRC and LVS and
+fails the leakage row at 1123 nA (143.6 nA before the bias was drawn). We have not looked into why the
+fault leaks more now. The coupling-cap fault passes DRC and LVS with its patched schematic, and its
+`model_pce` row was not rerun.
+
+The rfload bench (`signoff sim signoff/smidgen-wake.toml rfload --corner typ --samples 0 --out
+build/rf_typ`, and likewise at the other two corners) gives:
+
+| corner | drawing | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|---|
+| typ | compact columns, divider | 8.57 k | 417.0 fF | 2.240 V | 20.6 |
+| typ | tracking bias drawn | 10.81 k | 408.4 fF | 2.076 V | 25.4 |
+| slow_cold | compact columns, divider | 29.34 k | 421.1 fF | not recorded | 71.0 |
+| slow_cold | tracking bias drawn | 16.04 k | 412.7 fF | 1.954 V | 38.1 |
+| fast_hot | compact columns, divider | 1.31 k | 425.0 fF | not recorded | 3.2 |
+| fast_hot | tracking bias drawn | 8.15 k | 403.4 fF | 2.203 V | 18.9 |
+
+Cp falls by 8 to 22 fF. The smaller wells and the missing long divider device account for that,
+since the extracted wiring from RF, the odd nodes and the odd gate nets to quiet nets rose from 146.0
+to 148.9 fF (`python3 doc/rf_wiring.py`). The cascode stubs add 0.3 fF to each of g3 to g11 and the
+Metal2 cathode bridges 0.4 to 0.5 fF to each odd node. The shift in Rp follows from the bias rather than the drawing.
+The gate level at typ is less negative than the divider's, so the chain takes less of the same drive
+and VOUT falls by 0.16 V. At fast_hot the reverse path closes, so Rp rises sixfold and the loaded Q
+with it, as in the trial on the edited netlist (Tracking gate bias). The loaded Q therefore says
+little about PCE here, and the board has not been chosen again for these Rp and Cp.
 
 ## Rectifier model
 
