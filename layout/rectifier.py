@@ -247,8 +247,8 @@ def via1_pad(x, y):
 
 # NMOS of the gate bias, outside the wells. Each column's cascode sits just under its well, so the
 # gate net reaches its drain through a few um of Metal1, and the sinks lie in a bank under the
-# storage caps (below). cascode_drains[k] is where the cascode's source leaves for the bank.
-cascode_drains = {}
+# storage caps (below). sink_drains[k] is the cascode's source, where cK leaves for its sink.
+sink_drains = {}
 cascode_gates = []
 
 
@@ -337,7 +337,7 @@ def inner_column(k):
     cascode_gates.append(cascode["gate"])
     source_x, source_y = cascode["right"]
     via1_pad(source_x, source_y)
-    cascode_drains[k] = (source_x, source_y)
+    sink_drains[k] = (source_x, source_y)
 
 
 for k in range(1, 2 * STAGES + 1):
@@ -355,12 +355,12 @@ sink = pcell(SINK["kind"], w=um(SINK["w"]), l=um(SINK["l"]), ng=SINK["ng"])
 sink_box = sink.dbbox()
 sink_contacts = sorted((shape.dbbox().center() for shape in sink.shapes(CONT).each()), key=lambda spot: spot.x)
 row_pitch = sink_box.height() + 0.42 + 0.6
-columns = sorted(cascode_drains)
+columns = sorted(sink_drains)
 halfway = columns[len(columns) // 2]
 sink_gates = []
 ties = []
 for row, k in enumerate(columns):
-    drain_x, drain_y = cascode_drains[k]
+    drain_x, drain_y = sink_drains[k]
     rightward = k < halfway
     contact = sink_contacts[0] if rightward else sink_contacts[-1]
     other = sink_contacts[-1] if rightward else sink_contacts[0]
