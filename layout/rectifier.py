@@ -1,9 +1,10 @@
 # Rectifier chain layout from the PDK's SG13_dev PCells: klayout -zz -r layout/rectifier.py
 #
-# Coupling caps sit in the top row on a merged Metal5 RF trunk, storage caps in the bottom row on a
-# merged Metal5 VSS trunk, and the devices between them, one column and one n-well per main device.
-# Odd chain nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel
-# below, and Metal4 drops join device pins to their tracks.
+# Coupling caps sit in the top row on one merged Metal5 plate (RF), storage caps in the bottom row on a
+# Metal5 VSS trunk, and the devices between them, one column and one n-well per main device. Odd chain
+# nodes run on Metal3 tracks in the channel above the devices, even nodes in the channel below, and
+# Metal4 drops join device pins to their tracks. The long sinks of the gate bias lie in a bank under
+# the storage caps.
 
 import os
 
@@ -13,26 +14,33 @@ OUT = os.environ.get("RECTIFIER_GDS", "build/gds/rectifier.gds")
 WELLS = os.path.splitext(OUT)[0] + "_wells.spice"
 
 STAGES = 6
-STAGE_PITCH = 48.0
+STAGE_PITCH = 30.0
 COUPLING = 26.0
 STORAGE = 18.0
 MAIN = dict(kind="pmos", w=20.0, l=0.13, ng=2)
 BLOCKER = dict(kind="pmosHV", w=100.0, l=0.45, ng=10)
 AUX = dict(kind="pmos", w=0.5, l=0.13, ng=1)
-UPPER = dict(kind="pmos", w=0.6, l=8.0, ng=1)
-LOWER = dict(kind="pmos", w=2.4, l=2.0, ng=1)
 GATE_CAP = 5.0
 
-# rows, bottom to top; small devices and the gate cap sit at these heights above the main device's
-# base, counted towards the cathode's channel
+# gate bias of the compensated devices: diode in the column's well, cascode under it, sink in the bank
+BIAS_DIODE = dict(kind="pmos", w=2.0, l=0.13, ng=1)
+CASCODE = dict(kind="nmosHV", w=0.3, l=0.45, ng=1)
+SINK = dict(kind="nmos", w=0.15, l=80.0, ng=1)
+
+# rows, bottom to top
 STORAGE_Y = 0.0
+BANK_Y = 1.0
 LOW_TRACKS = (21.0, 22.6)
 DEVICE_Y = 25.0
-ROW_HEIGHT = MAIN["w"] / MAIN["ng"] + 26.0
-HIGH_TRACKS = (DEVICE_Y + ROW_HEIGHT + 2.0, DEVICE_Y + ROW_HEIGHT + 3.6)
-COUPLING_Y = HIGH_TRACKS[1] + 3.4
 TRACK_WIDTH = 0.6
-SMALL_Y = tuple(MAIN["w"] / MAIN["ng"] + offset for offset in (5.5, 8.0, 12.5, 15.5))
+
+# The gate cap of an inner column stays 1.8 um under the odd tracks, for TopMetal1 space to the
+# coupling caps' straps (TM1.b).
+INNER_Y = DEVICE_Y + 2.0
+ODD_TRACK = INNER_Y + 13.0 + GATE_CAP + 0.6 + 1.8 + TRACK_WIDTH / 2
+HIGH_TRACKS = (ODD_TRACK, ODD_TRACK + 1.6)
+ROW_TOP = HIGH_TRACKS[0] - 2.0
+COUPLING_Y = HIGH_TRACKS[1] + 3.4
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -79,9 +87,13 @@ def um(value):
 def mos(device, x, y, flip):
     """One multi-finger PMOS with its gates joined below the channel.
 
-    Returns the pin spots: gate on Metal1 below, the odd strips joined on Metal1 above, and the even
-    strips joined on Metal2 across the middle. With flip the device is mirrored about its middle, so
-    gate and odd strips swap sides.
+    Returns the pin spots: gate on Metal1 below, the "up" pin joined on Metal1 above and the "across"
+    pin joined on Metal2 across the middle. On a device of one finger the up pin is the right strip.
+    On more fingers it is the outer strips and every second one between, so the across pin gets the
+    inner strips. With flip the device is mirrored about its middle, so gate and up pin swap sides.
+
+    Columns put the anode on the across pin. Its junction to the cathode's well joins an odd and an
+    even node, so it loads RF, and the inner strips have the least diffusion and edge.
     """
     l, ng = device["l"], device["ng"]
     w = device["w"] / ng
@@ -103,14 +115,14 @@ def mos(device, x, y, flip):
         box(CONT, centre - 0.08, yy(-0.48), centre + 0.08, yy(-0.32))
     box(METAL1, gates[0] + l / 2 - 0.13, yy(-0.53), gates[-1] + l / 2 + 0.13, yy(-0.27))
 
-    # odd strips up to a Metal1 bar
-    for left in strips[1::2]:
+    # outer strips up to a Metal1 bar, inner ones to a Metal2 bar through Via1 pads
+    up, across = (strips[1::2], strips[0::2]) if ng == 1 else (strips[0::2], strips[1::2])
+    for left in up:
         box(METAL1, left, yy(w), left + 0.16, yy(w + 0.46))
-    box(METAL1, strips[1], yy(w + 0.2), strips[-1 if ng % 2 else -2] + 0.16, yy(w + 0.46))
+    box(METAL1, up[0], yy(w + 0.2), up[-1] + 0.16, yy(w + 0.46))
 
-    # even strips to a Metal2 bar through Via1 pads
     middle = w / 2
-    for left in strips[0::2]:
+    for left in across:
         box(METAL1, left - 0.025, yy(middle - 0.145), left + 0.185, yy(middle + 0.145))
         box(VIA1, left - 0.015, yy(middle - 0.095), left + 0.175, yy(middle + 0.095))
     box(METAL2, strips[0] - 0.06, yy(middle - 0.2), strips[-1] + 0.22, yy(middle + 0.2))
@@ -119,15 +131,20 @@ def mos(device, x, y, flip):
         box(THICKOX, x - 0.62, yy(-0.9), x + strips[-1] - x + 0.85, yy(w + 0.9))
     return {
         "gate": (gates[0] + l / 2, yy(-0.4)),
-        "odd": (strips[1] + 0.08, yy(w + 0.33)),
-        "even": (strips[-1] + 0.08, yy(middle)),
+        "up": (strips[1] + 0.08, yy(w + 0.33)),
+        "across": (strips[-1] + 0.08, yy(middle)),
         "right": strips[-1] + 0.16,
         "top": yy(w + 0.46),
         "height": w,
     }
 
 
-# chain nets: device K runs from node K-1 (anode, even strips) to node K (cathode, odd strips)
+def column_x(k):
+    """Left edge of column k: odd columns at the start of their stage, even ones halfway."""
+    return (k - 1) // 2 * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
+
+
+# chain nets: device K runs from node K-1 (anode, inner strips) to node K (cathode, outer strips)
 def node(index):
     return "VSS" if index == 0 else "VOUT" if index == 2 * STAGES else f"n{index}"
 
@@ -162,179 +179,133 @@ def drop(net, x, y_from, bottom):
     drops.setdefault(net, []).append(x)
 
 
-# one column per main device: the main device, its well tap and, on inner devices, the auxiliary,
-# the gate-net divider and the gate cap, all in the n-well on the cathode
-def column(k):
-    stage = (k - 1) // 2
-    x = stage * STAGE_PITCH + (2.0 if k % 2 else STAGE_PITCH / 2 + 2.0)
-    flip = k % 2 == 0
-    sign = -1 if flip else 1
-    base = DEVICE_Y + (ROW_HEIGHT if flip else 0.0)
-
-    def yy(value):
-        return base + sign * value
-
+# End columns: M1 and the hv blocker alone with their well tap, at the top of the row and mirrored,
+# so the gate and the RF-side pins face the odd tracks
+def end_column(k):
+    x = column_x(k)
     device = BLOCKER if k == 2 * STAGES else MAIN
-    pins = mos(device, x, yy(2.0) - (pins_height(device) if flip else 0.0), flip)
-    anode, cathode, back = node(k - 1), node(k), node(k - 2) if k > 1 else None
-    inner = 1 < k < 2 * STAGES
-    gate = f"g{k}" if inner else cathode
+    pins = mos(device, x, ROW_TOP - 2.0 - pins_height(device), True)
+    anode, cathode = node(k - 1), node(k)
 
     # cathode strips and the well tap
-    odd_x, odd_y = pins["odd"]
-    box(METAL1, odd_x, odd_y - 0.13, pins["right"] + 1.35, odd_y + 0.13)
-    drop(cathode, pins["right"] + 1.0, odd_y, "Metal1")
-    tap_y = pins["top"] + sign * 0.3
-    tap = pya.DBox(odd_x - 0.08, tap_y, odd_x + 0.92, tap_y + sign * 1.0)
+    up_x, up_y = pins["up"]
+    box(METAL1, up_x, up_y - 0.13, pins["right"] + 1.35, up_y + 0.13)
+    drop(cathode, pins["right"] + 1.0, up_y, "Metal1")
+    tap_y = pins["top"] - 0.3
+    tap = pya.DBox(up_x - 0.08, tap_y, up_x + 0.92, tap_y - 1.0)
     place(pcell("ntap1", w="1u", l="1u"), tap.left, tap.bottom)
-    box(METAL1, odd_x - 0.08, pins["top"], odd_x + 0.92, tap_y + sign * 0.4)
+    box(METAL1, up_x - 0.08, pins["top"], up_x + 0.92, tap_y - 0.4)
 
     # anode strips
-    even_x, even_y = pins["even"]
-    box(METAL2, even_x, even_y - 0.2, pins["right"] + 2.75, even_y + 0.2)
-    drop(anode, pins["right"] + 2.4, even_y, "Metal2")
+    across_x, across_y = pins["across"]
+    box(METAL2, across_x, across_y - 0.2, pins["right"] + 2.75, across_y + 0.2)
+    drop(anode, pins["right"] + 2.4, across_y, "Metal2")
 
-    # main gate
+    # gate on the cathode
     gate_x, gate_y = pins["gate"]
     box(METAL1, x - 1.35, gate_y - 0.13, gate_x, gate_y + 0.13)
-    if not inner:
-        drop(cathode, x - 1.0, gate_y, "Metal1")
-        well_right, well_far = pins["right"], abs(tap_y + sign * 1.0 - base)
-    else:
-        gate_pins = [(x - 1.0, gate_y, "Metal1")]
-        left = x + 7.0
+    drop(cathode, x - 1.0, gate_y, "Metal1")
 
-        # Drops of the small devices run in lanes right of the widest one, so no Metal4 drop
-        # passes another's pin stack on its way to the channel.
-        lanes = [left + UPPER["l"] + 1.6 + 1.2 * i for i in range(5)]
-
-        def lane(net, index, pin_x, pin_y):
-            box(METAL1, pin_x, pin_y - 0.13, lanes[index] + 0.35, pin_y + 0.13)
-            drop(net, lanes[index], pin_y, "Metal1")
-
-        # auxiliary: gate on the cathode, from the gate net to the node two back
-        aux = mos(AUX, left, yy(SMALL_Y[0]) - (AUX["w"] if flip else 0.0), flip)
-        lane(cathode, 0, aux["gate"][0], aux["gate"][1])
-        lane(back, 1, aux["odd"][0], aux["odd"][1])
-        gate_pins.append((left - 1.2, aux["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, aux["even"][1] - 0.2, aux["even"][0], aux["even"][1] + 0.2)
-
-        # lower divider half: diode from the gate net down to the node two back
-        lower = mos(LOWER, left, yy(SMALL_Y[1]) - (LOWER["w"] if flip else 0.0), flip)
-        lane(back, 2, lower["odd"][0], lower["odd"][1])
-        strip = lower["right"] - 0.16
-        box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-        box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
-        gate_pins.append((left - 1.2, lower["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, lower["even"][1] - 0.2, lower["even"][0], lower["even"][1] + 0.2)
-
-        # upper divider half: diode from the cathode down to the gate net
-        upper = mos(UPPER, left, yy(SMALL_Y[2]) - (UPPER["w"] if flip else 0.0), flip)
-        lane(cathode, 3, upper["odd"][0], upper["odd"][1])
-        box(METAL1, left + 0.07, upper["gate"][1] - 0.13, upper["gate"][0], upper["gate"][1] + 0.13)
-        box(METAL1, left + 0.07, upper["gate"][1], left + 0.23, upper["even"][1])
-        gate_pins.append((left - 1.2, upper["even"][1], "Metal2"))
-        box(METAL2, left - 1.55, upper["even"][1] - 0.2, upper["even"][0], upper["even"][1] + 0.2)
-
-        # gate net on Metal3
-        for pin_x, pin_y, pin_layer in gate_pins:
-            stack(pin_layer, "Metal3", pin_x, pin_y)
-            box(METAL3, min(pin_x, x - 1.0) - 0.3, pin_y - 0.3, max(pin_x, x - 1.0) + 0.3, pin_y + 0.3)
-
-        # gate cap: top plate on the gate net, bottom plate to the cathode's lane
-        cap_x, cap_y = left + 3.0, yy(SMALL_Y[3]) - (GATE_CAP if flip else 0.0)
-        place(pcell("cmim", w=um(GATE_CAP), l=um(GATE_CAP)), cap_x, cap_y)
-        tab_y = yy(SMALL_Y[3] + GATE_CAP / 2)
-        box(TOPMETAL1, cap_x - 3.5, tab_y - 0.82, cap_x + 1.0, tab_y + 0.82)
-        stack("Metal3", "TopMetal1", cap_x - 2.7, tab_y)
-        box(METAL3, x - 1.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
-        spine = [pin_y for _, pin_y, _ in gate_pins] + [tab_y]
-        box(METAL3, x - 1.3, min(spine) - 0.3, x - 0.7, max(spine) + 0.3)
-        box(METAL5, cap_x + GATE_CAP / 2, tab_y - 0.35, lanes[4] + 0.35, tab_y + 0.35)
-        stack("Metal4", "Metal5", lanes[4], tab_y)
-        drop(cathode, lanes[4], tab_y, "Metal4")
-        well_right = upper["right"]
-        well_far = max(abs(tap_y + sign * 1.0 - base), abs(yy(SMALL_Y[2]) + sign * UPPER["w"] - base) + 0.5)
-
-    # one n-well around the column's devices and taps
-    # Tight wells, one per device, were tried: the model's edge and corner terms then outweigh the saved
-    # area, and the RF node sees 11 fF more.
     margin = 0.62 if device["kind"] == "pmosHV" else 0.31
-    near = yy(2.0 - margin - 0.6)
-    far = base + sign * (well_far + margin)
-    well(cathode, x - margin, near, well_right + 0.07 + margin, far)
+    well(cathode, x - margin, ROW_TOP - 2.0 + margin + 0.6, pins["right"] + 0.07 + margin,
+         tap_y - 1.0 - margin)
 
 
 def pins_height(device):
     return device["w"] / device["ng"]
 
 
-def long_diode(x, y):
-    """The upper divider half turned upright, channel along y, with its gate pad on the right.
+def nmos(device, x, y):
+    """One NMOS PCell at (x, y) with a gate contact on a poly tab below its channel.
 
-    Returns the gate contact, the lower strip (gate net) and the upper strip (cathode).
+    Returns the pin spots: left and right contact and the gate contact.
     """
-    l, w = UPPER["l"], UPPER["w"]
-    top.insert(pya.DCellInstArray(pcell(UPPER["kind"], w=um(w), l=um(l), ng=1).cell_index(),
-                                  pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))))
-    middle = y + 0.34 + l / 2
-    box(POLY, x + 0.18, middle - 0.15, x + 0.56, middle + 0.15)
-    box(CONT, x + 0.32, middle - 0.08, x + 0.48, middle + 0.08)
-    box(METAL1, x + 0.27, middle - 0.13, x + 0.53, middle + 0.13)
-    return {"gate": (x + 0.4, middle), "low": (x - w / 2, y + 0.15), "high": (x - w / 2, y + l + 0.53)}
+    cell = pcell(device["kind"], w=um(device["w"]), l=um(device["l"]), ng=device["ng"])
+    place(cell, x, y)
+    contacts = sorted((shape.dbbox() for shape in cell.shapes(CONT).each()), key=lambda shape: shape.left)
+    gate = next(cell.shapes(POLY).each()).dbbox()
+    centre = x + gate.center().x
+    tab_bottom = gate.bottom - 0.42
+    box(POLY, x + gate.left, y + tab_bottom, x + gate.right, y + gate.bottom)
+    box(CONT, centre - 0.08, y + tab_bottom + 0.09, centre + 0.08, y + tab_bottom + 0.25)
+    box(METAL1, centre - 0.13, y + tab_bottom + 0.04, centre + 0.13, y + tab_bottom + 0.30)
+    if device["kind"] == "nmosHV":
+        outline = cell.dbbox()
+        box(THICKOX, x + outline.left, y + tab_bottom - 0.3, x + outline.right, y + outline.top)
+    return {
+        "left": (x + contacts[0].center().x, y + contacts[0].center().y),
+        "right": (x + contacts[-1].center().x, y + contacts[-1].center().y),
+        "gate": (centre, y + tab_bottom + 0.17),
+    }
 
 
-# Odd inner columns swing with RF, so their n-well holds only the devices: the main device, the upright
-# upper divider half beside it, then the lower half, the auxiliary and the tap. The gate cap and every
-# drop sit outside the well.
-def compact_column(k):
-    stage = (k - 1) // 2
-    x, y = stage * STAGE_PITCH + 2.0, DEVICE_Y + 2.0
+def via1_pad(x, y):
+    box(METAL1, x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+    box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# NMOS of the gate bias, outside the wells. Each column's cascode sits just under its well, so the
+# gate net reaches its drain through a few um of Metal1, and the sinks lie in a bank under the
+# storage caps (below). sink_drains[k] is the cascode's source, where cK leaves for its sink.
+sink_drains = {}
+cascode_gates = []
+
+
+# Inner columns, odd and even alike. The n-well holds only the devices: the main device, then beside
+# it the bias diode, the auxiliary and the tap. The gate cap and every drop sit outside the well, and
+# the column sits at the top of the row, so odd nodes (on RF) get short drops and even nodes take the
+# long ones.
+def inner_column(k):
+    x = column_x(k)
+    y = INNER_Y
     anode, cathode, back = node(k - 1), node(k), node(k - 2)
 
     # main device, anode dropped in place
     main = mos(MAIN, x, y, False)
-    drop(anode, main["even"][0] - 0.58, main["even"][1], "Metal2")
+    drop(anode, main["across"][0] - 0.58, main["across"][1], "Metal2")
 
-    # upper half; its lower strip joins the gate bus below the main device
-    upright = x + 2.2
-    upper = long_diode(upright, y)
+    # gate net spine, from the gate bus under the main device up past the small devices
+    spine = x + 1.85
     gate_y = main["gate"][1]
-    box(METAL1, main["gate"][0] - 0.13, gate_y - 0.13, upright + 0.53, gate_y + 0.13)
-    box(METAL1, upright - UPPER["w"], gate_y - 0.13, upright + 0.53, upper["low"][1] + 0.08)
-    box(METAL1, upright + 0.27, gate_y - 0.13, upright + 0.53, upper["gate"][1] + 0.13)
-    spine = upright + 0.4
+    box(METAL1, main["gate"][0] - 0.13, gate_y - 0.13, spine + 0.13, gate_y + 0.13)
 
-    # lower half: diode from the gate net down to the node two back
-    left = x + 3.0
-    lower = mos(LOWER, left, y + 0.8, False)
-    strip = lower["right"] - 0.16
-    box(METAL1, lower["gate"][0], lower["gate"][1] - 0.13, lower["right"], lower["gate"][1] + 0.13)
-    box(METAL1, strip, lower["gate"][1], lower["right"], lower["odd"][1])
+    # bias diode from the cathode to the gate net: left strip and gate on the spine, right strip on
+    # the cathode through the main device's outer strip
+    left = x + 2.5
+    diode = mos(BIAS_DIODE, left, y + 0.8, False)
+    diode_gate_y = diode["gate"][1]
+    box(METAL1, spine - 0.13, diode_gate_y - 0.13, diode["gate"][0] + 0.13, diode_gate_y + 0.13)
 
-    # auxiliary above it, flipped so its odd strip meets the lower half's
-    aux = mos(AUX, left, y + 3.8, True)
-    box(METAL1, aux["odd"][0] - 0.08, aux["top"], lower["right"], aux["top"] + 0.26)
+    # auxiliary above it, its gate joined to the diode's right strip
+    aux = mos(AUX, left, diode["top"] + 0.54, False)
+    strip = diode["right"] - 0.16
+    aux_gate_x, aux_gate_y = aux["gate"]
+    box(METAL1, aux_gate_x - 0.13, diode["top"] - 0.06, diode["right"] + 0.025, aux_gate_y + 0.13)
+    cathode_y = aux_gate_y - 0.06
+    outer = main["right"] - 0.08
+    via1_pad(strip + 0.08, cathode_y)
+    via1_pad(outer, cathode_y)
+    box(METAL2, outer - 0.2, cathode_y - 0.2, strip + 0.28, cathode_y + 0.2)
     back_y = aux["top"] + 0.13
-    drop(back, strip + 0.08, back_y, "Metal1")
+    drop(back, aux["right"] - 0.08, back_y, "Metal1")
 
-    # gate net: even strips of both small devices over to the spine on Metal2
-    for device in (lower, aux):
-        even_y = device["even"][1]
-        box(METAL2, spine - 0.2, even_y - 0.2, device["even"][0], even_y + 0.2)
-        box(VIA1, spine - 0.095, even_y - 0.095, spine + 0.095, even_y + 0.095)
+    # gate net: left strips of both small devices over to the spine on Metal2
+    for device in (diode, aux):
+        across_y = device["across"][1]
+        box(METAL2, spine - 0.2, across_y - 0.2, device["across"][0], across_y + 0.2)
+        box(VIA1, spine - 0.095, across_y - 0.095, spine + 0.095, across_y + 0.095)
+    box(METAL1, spine - 0.13, gate_y - 0.13, spine + 0.13, aux["across"][1] + 0.145)
 
-    # cathode bus over the top of the well: main, upper half, auxiliary gate and tap
-    bus_y = main["odd"][1]
+    # cathode bus over the top of the well: main device and tap
+    bus_y = main["up"][1]
     riser = x + 9.0
-    box(METAL1, main["odd"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
-    box(METAL1, upright - UPPER["w"], upper["high"][1] - 0.08, upright, bus_y)
-    aux_gate = aux["gate"][0]
-    box(METAL1, aux_gate - 0.13, aux["gate"][1], aux_gate + 0.13, bus_y)
-    tap_x, tap_y = left + 1.0, y + 8.8
+    box(METAL1, main["up"][0] - 0.08, bus_y - 0.13, riser + 0.35, bus_y + 0.13)
+    # The tap keeps its nBuLay within the height of the one the deck grows inside the well (NBL.a).
+    tap_x, tap_y = left, y + 8.0
     place(pcell("ntap1", w="1u", l="1u"), tap_x, tap_y)
     box(METAL1, tap_x + 0.08, tap_y + 0.9, tap_x + 0.92, bus_y)
-    drop(cathode, riser, bus_y, "Metal1")
+    stack("Metal1", "Metal4", riser, bus_y)
 
     # gate cap above the well: top plate to the spine on Metal3, bottom plate to the cathode's drop
     cap_x, cap_y = x + 7.0, y + 13.0
@@ -347,17 +318,97 @@ def compact_column(k):
     box(METAL3, spine - 0.3, tab_y - 0.3, cap_x - 2.7, tab_y + 0.3)
     stack("Metal4", "Metal5", riser, tab_y)
 
+    # An odd cathode rises from the bus past the cap to the odd tracks, an even one falls from the cap
+    # past the bus to the even tracks.
+    drop(cathode, riser, bus_y if k % 2 else tab_y, "Metal4")
+
+    # one n-well around the devices and the tap
     margin = 0.31
-    well(cathode, x - margin, y - margin, lower["right"] + 0.07 + margin, main["top"] - 0.46 + margin)
+    well_bottom = y - margin
+    well(cathode, x - margin, well_bottom, max(diode["right"] + 0.07 + margin, tap_x + 1.24),
+         main["top"] - 0.46 + margin)
+
+    # Cascode under the well, drain up to the spine. Its active keeps 0.62 um from the n-well (NW.d1).
+    cascode_x = spine - 0.15
+    cascode_y = well_bottom - 0.62 - CASCODE["w"] - 0.1
+    cascode = nmos(CASCODE, cascode_x, cascode_y)
+    drain_x, drain_y = cascode["left"]
+    box(METAL1, drain_x - 0.08, drain_y - 0.15, drain_x + 0.08, gate_y)
+    cascode_gates.append(cascode["gate"])
+    source_x, source_y = cascode["right"]
+    via1_pad(source_x, source_y)
+    sink_drains[k] = (source_x, source_y)
 
 
 for k in range(1, 2 * STAGES + 1):
-    if k % 2 and 1 < k < 2 * STAGES:
-        compact_column(k)
+    if 1 < k < 2 * STAGES:
+        inner_column(k)
     else:
-        column(k)
+        end_column(k)
 
-# caps: coupling on the RF trunk above, storage on the VSS trunk below
+# Sink bank under the storage caps, one row per sink, all quiet nets under the VSS plates. Each
+# column's source line drops on Metal2 straight to its sink's drain, so the sinks of the left half of
+# the chain run right from their columns and those of the right half run left. Every sink then
+# crosses one common stretch, where their gates share one Metal1 line on n2. Sources drop to the VSS
+# trunk on Metal1, and a tap at the top of each such line keeps the cascodes within LU.b.
+sink = pcell(SINK["kind"], w=um(SINK["w"]), l=um(SINK["l"]), ng=SINK["ng"])
+sink_box = sink.dbbox()
+sink_contacts = sorted((shape.dbbox().center() for shape in sink.shapes(CONT).each()), key=lambda spot: spot.x)
+row_pitch = sink_box.height() + 0.42 + 0.6
+columns = sorted(sink_drains)
+halfway = columns[len(columns) // 2]
+sink_gates = []
+ties = []
+for row, k in enumerate(columns):
+    drain_x, drain_y = sink_drains[k]
+    rightward = k < halfway
+    contact = sink_contacts[0] if rightward else sink_contacts[-1]
+    other = sink_contacts[-1] if rightward else sink_contacts[0]
+    sink_x = drain_x - contact.x
+    sink_y = BANK_Y + 0.6 + row * row_pitch
+    sink_gates.append((sink_x + sink_box.left, sink_x + sink_box.right, sink_y))
+
+    # drain line from the cascode
+    via1_pad(drain_x, sink_y + contact.y)
+    box(METAL2, drain_x - 0.2, sink_y + contact.y, drain_x + 0.2, drain_y)
+    ties.append(sink_x + other.x)
+
+    place(sink, sink_x, sink_y)
+
+# gates on n2 where every sink overlaps
+common_left = max(left for left, _, _ in sink_gates) + 1.0
+common_right = min(right for _, right, _ in sink_gates) - 1.0
+if common_right - common_left < 2.0:
+    raise RuntimeError("sinks too short to share one gate line; redraw the bank")
+gate_line = (common_left + common_right) / 2
+poly = next(sink.shapes(POLY).each()).dbbox()
+for _, _, sink_y in sink_gates:
+    top_y = sink_y + poly.top
+    box(POLY, gate_line - 0.18, top_y - 0.1, gate_line + 0.18, top_y + 0.42)
+    box(CONT, gate_line - 0.08, top_y + 0.18, gate_line + 0.08, top_y + 0.34)
+n2_y = BANK_Y + 0.6 + len(columns) * row_pitch + 1.6
+box(METAL1, gate_line - 0.13, sink_gates[0][2] + poly.top + 0.13, gate_line + 0.13, n2_y + 0.13)
+# n2 joins its track between column 3 and the left end of the n4 track
+n2_x = column_x(3) + 4.0
+box(METAL1, n2_x, n2_y - 0.13, gate_line + 0.13, n2_y + 0.13)
+drop("n2", n2_x, n2_y, "Metal1")
+
+# sources to the trunk, with a tap at the top of each line
+tie_y = n2_y - 1.4
+for tie_x in ties:
+    box(METAL1, tie_x - 0.13, STORAGE_Y - 1.0, tie_x + 0.13, tie_y + 0.5)
+    place(pcell("ptap1", w="1u", l="1u"), tie_x - 0.5, tie_y)
+    stack("Metal1", "Metal5", tie_x, STORAGE_Y - 1.0)
+
+# cascode gates on n6, one Metal1 line under the columns
+n6_y = min(gate_y for _, gate_y in cascode_gates) - 0.8
+for gate_x, gate_y in cascode_gates:
+    box(METAL1, gate_x - 0.13, n6_y, gate_x + 0.13, gate_y)
+n6_x = column_x(6) + 5.0
+box(METAL1, cascode_gates[0][0] - 0.13, n6_y - 0.15, cascode_gates[-1][0] + 0.13, n6_y + 0.15)
+drop("n6", n6_x, n6_y, "Metal1")
+
+# caps: coupling on the RF plate above, storage on the VSS trunk below
 for stage in range(STAGES):
     x0 = stage * STAGE_PITCH
     place(pcell("cmim", w=um(COUPLING), l=um(COUPLING)), x0, COUPLING_Y)
@@ -379,9 +430,10 @@ for net, xs in drops.items():
     y = channel(net)
     box(METAL3, min(xs) - 0.35, y - TRACK_WIDTH / 2, max(xs) + 0.35, y + TRACK_WIDTH / 2)
 
-# trunks on Metal5 joining the bottom plates
+# Metal5 joining the bottom plates: the coupling caps' plates merge into one, which has less edge to
+# the substrate than plates joined by a trunk
 right = (STAGES - 1) * STAGE_PITCH
-box(METAL5, -0.6, COUPLING_Y + COUPLING, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 4.0)
+box(METAL5, -0.6, COUPLING_Y - 0.6, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 0.6)
 box(METAL5, -0.6, STORAGE_Y - 4.0, right + STORAGE + 0.6, STORAGE_Y)
 
 # substrate ties under the VSS trunk
@@ -391,7 +443,7 @@ for stage in range(STAGES):
     stack("Metal1", "Metal5", x + 1.0, STORAGE_Y - 2.0)
 
 # ports
-label(67, "RF", 1.0, COUPLING_Y + COUPLING + 2.0)
+label(67, "RF", 1.0, COUPLING_Y + COUPLING / 2)
 label(67, "VSS", 1.0, STORAGE_Y - 2.0)
 label(30, "VOUT", max(drops["VOUT"]), channel("VOUT"))
 

@@ -707,13 +707,77 @@ Q near 20 at the same chain efficiency, or about 100 fF less at RF. The remainin
 (50 fF), the wiring (about 150 fF, of which 62 fF on the RF trunk and 14 fF on each odd node's tracks),
 the devices and the six odd wells (about 15 fF each).
 
+### Tracking gate bias
+
+The divider sets gK at a fixed share of the node step, because both halves are subthreshold diodes and
+their thresholds cancel. For the level to follow the threshold, the element that sets the drop from nK
+must be a diode and the element that pulls gK down must carry a current that hardly depends on the
+threshold. We keep the upper half as a short lv diode (lv 2/0.13 from nK to gK) and replace the lower
+half by a sink to VSS: an lv NMOS 0.15/80 with its gate on n2, under an hv NMOS 0.3/0.45 cascode with its
+gate on n6. n2 sits 0.24 to 0.29 V above VSS at every corner, just above the lv NMOS threshold, so the
+sink carries about 1.4 nA at slow_cold and 21 nA at fast_hot for L = 40 um (15 times, DC operating
+points at Vds = 0.5 V), against 460 times for a subthreshold half. The upper diode at a fixed 1 nA drops
+0.29, 0.17 and 0.04 V at slow_cold, typ and fast_hot for lv 1/0.13 (DC operating points), so the level
+follows the threshold less the log of the sink's spread. The cascode holds the lv sink's drain below n6,
+because gK at the top of the chain reaches 2.3 V at typ (n11 at 2.12 V with a 0.43 V swing).
+
+`python3 -m measure.gate_screen` drives any bias wiring with the chain's node voltages and RF
+fundamentals (the divider screen, generalized), and gives each net's level and hold. With the node
+figures of the drawn chain as it stands:
+
+| wiring | slow_cold level, hold | typ level | fast_hot level, hold |
+|---|---|---|---|
+| divider (as drawn) | -0.198 to -0.154 V, 0.17 to 1.6 nS | -0.25 to -0.24 V | -0.195 to -0.160 V, 54 to 155 nS |
+| lv 2/0.13 diode, NMOS sink 0.15/80 on n2, hv cascode on n6 | -0.257 to -0.121 V, 19 to 41 nS | -0.202 to -0.177 V | -0.088 to -0.077 V, 273 to 328 nS |
+
+Without the cascode the sink gives levels 15 to 30 mV more negative at slow_cold and about the same at
+fast_hot, but its drain then sees the full gate voltage. g3 is the exception at slow_cold (-0.12 V),
+because g3 swings below VSS at the RF trough, so the sink runs backwards for part of the cycle.
+
+Figures on the edited extracted netlist (every divider of the drawn chain rewired by
+`measure/gate_wiring.py`, kit well junctions added, gate nets preset at their screened levels) on the
+board as it stands (0.323 pF, 36.00 nH), from `python3 -m measure.gate_trial pce`:
+
+| corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | loaded Q | offsets gK - nK | device 5 forward, reverse | status |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 10.32 % | 1.806 V | 11.16 k, 496 fF | 31.81 | 32.44 | 31.8 | -0.195 to -0.168 V | 2.08 fC, 0.086 fC | not settled, VOUT falling 12 mV a run, stopped in run 3 |
+| slow_cold | 8.80 % | 1.668 V | 14.64 k, 504 fF | 28.13 | 31.28 | 42.4 | -0.249 to -0.222 V, g3 -0.132 V | 1.66 fC, 0.012 fC | not settled, VOUT falling 6 mV a window |
+| fast_hot | 10.57 % | 1.829 V | 9.48 k, 489 fF | 33.26 | 31.79 | 26.6 | -0.108 to -0.089 V | 2.40 fC, 0.26 fC | settled in 1 run |
+
+At fast_hot the reverse charge of main device 5 fell from 2.14 to 0.26 fC a cycle and the chain's own
+efficiency rose from 20.2 to 31.8 %. Rp doubled (4.41 to 9.48 k), so the board as it stands now leaves
+half of the power in the inductor there. At slow_cold the level and the chain are about where the
+divider left them (offsets -0.21 to -0.24 V before), so that corner gains nothing yet, and it stays
+limited by its loaded Q of 42. At typ the level moved to -0.17 to -0.20 V, less than the -0.24 V
+that the divider gave and that suits typ, so the forward drive fell with the reverse charge, the chain's
+efficiency fell from 37.4 to 32.4 % and VOUT from 2.018 to 1.806 V (still falling). The worst corner is
+therefore not raised: slow_cold stays near 8.8 % and typ drops below fast_hot. A narrower upper diode
+(lv 0.5/0.13 screens at -0.26 to -0.29 V at typ and -0.14 to -0.18 V at fast_hot, without the cascode)
+and a board chosen again for these Rp and Cp are the next trials.
+
+The step test continues the settled fast_hot run for 1.3 us (about four time constants of the gate nets
+there) at 80 and at 160 steps per RF cycle: the mean gK - nK of every net moved by at most 0.51 mV
+(`python3 -m measure.gate_trial step`). At slow_cold the test was stopped before its 160-step run.
+
+**Slow_cold run stopped on the settling fit.** The second run at slow_cold fell almost linearly, from
+1.693 to 1.668 V over five windows, so the exponential fit returned a negative final value and the
+harness stopped. The gate nets had settled (offsets moved by at most 3 mV between the runs, g3 apart),
+and the output was still on the chain's slow tail from the 2.5 V preset, so the run needs a preset
+near 1.6 V or runs of more windows.
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
-coupling caps above on a Metal5 RF trunk and the storage caps below on a Metal5 VSS trunk. Odd nodes
-run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track by a
-Metal4 drop. The first drawing of the diode chain passed DRC and LVS at 15,563 um2; the compensated
-chain with its small devices and gate caps takes 28,344 um2 (`signoff run signoff/rectifier.toml`).
+coupling caps above on one merged Metal5 plate (RF) and the storage caps below on a Metal5 VSS trunk.
+Odd nodes run on Metal3 tracks above the devices and even nodes below, and every pin reaches its track
+by a Metal4 drop. Every inner column is drawn compactly at the top of the row, with the anode of each
+main device on its inner diffusion strip, and the stage pitch is 30 um. The NMOS of the tracking gate
+bias sit outside the wells: each column's cascode just under its well, and the ten sinks in a bank
+under the storage caps. The first drawing of the diode chain passed DRC and LVS at 15,563 um2. The
+compensated chain took 28,344 um2 until its RF load was taken out of the drawing (below), and now takes
+14,901 um2 with the tracking gate bias drawn in the same outline (`signoff run signoff/rectifier.toml`).
+The subsections below are in the order they were met, so the earlier ones describe drawings since
+replaced.
 
 **Gate contact off the poly bar.** The first gate bar was drawn from the first finger's edge, so the
 contact at the finger's centre stuck out by 15 nm (Cnt.g). The bar now extends 0.15 um past the
@@ -947,6 +1011,138 @@ A stiffer hold costs its current at fast_hot, where the same divider already car
 gate net g7 appeared on two main devices and the pce and sens benches stopped before simulating in the
 first clean-clone run. The reader now accepts several devices across the same pair of string nodes and
 still refuses a gate net on two different main devices (`tests/test_netlist.py`).
+
+**RF load taken out of the drawing.** On the Q = 30 board every femtofarad at RF is power lost in the
+inductor, and at the settled typ point the pin carried 494 fF. Everything from RF, an odd node or an
+odd gate net to a quiet net (VSS, VOUT, an even node or an even gate net) loads the pin. In the rfload
+run at typ the odd nodes follow RF at 0.94 to 0.95 of its fundamental and the odd gate nets at 0.82 to
+0.83, so a capacitance on an odd node costs about 0.95 of itself at the pin. We took three steps, each
+checked by DRC, LVS and an rfload run at typ (0.478 V drive, extracted chain plus the kit's junction
+for each drawn well, Cp with the pad):
+
+| drawing | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|
+| compact odd wells, 48 um pitch (before) | 9.01 k | 491.7 fF | 2.183 V | 25.5 |
+| anode on the inner diffusion strip | 8.49 k | 455.8 fF | 2.248 V | 22.3 |
+| odd columns and M1 at the top of the row | 8.42 k | 446.5 fF | 2.257 V | 21.6 |
+| every inner column compact, 30 um pitch, one coupling plate | 8.57 k | 417.0 fF | 2.240 V | 20.6 |
+
+The first step is in the devices, not the wiring. A main device of two fingers has two outer diffusion
+strips and one inner strip that its fingers share. Magic gives an outer strip 3.4 um2 and 20.7 um of
+edge per finger, and the inner strip 1.9 um2 and 10.4 um. The cathode strips are shorted to their
+own well, but the anode's junction to the cathode's well always joins an odd and an even node (VSS and
+n1 for M1, n11 and VOUT for the blocker), so it loads RF. The anode now sits on the inner strip and the
+cathode on the outer ones. By the kit's PSP junction parameters (0.86 fF/um2 of bottom and 0.032 fF/um
+of STI edge) that takes about 3 fF off each main device at zero bias, and the blocker's n11 moves from
+two outer and four inner strips to its five inner ones. The schematic is unchanged, because LVS
+exchanges source and drain freely. The rfload run shows 36 fF less.
+
+The second step moved the odd columns and M1 to the top of the row, next to the odd tracks, which cut
+about 30 um of Metal4 drop from every odd node. The third redrew the even columns, which still had
+the wide first layout (a 16.3 by 22.8 um well around the upper divider half lying flat), as the same
+compact column as the odd ones, also at the top of the row. The odd node of an even column (its anode)
+keeps a short drop, and the even nodes take the long drops down to their tracks. The stage pitch falls
+from 48 to 30 um, the odd tracks get about 18 um shorter, and the six coupling caps' bottom plates, now
+2.8 um apart, merge into one Metal5 plate with no trunk, which has far less edge than six plates on a
+trunk. The even wells are now 6.3 by 10.6 um like the odd ones, and the area falls from 28,344 to 14,901
+um2. The extracted wiring, counted with `python3 doc/rf_wiring.py` on the netlists of the first and
+last rfload runs (run folder, `netlists/rectifier.spice`):
+
+| net | to VSS, before | to all quiet nets, before | to VSS, now | to all quiet nets, now |
+|---|---|---|---|---|
+| RF | 62.0 fF | 62.0 fF | 44.5 fF | 44.8 fF |
+| n1 | 16.1 fF | 19.6 fF | 12.6 fF | 15.5 fF |
+| n3 | 12.4 fF | 18.6 fF | 8.1 fF | 13.4 fF |
+| n5 | 12.1 fF | 18.5 fF | 8.0 fF | 13.3 fF |
+| n7 | 12.4 fF | 18.6 fF | 8.1 fF | 13.4 fF |
+| n9 | 12.1 fF | 18.4 fF | 8.0 fF | 13.3 fF |
+| n11 | 10.0 fF | 21.5 fF | 7.3 fF | 18.5 fF |
+| g3 to g11, each | 2.4 fF | 3.2 fF | 2.3 fF | 2.7 fF |
+| all of them | 149.3 fF | 193.3 fF | 108.0 fF | 146.0 fF |
+
+At slow_cold the rfload run now gives 29.34 k, 421.1 fF and a loaded Q of 71.0 (86.4 before), and at
+fast_hot 1.31 k, 425.0 fF and 3.2 (4.2 before).
+
+Some options were worked out and not drawn:
+
+- Turning the coupling MIM, so that its TopMetal1 plate is on RF and its Metal5 plate on the odd node,
+  does not help. The Metal5 plate would still load the pin at 0.95 of itself, and six plates on six odd
+  nodes could no longer merge. By the kit's extraction rules six separate plates hold about 50 fF to
+  the substrate, or 47 fF at the pin, against 44.5 fF for the merged plate on RF, before any RF link
+  between the top plates.
+- Thinner or higher RF wiring saves little, because edge capacitance dominates on these layers (Metal5
+  7.1 aF/um2 of area and 27.5 aF/um of edge to the substrate, TopMetal1 5.6 aF/um2 and 37.4 aF/um).
+  The extraction has no resistance either, so it would not show what a narrow RF feed costs. Merging
+  the plates removes edge instead.
+- The odd wells stay 6.3 by 10.6 um. The main device's 10 um fingers set the height and the small
+  devices beside them the width, and stacking the small devices above the main device gives more edge.
+- The blocker's 8.8 fF from n11 to VOUT is mostly its ten fingers' Metal1 strips beside their VOUT
+  gates and strips, inside the PCell. Moving the Metal1 bar that joins the outer strips 0.16 um
+  further from the inner strips' ends changed it by less than 0.01 fF, so it was not kept. The 2.4 to
+  2.6 fF between neighbouring odd and even nodes is likewise mostly inside the main devices.
+
+The first move of the odd columns failed DRC (TM1.b, two errors at x = 108.5 and 204.5 um). The gate
+cap's TopMetal1 plate came within 1.1 um of the TopMetal1 pad of the coupling cap's strap on the lower
+odd track, and TM1.b needs 1.64 um. The gate cap now stays 1.8 um under the odd tracks. The three
+planted faults that patch the layout script were regenerated against the new drawing. With their
+patched schematics, the blocker and coupling-cap faults still pass DRC and LVS, and the blocker fault
+still fails the leakage row (143.6 nA at fast_hot, at most 5 nA).
+
+**Tracking gate bias drawn.** The two divider halves are gone from the columns. The bias diode (lv
+2/0.13) takes the lower half's place beside the main device, under the auxiliary, in the same well on
+nK. Its left strip and gate join the gK spine. Its right strip gets the cathode on Metal2 from the main
+device's outer strip and passes it on to the auxiliary's gate, so only the tap still climbs to the
+cathode bus. Without the upright 0.6/8 half every inner well shrinks from 6.3 by 10.6 um to 4.05 by
+10.6 um (43.0 um2 and 29.3 um of edge, against 66.9 um2 and 33.8 um).
+
+The NMOS are placed so that only one short wire touches a net that rides on RF. The hv cascode sits
+0.72 um under each well (NW.d1 asks 0.62 um). Its drain is a 1 um Metal1 stub from the gK spine's via
+stack, and its gate is on one Metal1 line on n6 that runs under all ten columns and joins the n6 track.
+Everything on the far side of the cascode (cK, n2, n6 and VSS) is quiet. An 80 um sink does not fit
+in a 15 um column, so the sinks lie in a bank of ten rows at 1.53 um pitch under the storage caps, where
+the Metal5 VSS plates cover them. Each cK drops on Metal2 straight from its cascode to its sink's drain,
+so the sinks of columns 2 to 6 run right from their column and those of columns 7 to 11 run left. All
+ten then overlap between x = 80 and 94 um, and their gates are contacted there on one Metal1 line that
+goes up to the n2 track. Each source drops on Metal1 to the VSS trunk, and a ptap at the top of every
+such line keeps the cascodes within 20 um of a substrate tie (LU.b). Every sink is drawn as one device,
+so the schematic is unchanged. The sizes are the parameters `BIAS_DIODE`, `CASCODE` and `SINK` at the
+top of `layout/rectifier.py`, and the bank is placed from the PCell's outline. The script stops with an
+error if the sinks get shorter than about 64 um, because they then no longer share a stretch for the
+gate line.
+
+The first drawing failed DRC twice. The Metal1 pads under the Via1s on the cascode sources and the sink
+drains were 0.06 um2 (M1.d asks 0.09 um2), so they are now 0.26 by 0.36 um. The deck also grows its own
+nBuLay inside every well wider than 3 um, and at the narrower well the tap's nBuLay stuck out above
+that region and left a notch of 0.89 um (NBL.a, two errors per column). The tap now sits 0.8 um lower,
+inside the height of the grown layer.
+
+`signoff run signoff/rectifier.toml` passes DRC, LVS (74 devices), the leakage row (0.40 nA at
+fast_hot) and the planted RF feed fault, which LVS catches. The three layout fault patches were
+regenerated against this drawing. With its patched schematic the blocker fault passes DRC and LVS and
+fails the leakage row at 1123 nA (143.6 nA before the bias was drawn). We have not looked into why the
+fault leaks more now. The coupling-cap fault passes DRC and LVS with its patched schematic, and its
+`model_pce` row was not rerun.
+
+The rfload bench (`signoff sim signoff/smidgen-wake.toml rfload --corner typ --samples 0 --out
+build/rf_typ`, and likewise at the other two corners) gives:
+
+| corner | drawing | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|---|
+| typ | compact columns, divider | 8.57 k | 417.0 fF | 2.240 V | 20.6 |
+| typ | tracking bias drawn | 10.81 k | 408.4 fF | 2.076 V | 25.4 |
+| slow_cold | compact columns, divider | 29.34 k | 421.1 fF | not recorded | 71.0 |
+| slow_cold | tracking bias drawn | 16.04 k | 412.7 fF | 1.954 V | 38.1 |
+| fast_hot | compact columns, divider | 1.31 k | 425.0 fF | not recorded | 3.2 |
+| fast_hot | tracking bias drawn | 8.15 k | 403.4 fF | 2.203 V | 18.9 |
+
+Cp falls by 8 to 22 fF. The smaller wells and the missing long divider device account for that,
+since the extracted wiring from RF, the odd nodes and the odd gate nets to quiet nets rose from 146.0
+to 148.9 fF (`python3 doc/rf_wiring.py`). The cascode stubs add 0.3 fF to each of g3 to g11 and the
+Metal2 cathode bridges 0.4 to 0.5 fF to each odd node. The shift in Rp follows from the bias rather than the drawing.
+The gate level at typ is less negative than the divider's, so the chain takes less of the same drive
+and VOUT falls by 0.16 V. At fast_hot the reverse path closes, so Rp rises sixfold and the loaded Q
+with it, as in the trial on the edited netlist (Tracking gate bias). The loaded Q therefore says
+little about PCE here, and the board has not been chosen again for these Rp and Cp.
 
 ## Rectifier model
 
