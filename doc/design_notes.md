@@ -14,24 +14,32 @@ The rectifier is a six-stage single-ended PMOS doubler chain. Main devices M1 to
 in two fingers, M12 is the hv leakage blocker (100/0.45 um). Each inner main device MK drives its gate
 from a net gK of its own, which a 38 fF MIM keeps riding on its cathode nK and a diode divider (lv
 0.6/8 over lv 2.4/2) holds about one node step below it. An auxiliary PMOS sits from gK to n(K-2). Every
-PMOS of position K has its well on nK. The wells of the odd columns ride on RF, so they are drawn small
-(6.3 by 10.6 um). The monitor (reference, divider, comparator, limiter, test path and load switch) is
-unchanged from the sections below.
+PMOS of position K has its well on nK. Everything on RF or on an odd node loads the board, so the
+drawing keeps that capacitance small: every column has a 6.3 by 10.6 um well, the anodes sit on the
+inner diffusion strips, and the coupling caps share one Metal5 plate (Rectifier layout, "RF load taken
+out of the drawing"). The monitor (reference, divider, comparator, limiter, test path and load switch)
+is unchanged from the sections below.
 
-Figures of the drawn chain, from `signoff sim` runs of the benches on the extracted layout plus the
-kit's junction for each drawn well, -15 dBm into 1 Mohm on the board above:
+The drawn chain now presents about 418 fF at RF, against the 494 fF that the board above was chosen
+for, and on that board it collapses (3.67 % and falling at typ after one run). We propose 0.375 pF in
+series and 38.26 nH in shunt for it (Rectifier layout, "Board chosen again for the drawn chain"), and
+the figures below were taken on that board, passed with the pce bench's `--board` option.
+`benches/board.spice` still holds the board above. Figures from `signoff sim` runs of the pce bench on
+the extracted layout plus the kit's junction for each drawn well, -15 dBm into 1 Mohm:
 
-| corner | PCE | VOUT | share into RF | chain efficiency | loaded Q | PG after RF on |
-|---|---|---|---|---|---|---|
-| typ | 12.88 % | 2.018 V | 34.4 % | 37.4 % | 27.1 | 7.78 us |
-| slow_cold | 8.87 %, not settled | 1.675 V | 28.1 % | 31.6 % | 41.9 | not within 15 us |
-| fast_hot | 9.49 % | 1.733 V | 47.0 % | 20.2 % | 12.5 | 9.49 us |
+| corner | PCE | VOUT | share into RF | chain efficiency | inductor | loaded Q | runs |
+|---|---|---|---|---|---|---|---|
+| typ | 16.85 % | 2.309 V | 46.2 % | 36.5 % | 52.3 % | 18.0 | 1 |
+| slow_cold | 11.56 %, still falling | 1.912 V | 33.7 % | 34.3 % | 65.4 % | 31.3 | not settled in 20 min |
+| fast_hot | 11.10 % | 1.873 V | 58.3 % | 19.0 % | 33.0 % | 9.1 | 6 |
 
-The chain misses the 15 % row at every corner. At typ and slow_cold the board's inductor takes most of
-the power, because the RF pin still carries about 490 fF. At fast_hot the gate offset, a fixed share of
-the node step, opens the reverse path. The sections below keep every design failure met so far, with its
-cause and fix, in the order they were met. Their figures are from the schematic at the typical corner
-unless a corner or the extracted layout is named.
+The chain meets the 15 % row at typ and misses it at slow_cold and fast_hot. At slow_cold the board's
+inductor still takes most of the power, because the loaded Q there is about 30. At fast_hot the gate
+offset, a fixed share of the node step, opens the reverse path (main device 5 passes back 2.6 fC for
+every 4.7 fC forward). The start-up figures of the previous drawing on the board above (PG 7.78 us
+after RF on at typ, 9.49 us at fast_hot, not within 15 us at slow_cold) were not rerun. The sections
+below keep every design failure met so far, with its cause and fix, in the order they were met. Their
+figures are from the schematic at the typical corner unless a corner or the extracted layout is named.
 
 ## Monitor
 
@@ -706,6 +714,11 @@ Q near 20 at the same chain efficiency, or about 100 fF less at RF. The remainin
 (50 fF), the wiring (about 150 fF, of which 62 fF on the RF trunk and 14 fF on each odd node's tracks),
 the devices and the six odd wells (about 15 fF each).
 
+The drawing was then changed to take about 75 fF of that load off RF (Rectifier layout, "RF load
+taken out of the drawing"). On a board chosen again for it (0.375 pF, 38.26 nH) the pce bench gives
+16.85 % at typ, 11.10 % at fast_hot and 11.56 % at slow_cold, the last still falling when the bench's
+20-minute limit stopped it.
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
@@ -1025,6 +1038,57 @@ odd track, and TM1.b needs 1.64 um. The gate cap now stays 1.8 um under the odd 
 planted faults that patch the layout script were regenerated against the new drawing. With their
 patched schematics, the blocker and coupling-cap faults still pass DRC and LVS, and the blocker fault
 still fails the leakage row (143.6 nA at fast_hot, at most 5 nA).
+
+**Board chosen again for the drawn chain.** The stock board (0.323 pF, 36.00 nH) was chosen for about
+494 fF, and the chain with 418 fF collapses on it. We chose trial boards with `python3 -m
+measure.lsection --corner ...` and passed them to the pce bench with `--board` in copies of the
+configuration under `build/`. Board A came from the previous drawing's pce figures scaled by the
+rfload change. Board B came from board A's figures at typ and fast_hot and from run 1 of its slow_cold
+run, before that run had settled. Board C came from board A's settled figures at all three corners
+(typ 7.79 k, 417.6 fF, 36.84 %; fast_hot 4.07 k, 421.0 fF, 20.00 %; slow_cold 12.43 k, 421.9 fF,
+35.10 %). Board D came from board C's figures (slow_cold at the end of run 8, not settled). All runs are
+of the pce bench on the extracted layout plus the kit's well junctions:
+
+| board | corner | PCE | VOUT | Rp, Cp | p_rf_pct | chain_eff_pct | inductor_pct | reflected_pct | loaded Q | runs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| stock, 0.323 pF, 36.00 nH | typ | 3.67 %, falling | 1.078 V | 13.52 k, 430.5 fF | 12.33 | 29.78 | 26.72 | 60.94 | 33.5 | stopped after 1 |
+| A, 0.306 pF, 41.43 nH | typ | 16.22 % | 2.265 V | 7.79 k, 417.6 fF | 44.03 | 36.84 | 47.76 | 8.21 | 18.7 | 1 |
+| A | slow_cold | 12.39 % | 1.980 V | 12.43 k, 421.9 fF | 35.31 | 35.10 | 61.14 | 3.55 | 30.1 | 8 |
+| A | fast_hot | 10.39 % | 1.812 V | 4.07 k, 421.0 fF | 51.92 | 20.00 | 29.44 | 18.64 | 9.9 | 2 |
+| B, 0.449 pF, 35.20 nH | typ | 15.98 % | 2.248 V | 7.90 k, 417.7 fF | 43.20 | 36.99 | 55.96 | 0.84 | 19.0 | 1 |
+| C, 0.413 pF, 36.64 nH | typ | 16.57 % | 2.289 V | 7.63 k, 417.4 fF | 45.19 | 36.66 | 54.36 | 0.45 | 18.3 | 1 |
+| C | slow_cold | 10.35 %, falling | 1.809 V | 13.48 k, 423.4 fF | 31.33 | 33.03 | 66.55 | 2.12 | 32.8 | not settled in 20 min |
+| C | fast_hot | 11.30 % | 1.890 V | 3.67 k, 420.6 fF | 60.18 | 18.78 | 34.81 | 5.01 | 8.9 | 3 |
+| D, 0.375 pF, 38.26 nH | typ | 16.85 % | 2.309 V | 7.50 k, 417.3 fF | 46.22 | 36.46 | 52.33 | 1.45 | 18.0 | 1 |
+| D | slow_cold | 11.56 %, falling | 1.912 V | 12.87 k, 422.5 fF | 33.67 | 34.34 | 65.42 | 0.91 | 31.3 | not settled in 20 min |
+| D | fast_hot | 11.10 % | 1.873 V | 3.75 k, 420.7 fF | 58.30 | 19.04 | 33.01 | 8.69 | 9.1 | 6 |
+
+The stock-board row and the slow_cold rows of boards C and D are the ends of their last runs, read from
+the runs' tables with the bench's own functions. The stock-board run was stopped after run 1, because VOUT had
+already fallen from its 2.18 V preset to 1.08 V and 61 % of the power was reflected. The slow_cold runs of
+boards C and D reached the bench's 20-minute limit after runs 10 and 8, with VOUT still falling by 7
+and 6 mV a run, as the gate nets drift (Rectifier, "Gate level with shared wells"). On board A the same
+corner settled in 8 runs, with the last steps down to 3 mV a run. The chooser takes Rp, Cp and the chain efficiency as fixed, but
+at slow_cold they move with the drive that the board gives, so the boards had to be tried. Board D has the best worst
+corner that we saw, so we propose it. Its slow_cold figure is still an upper bound, and the drift per
+run suggests it ends near 11 %. `benches/board.spice` is not changed here.
+
+Where the RF load now sits, from rfload runs at typ on the same extracted netlist with one part taken
+out by hand (the same script, the run's own header, with the extracted capacitors deleted or a well
+list whose only junction sits from VSS to VSS):
+
+| netlist | Rp | Cp | VOUT at 1.5 us | loaded Q |
+|---|---|---|---|---|
+| extracted, wells | 8.57 k | 417.0 fF | 2.240 V | 20.6 |
+| extracted capacitors deleted, wells | 7.46 k | 284.3 fF | 2.385 V | 12.2 |
+| extracted, no wells | 7.43 k | 313.6 fF | 2.372 V | 13.4 |
+| extracted capacitors deleted, no wells | 6.74 k | 178.6 fF | 2.491 V | 6.9 |
+
+The parts do not add exactly, because Rp and the node swings move with them. With the wells, the wiring
+still puts about 133 fF at RF, and with the wiring the wells put about 103 fF, beside the 50 fF pad and
+about 130 fF of devices. Of the wiring, 44.8 fF is the merged plate, most of it the plate area under
+the coupling MIMs, which any drawing of these caps keeps. Without wiring and wells the loaded Q would
+be 6.9, within the budget's 8.
 
 ## Rectifier model
 
