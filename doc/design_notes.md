@@ -1064,14 +1064,15 @@ of the pce bench on the extracted layout plus the kit's well junctions:
 | D | fast_hot | 11.10 % | 1.873 V | 3.75 k, 420.7 fF | 58.30 | 19.04 | 33.01 | 8.69 | 9.1 | 6 |
 
 The stock-board row and the slow_cold rows of boards C and D are the ends of their last runs, read from
-the runs' tables with the bench's own functions. The stock-board run was stopped after run 1, because VOUT had
-already fallen from its 2.18 V preset to 1.08 V and 61 % of the power was reflected. The slow_cold runs of
-boards C and D reached the bench's 20-minute limit after runs 10 and 8, with VOUT still falling by 7
-and 6 mV a run, as the gate nets drift (Rectifier, "Gate level with shared wells"). On board A the same
-corner settled in 8 runs, with the last steps down to 3 mV a run. The chooser takes Rp, Cp and the chain efficiency as fixed, but
-at slow_cold they move with the drive that the board gives, so the boards had to be tried. Board D has the best worst
-corner that we saw, so we propose it. Its slow_cold figure is still an upper bound, and the drift per
-run suggests it ends near 11 %. `benches/board.spice` is not changed here.
+the runs' tables with the bench's own functions. The stock-board run was stopped after run 1, because
+VOUT had already fallen from its 2.18 V preset to 1.08 V and 61 % of the power was reflected. The
+slow_cold runs of boards C and D reached the bench's 20-minute limit after runs 10 and 8, with VOUT
+still falling by 7 and 6 mV a run, as the gate nets drift (Rectifier, "Gate level with shared wells").
+On board A the same corner settled in 8 runs, with the last steps down to 3 mV a run. The chooser takes
+Rp, Cp and the chain efficiency as fixed, but at slow_cold they move with the drive that the board
+gives, so the boards had to be tried. Board D has the best worst corner that we saw, so we propose it.
+Its slow_cold figure is still an upper bound, and the drift per run suggests it ends near 11 %.
+`benches/board.spice` is not changed here.
 
 Where the RF load now sits, from rfload runs at typ on the same extracted netlist with one part taken
 out by hand (the same script, the run's own header, with the extracted capacitors deleted or a well
