@@ -14,24 +14,32 @@ The rectifier is a six-stage single-ended PMOS doubler chain. Main devices M1 to
 in two fingers, M12 is the hv leakage blocker (100/0.45 um). Each inner main device MK drives its gate
 from a net gK of its own, which a 38 fF MIM keeps riding on its cathode nK and a diode divider (lv
 0.6/8 over lv 2.4/2) holds about one node step below it. An auxiliary PMOS sits from gK to n(K-2). Every
-PMOS of position K has its well on nK. The wells of the odd columns ride on RF, so they are drawn small
-(6.3 by 10.6 um). The monitor (reference, divider, comparator, limiter, test path and load switch) is
-unchanged from the sections below.
+PMOS of position K has its well on nK. Everything on RF or on an odd node loads the board, so the
+drawing keeps that capacitance small: every column has a 6.3 by 10.6 um well, the anodes sit on the
+inner diffusion strips, and the coupling caps share one Metal5 plate (Rectifier layout, "RF load taken
+out of the drawing"). The monitor (reference, divider, comparator, limiter, test path and load switch)
+is unchanged from the sections below.
 
-Figures of the drawn chain, from `signoff sim` runs of the benches on the extracted layout plus the
-kit's junction for each drawn well, -15 dBm into 1 Mohm on the board above:
+The drawn chain now presents about 418 fF at RF, against the 494 fF that the board above was chosen
+for, and on that board it collapses (3.67 % and falling at typ after one run). We propose 0.375 pF in
+series and 38.26 nH in shunt for it (Rectifier layout, "Board chosen again for the drawn chain"), and
+the figures below were taken on that board, passed with the pce bench's `--board` option.
+`benches/board.spice` still holds the board above. Figures from `signoff sim` runs of the pce bench on
+the extracted layout plus the kit's junction for each drawn well, -15 dBm into 1 Mohm:
 
-| corner | PCE | VOUT | share into RF | chain efficiency | loaded Q | PG after RF on |
-|---|---|---|---|---|---|---|
-| typ | 12.88 % | 2.018 V | 34.4 % | 37.4 % | 27.1 | 7.78 us |
-| slow_cold | 8.87 %, not settled | 1.675 V | 28.1 % | 31.6 % | 41.9 | not within 15 us |
-| fast_hot | 9.49 % | 1.733 V | 47.0 % | 20.2 % | 12.5 | 9.49 us |
+| corner | PCE | VOUT | share into RF | chain efficiency | inductor | loaded Q | runs |
+|---|---|---|---|---|---|---|---|
+| typ | 16.85 % | 2.309 V | 46.2 % | 36.5 % | 52.3 % | 18.0 | 1 |
+| slow_cold | 11.56 %, still falling | 1.912 V | 33.7 % | 34.3 % | 65.4 % | 31.3 | not settled in 20 min |
+| fast_hot | 11.10 % | 1.873 V | 58.3 % | 19.0 % | 33.0 % | 9.1 | 6 |
 
-The chain misses the 15 % row at every corner. At typ and slow_cold the board's inductor takes most of
-the power, because the RF pin still carries about 490 fF. At fast_hot the gate offset, a fixed share of
-the node step, opens the reverse path. The sections below keep every design failure met so far, with its
-cause and fix, in the order they were met. Their figures are from the schematic at the typical corner
-unless a corner or the extracted layout is named.
+The chain meets the 15 % row at typ and misses it at slow_cold and fast_hot. At slow_cold the board's
+inductor still takes most of the power, because the loaded Q there is about 30. At fast_hot the gate
+offset, a fixed share of the node step, opens the reverse path (main device 5 passes back 2.6 fC for
+every 4.7 fC forward). The start-up figures of the previous drawing on the board above (PG 7.78 us
+after RF on at typ, 9.49 us at fast_hot, not within 15 us at slow_cold) were not rerun. The sections
+below keep every design failure met so far, with its cause and fix, in the order they were met. Their
+figures are from the schematic at the typical corner unless a corner or the extracted layout is named.
 
 ## Monitor
 
