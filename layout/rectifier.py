@@ -23,9 +23,11 @@ AUX = dict(kind="pmos", w=0.5, l=0.13, ng=1)
 GATE_CAP = 5.0
 
 # gate bias of the compensated devices: diode in the column's well, cascode under it, sink in the bank
-BIAS_DIODE = dict(kind="pmos", w=2.0, l=0.13, ng=1)
+BIAS_DIODE = dict(kind="pmos", w=0.15, l=0.13, ng=1)
 CASCODE = dict(kind="nmosHV", w=0.3, l=0.45, ng=1)
-SINK = dict(kind="nmos", w=0.15, l=80.0, ng=1)
+SINK = dict(kind="nmos", w=0.15, l=160.0, ng=1)
+# position whose cascode takes its gate on its own cathode instead of n6
+CASCODE_ON_CATHODE = 3
 
 # rows, bottom to top
 STORAGE_Y = 0.0
@@ -96,20 +98,23 @@ def mos(device, x, y, flip):
     even node, so it loads RF, and the inner strips have the least diffusion and edge.
     """
     l, ng = device["l"], device["ng"]
-    w = device["w"] / ng
-    pitch = l + 0.38
+    cell = pcell(device["kind"], w=um(device["w"]), l=um(l), ng=ng)
+    # A channel narrower than a contact is drawn as a dogbone, so its ends, strips and gates are read
+    # from the PCell rather than from the usual pitch.
+    w = max(device["w"] / ng, cell.dbbox(ACTIV).height())
     sign = -1 if flip else 1
     base = y + w if flip else y
-    place(pcell(device["kind"], w=um(device["w"]), l=um(l), ng=ng), x, base, mirror=flip)
+    place(cell, x, base, mirror=flip)
 
     def yy(value):
         return base + sign * value
 
-    strips = [x + 0.07 + i * pitch for i in range(ng + 1)]
-    gates = [x + 0.34 + i * pitch for i in range(ng)]
+    strips = sorted({round(x + shape.dbbox().left, 3) for shape in cell.shapes(CONT).each()})
+    gates = sorted({round(x + shape.dbbox().left, 3) for shape in cell.shapes(POLY).each()})
+    poly_bottom = min(shape.dbbox().bottom for shape in cell.shapes(POLY).each())
 
     # gate bar and contacts
-    box(POLY, gates[0] + l / 2 - 0.15, yy(-0.56), gates[-1] + l / 2 + 0.15, yy(-0.18))
+    box(POLY, gates[0] + l / 2 - 0.15, yy(-0.56), gates[-1] + l / 2 + 0.15, yy(max(-0.18, poly_bottom)))
     for left in gates:
         centre = left + l / 2
         box(CONT, centre - 0.08, yy(-0.48), centre + 0.08, yy(-0.32))
@@ -118,12 +123,14 @@ def mos(device, x, y, flip):
     # outer strips up to a Metal1 bar, inner ones to a Metal2 bar through Via1 pads
     up, across = (strips[1::2], strips[0::2]) if ng == 1 else (strips[0::2], strips[1::2])
     for left in up:
-        box(METAL1, left, yy(w), left + 0.16, yy(w + 0.46))
+        box(METAL1, left, yy(w - 0.05), left + 0.16, yy(w + 0.46))
     box(METAL1, up[0], yy(w + 0.2), up[-1] + 0.16, yy(w + 0.46))
 
     middle = w / 2
+    # a dogbone's strip alone is below the minimum Metal1 area (M1.d), so its pad is taller
+    pad = 0.22 if w < 0.5 else 0.145
     for left in across:
-        box(METAL1, left - 0.025, yy(middle - 0.145), left + 0.185, yy(middle + 0.145))
+        box(METAL1, left - 0.025, yy(middle - pad), left + 0.185, yy(middle + pad))
         box(VIA1, left - 0.015, yy(middle - 0.095), left + 0.175, yy(middle + 0.095))
     box(METAL2, strips[0] - 0.06, yy(middle - 0.2), strips[-1] + 0.22, yy(middle + 0.2))
 
@@ -249,7 +256,7 @@ def via1_pad(x, y):
 # gate net reaches its drain through a few um of Metal1, and the sinks lie in a bank under the
 # storage caps (below). sink_drains[k] is the cascode's source, where cK leaves for its sink.
 sink_drains = {}
-cascode_gates = []
+cascode_gates = {}
 
 
 # Inner columns, odd and even alike. The n-well holds only the devices: the main device, then beside
@@ -334,10 +341,15 @@ def inner_column(k):
     cascode = nmos(CASCODE, cascode_x, cascode_y)
     drain_x, drain_y = cascode["left"]
     box(METAL1, drain_x - 0.08, drain_y - 0.15, drain_x + 0.08, gate_y)
-    cascode_gates.append(cascode["gate"])
+    cascode_gates[k] = cascode["gate"]
     source_x, source_y = cascode["right"]
     via1_pad(source_x, source_y)
     sink_drains[k] = (source_x, source_y)
+
+    # substrate tie beside the cascode, since the long sinks take their own ties far away (LU.b)
+    tie_x, tie_y = x + 6.0, cascode_y - 0.35
+    place(pcell("ptap1", w="1u", l="1u"), tie_x - 0.5, tie_y - 0.5)
+    drop("VSS", tie_x, tie_y, "Metal1")
 
 
 for k in range(1, 2 * STAGES + 1):
@@ -400,13 +412,27 @@ for tie_x in ties:
     place(pcell("ptap1", w="1u", l="1u"), tie_x - 0.5, tie_y)
     stack("Metal1", "Metal5", tie_x, STORAGE_Y - 1.0)
 
-# cascode gates on n6, one Metal1 line under the columns
-n6_y = min(gate_y for _, gate_y in cascode_gates) - 0.8
-for gate_x, gate_y in cascode_gates:
-    box(METAL1, gate_x - 0.13, n6_y, gate_x + 0.13, gate_y)
+# Cascode gates on n6, one Metal1 line under the columns, except position 3's, which takes its own
+# cathode. Its stub leaves the gate tab downwards, turns away from the sink line cK, and climbs to the
+# n3 track on Metal4 left of the column, clear of the anode's drop.
+n6_y = min(gate_y for _, gate_y in cascode_gates.values()) - 1.3
+for k, (gate_x, gate_y) in cascode_gates.items():
+    if k != CASCODE_ON_CATHODE:
+        box(METAL1, gate_x - 0.13, n6_y, gate_x + 0.13, gate_y)
 n6_x = column_x(6) + 5.0
-box(METAL1, cascode_gates[0][0] - 0.13, n6_y - 0.15, cascode_gates[-1][0] + 0.13, n6_y + 0.15)
+n6_left, n6_right = min(x for x, _ in cascode_gates.values()), max(x for x, _ in cascode_gates.values())
+box(METAL1, n6_left - 0.13, n6_y - 0.15, n6_right + 0.13, n6_y + 0.15)
 drop("n6", n6_x, n6_y, "Metal1")
+
+gate_x, gate_y = cascode_gates[CASCODE_ON_CATHODE]
+stub_y = gate_y - 0.49
+turn_x = gate_x - 0.85
+box(METAL1, gate_x - 0.13, stub_y - 0.18, gate_x + 0.13, gate_y)
+box(METAL1, turn_x - 0.13, stub_y - 0.18, gate_x + 0.13, stub_y + 0.18)
+via1_pad(turn_x, stub_y)
+climb_x = column_x(CASCODE_ON_CATHODE) - 1.0
+box(METAL2, climb_x - 0.2, stub_y - 0.2, turn_x + 0.2, stub_y + 0.2)
+drop(node(CASCODE_ON_CATHODE), climb_x, stub_y, "Metal2")
 
 # caps: coupling on the RF plate above, storage on the VSS trunk below
 for stage in range(STAGES):
@@ -434,7 +460,9 @@ for net, xs in drops.items():
 # the substrate than plates joined by a trunk
 right = (STAGES - 1) * STAGE_PITCH
 box(METAL5, -0.6, COUPLING_Y - 0.6, right + COUPLING + 0.6, COUPLING_Y + COUPLING + 0.6)
-box(METAL5, -0.6, STORAGE_Y - 4.0, right + STORAGE + 0.6, STORAGE_Y)
+# the VSS trunk reaches every sink's source tie, which long sinks put past the caps
+box(METAL5, min([-0.6] + [tie - 0.6 for tie in ties]), STORAGE_Y - 4.0,
+    max([right + STORAGE + 0.6] + [tie + 0.6 for tie in ties]), STORAGE_Y)
 
 # substrate ties under the VSS trunk
 for stage in range(STAGES):

@@ -49,9 +49,9 @@ fit. The C1 slow_cold row is read from its run 12 in the same way.
 
 ## Board
 
-`python3 -m measure.board_choice` takes each corner's Rp and Cp and finds the series C and shunt L
-that maximise the lowest corner's share of the available power reaching Rp, including the inductor's
-loss. On the start board it reproduces the harness's p_rf_pct to within 0.2 points at all three
+A small search script took each corner's Rp and Cp and found the series C and shunt L that maximise
+the lowest corner's share of the available power reaching Rp, including the inductor's loss. It did
+what `python3 -m measure.lsection --corner ...` does, so only `measure/lsection.py` is kept. On the start board it reproduces the harness's p_rf_pct to within 0.2 points at all three
 baseline corners.
 
 | chain | board | slow_cold | typ | fast_hot |
