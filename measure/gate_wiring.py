@@ -3,11 +3,15 @@
 The upper half (lv 0.6/8 from nK to gK) becomes a short lv diode, whose drop tracks the main
 device's threshold. The lower half (lv 2.4/2 from gK to n(K-2)) becomes a sink of a few nA to
 VSS: an lv NMOS held near threshold by n2, under an hv NMOS cascode with its gate on n6.
+Nets take their chain names (nK, gK) first, because the sink and cascode gates and the layout's
+well list refer to them, and an extraction that LVS does not match keeps Magic's own names.
 """
 
 import argparse
 import re
 from pathlib import Path
+
+from measure.netlist import gate_nets, main_string
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_pmos\s+(.*)$")
 UPPER = ("0.6u", "8u")
@@ -18,9 +22,25 @@ def size(parameters):
     return re.search(r"\bw=(\S+)", parameters)[1], re.search(r"\bl=(\S+)", parameters)[1]
 
 
+def chain_names(netlist):
+    """Map each string node and main gate net of `netlist` to nK or gK, counted from VSS."""
+    string = main_string(netlist)
+    names = {node: f"n{index}" for index, node in enumerate(string[1:-1], start=1)}
+    names.update({gate: f"g{names[cathode][1:]}" for gate, cathode in gate_nets(netlist).items()})
+    return names
+
+
+def renamed(line, names):
+    if line.lstrip().startswith(("*", ".")):
+        return line
+    return " ".join(names.get(word, word) for word in line.split())
+
+
 def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6"):
+    """Text of `netlist` with every divider replaced; `cascode` None ties the sink's drain to gK."""
+    names = chain_names(netlist)
     lines, uppers, lowers = [], 0, 0
-    for line in Path(netlist).read_text().splitlines():
+    for line in (renamed(line, names) for line in Path(netlist).read_text().splitlines()):
         found = DEVICE.match(line)
         if found and size(found[6]) == UPPER:
             name, drain, gate, source, well = found.groups()[:5]
@@ -29,9 +49,10 @@ def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6"):
             uppers += 1
         elif found and size(found[6]) == LOWER:
             gate_net = found[4]
-            node = f"c{gate_net[1:]}"
+            node = f"c{gate_net[1:]}" if cascode else gate_net
             lines.append(f"XS{gate_net} {node} {sink_gate} VSS VSS sg13_lv_nmos w={sink[0]}u l={sink[1]}u")
-            lines.append(f"XC{gate_net} {gate_net} {cascode_gate} {node} VSS sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
+            if cascode:
+                lines.append(f"XC{gate_net} {gate_net} {cascode_gate} {node} VSS sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
             lowers += 1
         else:
             lines.append(line)
@@ -41,6 +62,8 @@ def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6"):
 
 
 def pair(text):
+    if text == "none":
+        return None
     width, length = text.split("/")
     return width, length
 
@@ -51,7 +74,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--upper", type=pair, default=("2", "0.13"), help="lv PMOS diode, W/L in um")
     parser.add_argument("--sink", type=pair, default=("0.15", "80"), help="lv NMOS, W/L in um")
-    parser.add_argument("--cascode", type=pair, default=("0.3", "0.45"), help="hv NMOS, W/L in um")
+    parser.add_argument("--cascode", type=pair, default=("0.3", "0.45"), help="hv NMOS, W/L in um, or none")
     args = parser.parse_args(argv)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(rewired(args.netlist, args.upper, args.sink, args.cascode))
