@@ -8,6 +8,7 @@ Each device of a wiring is "name: drain gate source body model sizes", with {cat
 """
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,7 +51,7 @@ def deck(header, figures, wiring, vout):
             lines.append(f"VG{name} {gate} force{name} 0")
             for device in wiring + [AUXILIARY]:
                 label, text = parse_device(device)
-                text = text.format(cathode=cathode, anode=anode, gate=gate, well=cathode).replace(" VSS ", " 0 ")
+                text = re.sub(r"\bVSS\b", "0", text.format(cathode=cathode, anode=anode, gate=gate, well=cathode))
                 lines.append(f"{label}{name} {text}")
             probes.append(f"i(vg{name})")
     lines += [
