@@ -26,11 +26,16 @@ def screened_levels(path):
     return {f"g{k}": float(v) for k, v in re.findall(r"g(\d+): level (\S+) V", text) if v != "nan"}
 
 
-def preset_at_levels(levels):
+def preset_at_levels(levels, vout=None):
+    """First preset with gate nets at their screened levels and, if given, VOUT at `vout`.
+
+    At slow_cold the chain falls from the bench's 2.5 V guess on a tail so slow that a later
+    run looks linear and the settling fit fails, so we start it near the corner's own output.
+    """
     stock = bench.first_preset
 
     def first_preset(string, gates, vout_guess):
-        preset = stock(string, gates, vout_guess)
+        preset = stock(string, gates, vout or vout_guess)
         for gate, cathode in gates.items():
             if gate in levels:
                 preset[gate] = preset[cathode] + levels[gate]
@@ -71,6 +76,14 @@ def step_test(folder, settled_run, chain, string, gates, windows, counts=(80, 16
     return results
 
 
+def check_wells(netlist, wells):
+    """Every well must sit on a net of the chain, or its junction floats beside it unseen."""
+    nets = set(Path(netlist).read_text().split())
+    loose = [net for net in bench.well_nets(wells) if net not in nets]
+    if loose:
+        sys.exit(f"{netlist}: no net {loose[0]} for its well; rename the nets first (measure.gate_wiring)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=["pce", "step"])
@@ -80,6 +93,7 @@ def main(argv=None):
     parser.add_argument("--wells", default=str(bench.WELLS))
     parser.add_argument("--board", default="")
     parser.add_argument("--levels", help="gate screen output whose levels preset the gate nets")
+    parser.add_argument("--vout", type=float, help="pce mode: first preset of VOUT in V, instead of the bench's guess")
     parser.add_argument("--settled", help="step mode: the last run folder of a settled pce run")
     parser.add_argument("--windows", type=int, default=6, help="step mode: length of each continuation")
     parser.add_argument("--steps", type=int, default=160, help="step mode: the finer step count")
@@ -91,11 +105,12 @@ def main(argv=None):
     netlist = str(Path(args.netlist).resolve())
     string, gates = main_string(netlist), gate_nets(netlist)
     patched, wells = bench.patch_wells(folder, netlist, args.wells)
+    check_wells(netlist, wells)
     chain = bench.Chain(str(patched), wells, args.board)
 
     if args.mode == "pce":
-        if args.levels:
-            bench.first_preset = preset_at_levels(screened_levels(args.levels))
+        if args.levels or args.vout:
+            bench.first_preset = preset_at_levels(screened_levels(args.levels) if args.levels else {}, args.vout)
         bench.pce_bench(folder, string, gates, chain, main_device(netlist, bench.PROBED_DEVICE))
         runs = sorted((folder / "pce").glob("run*"), key=lambda path: int(path.name[3:]))
         for gate, offset in gate_offsets(runs[-1], gates).items():
