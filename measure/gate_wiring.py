@@ -36,8 +36,11 @@ def renamed(line, names):
     return " ".join(names.get(word, word) for word in line.split())
 
 
-def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6"):
-    """Text of `netlist` with every divider replaced; `cascode` None ties the sink's drain to gK."""
+def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6", on_cathode=()):
+    """Text of `netlist` with every divider replaced; `cascode` None ties the sink's drain to gK.
+
+    The cascodes of the positions in `on_cathode` take their gate on their own cathode nK.
+    """
     names = chain_names(netlist)
     lines, uppers, lowers = [], 0, 0
     for line in (renamed(line, names) for line in Path(netlist).read_text().splitlines()):
@@ -52,7 +55,8 @@ def rewired(netlist, upper, sink, cascode, sink_gate="n2", cascode_gate="n6"):
             node = f"c{gate_net[1:]}" if cascode else gate_net
             lines.append(f"XS{gate_net} {node} {sink_gate} VSS VSS sg13_lv_nmos w={sink[0]}u l={sink[1]}u")
             if cascode:
-                lines.append(f"XC{gate_net} {gate_net} {cascode_gate} {node} VSS sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
+                gate = f"n{gate_net[1:]}" if int(gate_net[1:]) in on_cathode else cascode_gate
+                lines.append(f"XC{gate_net} {gate_net} {gate} {node} VSS sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
             lowers += 1
         else:
             lines.append(line)
@@ -75,9 +79,11 @@ def main(argv=None):
     parser.add_argument("--upper", type=pair, default=("2", "0.13"), help="lv PMOS diode, W/L in um")
     parser.add_argument("--sink", type=pair, default=("0.15", "80"), help="lv NMOS, W/L in um")
     parser.add_argument("--cascode", type=pair, default=("0.3", "0.45"), help="hv NMOS, W/L in um, or none")
+    parser.add_argument("--on-cathode", type=int, nargs="*", default=[], metavar="K",
+                        help="positions whose cascode takes its gate on nK instead of n6")
     args = parser.parse_args(argv)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(rewired(args.netlist, args.upper, args.sink, args.cascode))
+    Path(args.output).write_text(rewired(args.netlist, args.upper, args.sink, args.cascode, on_cathode=args.on_cathode))
 
 
 if __name__ == "__main__":
