@@ -43,6 +43,18 @@ def preset_at_levels(levels, vout=None):
     return first_preset
 
 
+def preset_from_run(run_folder):
+    """First preset at the last-window means of an earlier run of the same chain.
+
+    A restart from window means dips by tens of mV and climbs back over about a microsecond,
+    longer than the bench's continuation runs, so we rather give the first run the settled
+    state of a neighbouring run and let its own long fit see the recovery.
+    """
+    def first_preset(string, gates, vout_guess):
+        return last_means(Path(run_folder), [node for node in string[1:-1]] + list(gates))
+    return first_preset
+
+
 def last_means(run_folder, nets):
     """Mean of every saved net over the last window of a run."""
     out = read_table(run_folder / "out.txt", ["time", "v(vout)"])
@@ -94,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--board", default="")
     parser.add_argument("--levels", help="gate screen output whose levels preset the gate nets")
     parser.add_argument("--vout", type=float, help="pce mode: first preset of VOUT in V, instead of the bench's guess")
+    parser.add_argument("--preset-from", help="pce mode: a run folder whose last-window means preset every net")
     parser.add_argument("--settled", help="step mode: the last run folder of a settled pce run")
     parser.add_argument("--windows", type=int, default=6, help="step mode: length of each continuation")
     parser.add_argument("--steps", type=int, default=160, help="step mode: the finer step count")
@@ -109,7 +122,9 @@ def main(argv=None):
     chain = bench.Chain(str(patched), wells, args.board)
 
     if args.mode == "pce":
-        if args.levels or args.vout:
+        if args.preset_from:
+            bench.first_preset = preset_from_run(Path(args.preset_from).resolve())
+        elif args.levels or args.vout:
             bench.first_preset = preset_at_levels(screened_levels(args.levels) if args.levels else {}, args.vout)
         bench.pce_bench(folder, string, gates, chain, main_device(netlist, bench.PROBED_DEVICE))
         runs = sorted((folder / "pce").glob("run*"), key=lambda path: int(path.name[3:]))
