@@ -14,7 +14,7 @@ from measure.waveform import emit, read_table
 POSITIONS = range(2, 12)
 
 
-def deck(header, figures, sink, cascode, vout):
+def deck(header, figures, sink, cascode, vout, on_cathode=()):
     lines = ["* tracking bias sinks", f".include {header}", "", "VPHASE phase 0 0"]
     for node in CHAIN[1:]:
         mean, amplitude = (vout, 0j) if node == "VOUT" else figures[node]
@@ -25,7 +25,8 @@ def deck(header, figures, sink, cascode, vout):
         drain = f"c{position}" if cascode else f"g{position}"
         lines.append(f"XS{position} {drain} n2 0 0 sg13_lv_nmos w={sink[0]}u l={sink[1]}u")
         if cascode:
-            lines.append(f"XC{position} g{position} n6 {drain} 0 sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
+            gate = f"n{position}" if position in on_cathode else "n6"
+            lines.append(f"XC{position} g{position} {gate} {drain} 0 sg13_hv_nmos w={cascode[0]}u l={cascode[1]}u")
     currents = " ".join(f"i(vg{position})" for position in POSITIONS)
     gates = " ".join(f"@n.xs{position}.nsg13_lv_nmos[cgg]" for position in POSITIONS)
     lines += [
@@ -58,13 +59,15 @@ def main(argv=None):
     parser.add_argument("--folder", required=True)
     parser.add_argument("--sink", type=pair, default=("0.15", "80"), help="lv NMOS, W/L in um")
     parser.add_argument("--cascode", type=pair, default=("0.3", "0.45"), help="hv NMOS, W/L in um, or none")
+    parser.add_argument("--on-cathode", type=int, nargs="*", default=[], metavar="K",
+                        help="positions whose cascode takes its gate on nK instead of n6")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     figures = node_figures(args.nodes)
-    (folder / "sinks.sp").write_text(deck(Path(args.header).resolve(), figures, args.sink, args.cascode, args.vout))
+    (folder / "sinks.sp").write_text(deck(Path(args.header).resolve(), figures, args.sink, args.cascode, args.vout, args.on_cathode))
     with open(folder / "sinks.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "sinks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
@@ -76,7 +79,8 @@ def main(argv=None):
     for position in POSITIONS:
         current = float(np.mean(table[f"i(vg{position})"]))
         power += current * figures[f"n{position}"][0]
-        print(f"g{position}: sink {current * 1e9:.3g} nA, n{position} at {figures[f'n{position}'][0]:.3f} V")
+        print(f"g{position}: sink {current * 1e9:.3g} nA, g{position} at {figures[f'g{position}'][0]:.3f} V, "
+              f"n{position} at {figures[f'n{position}'][0]:.3f} V")
     capacitance = sum(float(value) for value in
                       (line.split("=")[1] for line in (folder / "cgg.txt").read_text().splitlines() if "=" in line))
     emit("sink_power_nw", power * 1e9)
