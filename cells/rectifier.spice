@@ -20,8 +20,8 @@ XC1 n1 RF cap_cmim w=26u l=26u
 *   XG   38 fF MIM that keeps gK riding on nK
 *   XA   auxiliary, gate on nK, from gK to n(K-2)
 *   XBU  lv diode from nK to gK, as narrow as the kit allows. At the fraction of a nA to tens
-*        of nA that XSN sinks, its drop follows the main device's threshold: gK settles 0.32 to
-*        0.34 V below nK at slow_cold, 0.27 to 0.28 V at typ and 0.16 to 0.17 V at fast_hot.
+*        of nA that XSN sinks, its drop follows the main device's threshold: g3 to g11 settle
+*        0.32 to 0.34 V below nK at slow_cold, 0.27 to 0.28 V at typ and 0.16 to 0.17 V at fast_hot.
 *        With 0.5/0.13 over a 0.15/80 sink the slow_cold level sat 50 mV nearer nK, and that
 *        corner gave 1.4 points of PCE less on the same board.
 *   XSN  lv NMOS sink to VSS with its gate on n2, just above threshold. At 160 um it carries

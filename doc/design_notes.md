@@ -764,6 +764,142 @@ harness stopped. The gate nets had settled (offsets moved by at most 3 mV betwee
 and the output was still on the chain's slow tail from the 2.5 V preset, so the run needs a preset
 near 1.6 V or runs of more windows.
 
+#### Sizes on the compact drawing
+
+The bias is now sized as follows: an lv 0.15/0.13 upper diode from nK to gK, an lv 0.15/160 sink to
+VSS with its gate on n2, and an hv 0.3/0.45 cascode with its gate on n6, except at position 3, whose
+cascode takes its gate on n3. One board serves all three corners (`cseries=0.388p lshunt=37.99n`), and
+the worst corner is fast_hot at 14.21 %. Every figure here comes from the extracted netlist of the
+compact drawing with its dividers rewired by `measure/gate_wiring.py`, plus the kit's well junctions, at
+-15 dBm into 1 Mohm. The bias itself is not drawn yet, so its own wiring and junctions are not in these
+figures.
+
+The extraction of this branch keeps Magic's net names, because LVS does not match the new schematic.
+`measure/gate_wiring.py` therefore gives the string nodes and gate nets their chain names (nK, gK)
+before it rewires. Without that step the sink and cascode gates (n2, n6) and every junction of the well
+list would sit on new nets that float beside the chain, and nothing would say so. `measure/gate_trial.py`
+now refuses a well list whose nets the netlist lacks.
+
+**Screen.** On the node figures of a settled chain run with the 0.5/0.13 diode, the screen gives these
+levels gK - nK and holds for positions 4 to 11 (cascode on n6):
+
+| upper diode | sink | slow_cold level, hold | fast_hot level, hold |
+|---|---|---|---|
+| lv 0.5/0.13 | lv 0.15/80 | -0.282 to -0.268 V, 18 to 22 nS | -0.158 to -0.148 V, 440 to 450 nS |
+| lv 0.5/0.13 | lv 0.15/160 | -0.270 to -0.256 V, 12 to 13 nS | -0.128 to -0.118 V, 233 to 237 nS |
+| lv 0.3/0.13 | lv 0.15/80 | -0.309 to -0.295 V, 18 to 20 nS | -0.180 to -0.170 V, 419 to 509 nS |
+| lv 0.3/0.13 | lv 0.15/160 | -0.296 to -0.282 V, 13 to 15 nS | -0.149 to -0.139 V, 223 to 271 nS |
+| lv 0.15/0.13 | lv 0.15/80 | -0.354 to -0.340 V, 23 to 26 nS | -0.193 to -0.182 V, 540 to 550 nS |
+| lv 0.15/0.13 | lv 0.15/160 | -0.343 to -0.329 V, 13 to 18 nS | -0.165 to -0.154 V, 271 to 276 nS |
+
+A narrower diode moves every corner down, and a longer sink moves fast_hot up by more than twice as
+much as slow_cold. After the first trials slow_cold wanted more drive and fast_hot less reverse charge, so we
+took the narrowest diode over the longer sink. Against 0.5/0.13 over 0.15/80 it gives 60 mV more at
+slow_cold and 7 mV more at fast_hot.
+Without the cascode the levels moved by 2 mV or less, but the lv sink would then see gK, up to 2.3 V.
+
+**Position 3.** With every cascode on n6, g3 settled 0.067 V above n3 at slow_cold. The mean of g3 there
+is about its RF amplitude (0.24 V against 0.41 V), so g3 dips below VSS at the trough, the sink runs
+backwards through the cascode and charges g3. Device 3 then drops about 0.55 V, n3 sat below n2 (0.171
+against 0.241 V), and VOUT stayed near 1.90 V. With the cascode gate on n3, the cascode sees only the
+offset (about 0.3 V) at the trough and stays off, g3 settles 0.26 to 0.34 V below n3, and slow_cold rose
+from 11.5 to 13.3 % on the same board. g3 moved by 14 mV at typ (settled) and 22 mV at fast_hot
+(screen). Only
+position 3 changes, since n5 and above would lift the lv sink's drain too far.
+
+**Settled PCE.** Board 1 (`cseries=0.309p lshunt=41.26n`) was chosen by `measure.lsection` from Rp and
+Cp estimated before these trials. The own board of the last candidate comes from its runs on board 1
+(typ from the tables of its first run). Holds are screened on the node figures of a settled run of
+the same or the previous candidate at that corner.
+
+| bias | board | corner | PCE | VOUT | chain_eff_pct | p_rf_pct | inductor_pct | reflected_pct | Rp, Cp | loaded Q | gK - nK | device 5 forward, reverse | hold | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5/0.13, 0.15/80, all on n6 | 1 | typ | 14.03 % | 2.107 V | 31.59 | 44.42 | 47.96 | 7.61 | 7.72 k, 419 fF | 18.6 | -0.248 to -0.224 V | 2.78, 0.41 fC | 104 to 197 nS | settled in 2 runs |
+| 0.5/0.13, 0.15/80, all on n6 | 1 | slow_cold | 11.45 % | 1.903 V | | | | | | | -0.294 to -0.224 V, g3 +0.067 V | | | not settled, stopped in run 4 |
+| 0.5/0.13, 0.15/80, g3 on n3 | 1 | typ | 14.94 % | 2.174 V | 34.22 | 43.67 | 48.86 | 7.48 | 8.00 k, 418 fF | 19.2 | -0.251 to -0.233 V | 2.91, 0.45 fC | 84 to 197 nS | settled in 1 run |
+| 0.5/0.13, 0.15/80, g3 on n3 | 1 | slow_cold | 13.32 % | 2.052 V | 35.99 | 37.00 | 59.21 | 3.79 | 11.44 k, 422 fF | 27.8 | -0.286 to -0.220 V | 2.30, 0.043 fC | 5.6 to 35 nS | settled in 1 run |
+| 0.5/0.13, 0.15/80, g3 on n3 | 1 | fast_hot | 13.42 % | 2.060 V | 28.41 | 47.23 | 41.88 | 10.89 | 6.34 k, 415 fF | 15.1 | -0.159 to -0.147 V | 3.33, 0.91 fC | 257 to 481 nS | settled in 1 run |
+| 0.15/0.13, 0.15/160, g3 on n3 | 1 | slow_cold | 14.75 % | 2.159 V | 36.41 | 40.50 | 54.37 | 5.14 | 9.59 k, 422 fF | 23.3 | -0.341 to -0.208 V | 2.54, 0.168 fC | | settled in 4 runs |
+| 0.15/0.13, 0.15/160, g3 on n3 | 1 | fast_hot | 13.25 % | 2.047 V | 27.65 | 47.94 | 40.57 | 11.49 | 6.05 k, 415 fF | 14.4 | -0.166 to -0.155 V | 3.36, 1.03 fC | | settled in 1 run |
+| 0.15/0.13, 0.15/160, g3 on n3 | 1 | typ | 14.11 % | 2.113 V | 30.25 | | | | 6.74 k, 419 fF | | | | | not settled, stopped in run 3 |
+| 0.15/0.13, 0.15/160, g3 on n3 | own | typ | 14.67 % | 2.154 V | 29.85 | 49.13 | 48.55 | 2.31 | 6.50 k, 419 fF | 15.7 | -0.280 to -0.245 V | 3.28, 0.90 fC | 56 to 100 nS | flat, not accepted by the fit (below) |
+| 0.15/0.13, 0.15/160, g3 on n3 | own | slow_cold | 14.50 % | 2.141 V | 36.11 | 40.16 | 57.47 | 2.38 | 9.42 k, 422 fF | 22.9 | -0.338 to -0.219 V | 2.57, 0.21 fC | 1.6 to 4.4 nS | settled in 2 runs |
+| 0.15/0.13, 0.15/160, g3 on n3 | own | fast_hot | 14.21 % | 2.119 V | 27.42 | 51.81 | 45.79 | 2.40 | 5.82 k, 415 fF | 13.9 | -0.169 to -0.157 V | 3.54, 1.13 fC | 176 to 305 nS | settled in 1 run |
+
+The least negative offset at slow_cold is always g2. Its sink has no headroom there, because g2 sits
+about 0.04 V below VSS. The unsettled rows are read from the run's tables with the bench's own functions.
+For the 0.5/0.13 diode with g3 on n3, `measure.lsection` gives `cseries=0.321p lshunt=40.95n` and
+estimates 13.42 % at its worst corner (slow_cold), against 14.14 % for the chosen sizes on their own
+board, which measured 14.21 %.
+
+The chosen sizes trade the corners against each other. Against the 0.5/0.13 diode, slow_cold gains 1.4
+points on board 1 through a lower Rp (9.6 against 11.4 k), so the board can move towards fast_hot.
+fast_hot loses 0.2 points to reverse charge, and its device 5 still passes back a third of what it passes
+forward. The inductor takes 46 to 57 % of the available power at every corner.
+
+**Step test.** Each continuation ran six windows from the settled run on the own board, at 80 and at
+160 steps per RF cycle. The mean gK - nK moved by at most 0.53 mV at fast_hot and 1.40 mV at slow_cold
+(both at g3), within the 5 mV allowed.
+
+**Sinks.** `python3 -m measure.sink_current` drives the ten sinks and cascodes with the settled node
+figures on the own board. Each sink's charge leaves nK through its upper diode, so its cost is its
+current times nK. The gate capacitance is the kit's Cgg at the sinks' bias.
+
+| corner | sink current, positions 4 to 11 | g2, g3 | ten sinks | share of the output | gates on n2 |
+|---|---|---|---|---|---|
+| slow_cold | 0.11 nA | -0.49, 0.05 nA | 1.2 nW | 0.03 % | 0.84 pF |
+| typ | 3.6 nA | 1.18, 1.71 nA | 42.7 nW | 0.92 % | 1.89 pF |
+| fast_hot | 12.0 nA | 10.2, 6.6 nA | 142.6 nW | 3.18 % | 2.13 pF |
+
+The sink at g2 runs backwards at slow_cold, so the gate charge that the main device pumps sets that level.
+The gates add 0.8 to 2.1 pF to the 0.49 pF MIM on n2, which start-up will have to charge. The start-up
+bench has not been run with this bias.
+
+**Failures met.**
+
+- With every cascode on n6, g3 rose above n3 at slow_cold (Position 3, above).
+- The settling fit failed at slow_cold with the 0.5/0.13 diode on n6. Each restart from window means
+  lifted VOUT by about 6 mV and let it fall back slowly, so the fit on that tail returned 1.63 and 1.83
+  V. The run was stopped in run 4, because the bias was already replaced.
+- At typ the fit failed for the chosen sizes on both boards. Each restart from window means dips about
+  35 mV and climbs back over about 1 us, longer than a six-window continuation, so runs 2 to 4 on the
+  own board ended at 2.1386, 2.1382 and 2.1388 V with fits above 3 V, and we stopped it in run 5. A new
+  first run, preset from the last means of the first (`--preset-from`), recovered to 2.1540 V and then
+  drifted down by 0.04 mV a window over ten windows. On that nearly flat tail the fit returned 2.132 V, a
+  gap of 2.0 %. The first run had ended at 2.1534 V, still rising, so typ lies between 2.1534 and
+  2.1536 V, but the bench has not accepted it. Typ is not the worst corner.
+- The slow_cold fit failure of the first trial did not return. A first preset near the corner's own
+  output (`--vout`) let the chain settle in one or two runs.
+- The screen left the body of a device line as a net of its own when two VSS stood side by side, so the
+  sinks' bodies floated. It now maps every VSS to ground. On the same figures g3 moved by 23 mV.
+
+**Commands.** From the worktree, with the trial folders under `build/`:
+
+```
+make layout
+signoff sim signoff/smidgen-wake.toml leak --corner typ --samples 0 --out build/extract
+python3 -m measure.gate_wiring build/extract/netlists/rectifier.spice build/trial/B3/rectifier.spice \
+    --upper 0.15/0.13 --sink 0.15/160 --cascode 0.3/0.45 --on-cathode 3
+python3 -m measure.gate_screen --header /work/scratch/header_slow_cold.spice --nodes NODES --vout VOUT \
+    --folder build/screen/B3/slow_cold \
+    --device "XBU: {gate} {gate} {cathode} {well} sg13_lv_pmos w=0.15u l=0.13u" \
+    --device "XSN: {gate}c n2 VSS VSS sg13_lv_nmos w=0.15u l=160u" \
+    --device "XCN: {gate} n6 {gate}c VSS sg13_hv_nmos w=0.3u l=0.45u"
+python3 -m measure.gate_trial pce --netlist build/trial/B3/rectifier.spice --corner slow_cold \
+    --folder build/trial/B3/pce_own_slow_cold --board "cseries=0.388p lshunt=37.99n" \
+    --levels LEVELS --vout 2.15
+python3 -m measure.lsection --corner typ 6.745 419.0 30.25 --corner slow_cold 9.595 421.9 36.41 \
+    --corner fast_hot 6.049 415.4 27.65
+python3 -m measure.gate_trial step --netlist build/trial/B3/rectifier.spice --corner slow_cold \
+    --folder build/trial/B3/step_slow_cold --board "cseries=0.388p lshunt=37.99n" \
+    --settled build/trial/B3/pce_own_slow_cold/pce/run2
+python3 -m measure.sink_current --header /work/scratch/header_slow_cold.spice --nodes NODES --vout 2.14131 \
+    --folder build/sinks/slow_cold --sink 0.15/160 --cascode 0.3/0.45 --on-cathode 3
+```
+
+NODES is the nodes.txt of a settled run at that corner, and LEVELS the screen's printout. The screen of
+position 3 uses `{cathode}` in place of n6 for the cascode gate.
+
 ## Rectifier layout
 
 `layout/rectifier.py` places the kit's PCells in one row of columns, one per main device, with the
