@@ -1288,6 +1288,23 @@ and VOUT falls by 0.16 V. At fast_hot the reverse path closes, so Rp rises sixfo
 with it, as in the trial on the edited netlist (Tracking gate bias). The loaded Q therefore says
 little about PCE here, and the board has not been chosen again for these Rp and Cp.
 
+**Bias at the searched sizes.** The sizes that the search chose (Tracking gate bias, "Sizes on the
+compact drawing") needed three changes to the drawing. An lv PMOS of 0.15 um is a dogbone in the kit:
+its channel is narrower than the 0.3 um contact ends, and its gate and second strip sit 0.03 and
+0.06 um off the usual pitch. The first draw at that width failed Gat.b, Gat.e, M1.b and M1.d, because
+the gate bar stopped 0.075 um short of the PCell's poly and the strip pads missed the contact metal.
+The device helper now reads its strips, gates and poly end from the PCell and gives a dogbone's
+across pad 0.44 um of height. At 160 um the sinks' sources lie past the ends of the caps, so their
+ties missed the VSS trunk (LVS found every sink joined to VSS only through the substrate), and no tie
+lay within 20 um of a cascode (LU.b). The VSS trunk now reaches every source tie, and each cascode
+has a ptap of its own 6 um to the right of its column, with a Metal4 drop to the trunk. Position 3's
+cascode takes its gate on n3: its stub leaves the gate tab downwards, turns left away from the c3
+line, and climbs to the n3 track on Metal4 1 um left of the column, clear of the anode's drop. The n6
+line under the columns sits 1.3 um below the cascode gates to leave room for that turn. The sink bank
+is now as wide as the sinks, so the area grows from 14,901 to 25,580 um2. `signoff run
+signoff/rectifier.toml` gives SIGNOFF PASS (DRC, LVS, the leakage row and the RF feed fault), and the
+three layout fault patches were made again against this drawing.
+
 ## Rectifier model
 
 `model/rectifier.va` describes the chain from VOUT to VSS as a current source with a knee, plus the
