@@ -374,7 +374,7 @@ concern the chain.
        judges PG and VLOAD, takes the 1 Mohm off 3 us after PG, and runs on
        until the storage has settled (at most 30 us of RF), with its stop
        decided by count in the deck. The sensitivity search starts at the
-       row's limit and stops a drifting power after 8 runs. The sum is
+       row's limit and stops a drifting power after 4 runs. The sum is
        still above 200 CPU minutes, so the row ci_time stays open in
        ``signoff/pending``.
      - README CI table; clean-clone ``.ci/run``; ``startup`` bench; pending

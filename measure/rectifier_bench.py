@@ -30,17 +30,19 @@ PERIOD = 1 / F_RF
 LOAD = 1e6
 PAD = 50e-15
 FIRST_WINDOWS = 27
-WINDOWS = 6
+# A restart dips by tens of mV and takes about 1 us (five windows) to climb back, so a later run
+# must outlast that climb before its tail says anything.
+WINDOWS = 14
 # At 40 steps per RF cycle the integration error pumps the main gate nets down by about
 # 3 mV/us, more than their bias holds at slow_cold; 80 steps cut it to about 0.2 mV/us.
 STEPS_PER_CYCLE = 80
 RUNS = 12
 # The sensitivity search starts at the row's limit and walks in 2 dB steps. A run at
-# low power that still drifts after 8 runs fails there, well inside the bench's minutes.
+# low power that still drifts after 4 runs fails there, well inside the bench's minutes.
 SENS_START = (-18.0, -16.0)
 SENS_STEP = 2.0
 SENS_POWERS = 5
-SENS_RUNS = 8
+SENS_RUNS = 4
 PRESET_TOLERANCE = 0.01
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # main device whose charge per cycle the pce bench prints, counted from VSS
@@ -270,15 +272,21 @@ def fit_output(centres, means, label):
     return final
 
 
-def fitted_windows(means, run):
+def fitted_windows(means, run, shortest=4):
     """Window slice that a run's settling fit uses.
 
     The first run starts with the chain redistributing charge between its stages, so
     only the tail after the last turn is fitted. A later run starts from window means,
-    without the board's reactive state or the nodes' RF swing, and loses a few mV in its
-    first window, so that window is left out.
+    without the board's reactive state or the nodes' RF swing, so it dips and climbs
+    back, first faster and then slower. Its fit starts past the steepest step after
+    the last turn, where the climb has become a settling tail.
     """
-    return slice(monotonic_tail(means), None) if run == 1 else slice(1, None)
+    start = monotonic_tail(means, shortest)
+    if run == 1:
+        return slice(start, None)
+    steps = np.abs(np.diff(means[start:]))
+    steepest = start + int(np.argmax(steps)) + 1 if len(steps) else start
+    return slice(min(steepest, len(means) - shortest), None)
 
 
 def settled(folder, dbm, string, gates, vout_guess, chain, runs=RUNS):

@@ -164,7 +164,7 @@ def test_restart_dip_is_left_out_of_the_fit(tmp_path, monkeypatch):
 
     def output(time):
         # first run still climbing on a slow tail, later runs dip for 0.2 us after the restart
-        if time[-1] > 3e-6:
+        if time[-1] > 4e-6:
             return 2.0 + 0.006 * (1 - np.exp(-time / 20e-6))
         return 2.0 - 0.005 * np.exp(-time / 0.05e-6)
 
@@ -177,7 +177,9 @@ def test_restart_dip_is_left_out_of_the_fit(tmp_path, monkeypatch):
 def test_fitted_windows():
     means = np.array([1.0, 0.9, 0.8, 0.85, 0.9, 0.92, 0.93])
     assert bench.fitted_windows(means, 1) == slice(2, None)
-    assert bench.fitted_windows(means, 2) == slice(1, None)
+    # a restart's dip and climb: the fit starts past the steepest step of the climb
+    climb = np.array([2.11, 2.105, 2.11, 2.118, 2.13, 2.138, 2.143, 2.146, 2.148, 2.149, 2.1495])
+    assert bench.fitted_windows(climb, 2) == slice(4, None)
 
 
 def test_real_power_of_a_sine_with_known_phase():

@@ -15,16 +15,19 @@ RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_swit
 ```
 
 The rectifier has six doubler stages. Each inner main device drives its gate from a net of its own,
-held about one node step below its cathode by a small diode divider and coupled to the cathode by a
-38 fF MIM, with one auxiliary PMOS beside it. The rectifier is drawn (`layout/rectifier.py`), passes
-DRC and LVS, and the wells of the odd columns, which swing with RF, are drawn small (6.3 by 10.6 um).
-The kit's extraction leaves out the n-well to substrate junction, so every bench of the drawn
+coupled to its cathode by a 38 fF MIM and held below it by a tracking bias: a narrow lv PMOS diode from
+the cathode to the gate net over a long NMOS sink to VSS whose gate sits on the second chain node, just
+above the NMOS threshold, behind an hv cascode. The diode's drop follows the main device's threshold, so
+the gate offset is large at slow_cold and small at fast_hot, and the sink holds the gate net by
+nanosiemens, so the level is set by the circuit and not by the solver's step. One auxiliary PMOS sits
+beside each main device, as in the published scheme; it moves no measurable charge at -15 or -10 dBm.
+The rectifier is drawn (`layout/rectifier.py`), passes DRC and LVS, and is drawn to keep capacitance
+off RF: compact columns at a 30 um pitch, anodes on the inner diffusion strips and one merged coupling
+plate. The kit's extraction leaves out the n-well to substrate junction, so every bench of the drawn
 rectifier simulates its extracted netlist plus the kit's junction for each drawn well, from the list
 that `make layout` writes beside the GDS. In test mode a second, stronger divider holds VDIV against
-the test buffer's turn-on charge. This is work in progress: the auxiliaries do not switch at -15 dBm,
-so the compensation is static, the chain misses the PCE row at every corner once the wells are
-counted, and the Verilog-A model (`model/rectifier.va`) is fitted and judged at typ only. What is
-open, and why, is listed in `signoff/pending`, which `make test` prints.
+the test buffer's turn-on charge. This is work in progress: what is open, and why, is listed in
+`signoff/pending`, which `make test` prints.
 
 ## Results
 
@@ -113,10 +116,11 @@ pce run at typ settles in one run (about 10 CPU minutes).
 
 ## Commands
 
-`make run` simulates the whole circuit charging from the 1.2 V preset at typ and then the rectifier's
-settled PCE. `make test` runs the measurement tests, builds the rectifier's GDS, then runs `signoff run`
+`make run` simulates the whole circuit at typ, charging from the 1.2 V preset to PG, then unloaded up to
+its settled storage, and then the rectifier's settled PCE. `make test` runs the measurement tests, builds the rectifier's GDS, then runs `signoff run`
 on every configuration in `signoff/`, and prints `signoff/pending`. `make soa` and `make gatedrive` run
-the two benches that no row uses. `make crossings` runs each block's shortest bench once at the crossing corners
+the two benches that no row uses: device voltages, and the drive of main device 5 with the charge its
+auxiliary moves, settled at -15 and -10 dBm with and without the auxiliaries. `make crossings` runs each block's shortest bench once at the crossing corners
 of `crossings/crossings.toml` (slow and cold, fast and hot at 1.0 V and -25 dBm, passives against
 transistors). It is never part of CI and takes about 35 minutes. `make model-sweep` fits the Verilog-A
 model at typ and writes its PCE sweep from -25 to -10 dBm and the 100 nF charge-up into

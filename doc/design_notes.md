@@ -560,6 +560,15 @@ of the 50 mismatch samples. The 0.5 us step ceiling and the solver options above
 The cause was found later in the comparator's logic nodes and the charge tolerance (Monitor, "Solver stops
 at the PG edge, found").
 
+**Restarts that never caught up.** With the tracking bias the typ pce run ended its first run 0.305 %
+from its fitted value (2.1487 V), just past the 0.25 % that counts as settled. Each later run, preset
+from window means, dipped to 2.104 V and climbed back by about 8 mV a window, and its six windows
+ended near 2.136 V, so the next restart dipped again. The exponential fitted to a climb that first
+speeds up and then slows down gave 3.1 to 3.4 V, and four runs went by with gaps of 54 to 60 %
+(clean-clone CI at 4f2557a). Later runs now take 14 windows, about 3 us, and their fit starts past the
+steepest step after the last turn of the means, where the climb has become a settling tail. The
+sensitivity search, which uses the same runs, now gives up on a drifting power after 4 of them.
+
 ### Loss split with the well junctions
 
 The `pce` and `sens` benches now simulate the extracted layout plus the kit's `ddnwpsub` junction for each
