@@ -73,7 +73,7 @@ monitor takes 0.676 mA, nearly all of it in the shunt (same run).
 | item | range |
 |---|---|
 | input power, available from 50 ohm | -25 to -15 dBm at 915 MHz |
-| board match | series 0.323 pF from the source, shunt 36.00 nH (Q = 30) at RF, one board for every corner, chosen for the worst corner on the extracted rectifier with its well junctions |
+| board match | series 0.388 pF from the source, shunt 37.99 nH (Q = 30) at RF, one board for every corner, chosen for the worst corner on the rectifier with its tracking gate bias and its well junctions |
 | VSTOR | 0 to 3.0 V |
 | temperature | 0 to 70 C |
 | storage capacitor | 10 pF in the start-up rows; a larger one takes longer to reach the trip |

@@ -3,43 +3,45 @@
 ## The design as it stands
 
 ```
- 50 ohm ~ --[0.323 pF]--+-- RF --+-- 1 pF --n1   n3 ... n11 (odd nodes ride on RF)
+ 50 ohm ~ --[0.388 pF]--+-- RF --+-- 1 pF --n1   n3 ... n11 (odd nodes ride on RF)
                         |        |
-                     36.00 nH   50 fF pad    VSS -M1-> n1 -M2-> n2 -M3-> ... n11 -M12 (hv)-> VOUT = VSTOR
+                     37.99 nH   50 fF pad    VSS -M1-> n1 -M2-> n2 -M3-> ... n11 -M12 (hv)-> VOUT = VSTOR
                      (Q = 30)                          |            even nodes hold 0.49 pF to VSS
-                                                       gK: 38 fF to nK, diode divider nK..n(K-2), auxiliary
+                                  gK: 38 fF to nK, diode nK->gK, cascode (gate n6) and sink (gate n2) to VSS
 ```
 
 The rectifier is a six-stage single-ended PMOS doubler chain. Main devices M1 to M11 are lv 20/0.13 um
 in two fingers, M12 is the hv leakage blocker (100/0.45 um). Each inner main device MK drives its gate
-from a net gK of its own, which a 38 fF MIM keeps riding on its cathode nK and a diode divider (lv
-0.6/8 over lv 2.4/2) holds about one node step below it. An auxiliary PMOS sits from gK to n(K-2). Every
-PMOS of position K has its well on nK. Everything on RF or on an odd node loads the board, so the
-drawing keeps that capacitance small: every column has a 6.3 by 10.6 um well, the anodes sit on the
-inner diffusion strips, and the coupling caps share one Metal5 plate (Rectifier layout, "RF load taken
-out of the drawing"). The monitor (reference, divider, comparator, limiter, test path and load switch)
-is unchanged from the sections below.
+from a net gK of its own, which a 38 fF MIM keeps riding on its cathode nK. A tracking bias holds gK
+below nK: an lv 0.15/0.13 diode from nK to gK carries the current of an lv NMOS sink 0.15/160 to VSS,
+whose gate on n2 sits just above the NMOS threshold, behind an hv NMOS cascode with its gate on n6 (on
+n3 at position 3). The diode's drop follows the main device's threshold, so the offset gK - nK is
+about -0.24 to -0.35 V at slow_cold, -0.25 to -0.28 V at typ and -0.16 V at fast_hot, and the sink holds
+the net by nanosiemens, so the level no longer drifts with the solver's step (Rectifier, "Tracking gate
+bias"). An auxiliary PMOS from gK to n(K-2) sits beside each main device, as in the published scheme.
+It moves no measurable charge at -15 or -10 dBm (`gatedrive` bench), so the adaptive part of the
+compensation is the tracking bias. Every PMOS of position K has its well on nK. The drawing keeps
+capacitance off RF: compact columns at a 30 um pitch, anodes on the inner diffusion strips and one
+merged coupling plate (Rectifier layout). The monitor (reference, divider, comparator, limiter, test
+path and load switch) is unchanged from the sections below.
 
-The drawn chain now presents about 418 fF at RF, against the 494 fF that the board above was chosen
-for, and on that board it collapses (3.67 % and falling at typ after one run). We propose 0.375 pF in
-series and 38.26 nH in shunt for it (Rectifier layout, "Board chosen again for the drawn chain"), and
-the figures below were taken on that board, passed with the pce bench's `--board` option.
-`benches/board.spice` still holds the board above. Figures from `signoff sim` runs of the pce bench on
-the extracted layout plus the kit's junction for each drawn well, -15 dBm into 1 Mohm:
+Figures of the drawn chain at -15 dBm into 1 Mohm on the board above, extracted layout plus the kit's
+junction for each drawn well (pce bench; slow_cold and fast_hot from the clean-clone CI run at 4f2557a,
+typ from `signoff sim ... pce --corner typ` at 2b4e633, whose later runs outlast the restart's dip):
 
-| corner | PCE | VOUT | share into RF | chain efficiency | inductor | loaded Q | runs |
-|---|---|---|---|---|---|---|---|
-| typ | 16.85 % | 2.309 V | 46.2 % | 36.5 % | 52.3 % | 18.0 | 1 |
-| slow_cold | 11.56 %, still falling | 1.912 V | 33.7 % | 34.3 % | 65.4 % | 31.3 | not settled in 20 min |
-| fast_hot | 11.10 % | 1.873 V | 58.3 % | 19.0 % | 33.0 % | 9.1 | 6 |
+| corner | PCE | VOUT | share into RF | chain efficiency | inductor | loaded Q | device 5 forward, reverse | runs |
+|---|---|---|---|---|---|---|---|---|
+| typ | 14.62 % | 2.150 V | 49.6 % | 29.5 % | 48.9 % | 15.3 | 3.28, 0.89 fC | 2 |
+| slow_cold | 14.87 % | 2.169 V | 41.4 % | 36.0 % | 57.9 % | 22.0 | 2.56, 0.19 fC | 2 |
+| fast_hot | 14.08 % | 2.110 V | 51.9 % | 27.2 % | 45.9 % | 13.7 | 3.52, 1.12 fC | 1 |
 
-The chain meets the 15 % row at typ and misses it at slow_cold and fast_hot. At slow_cold the board's
-inductor still takes most of the power, because the loaded Q there is about 30. At fast_hot the gate
-offset, a fixed share of the node step, opens the reverse path (main device 5 passes back 2.6 fC for
-every 4.7 fC forward). The start-up figures of the previous drawing on the board above (PG 7.78 us
-after RF on at typ, 9.49 us at fast_hot, not within 15 us at slow_cold) were not rerun. The sections
-below keep every design failure met so far, with its cause and fix, in the order they were met. Their
-figures are from the schematic at the typical corner unless a corner or the extracted layout is named.
+The chain misses the 15 % row by 0.1 to 0.9 points. The board cannot close the gap: `measure.lsection`
+puts the best board for these three corners at 14.17 % for the worst one. At every corner the
+inductor takes about half of the available power, and at fast_hot main device 5 still passes back a
+third of what it passes forward, because the offset there (-0.16 V) is still more than that corner's
+thresholds want. The sections below keep every design failure met so far, with its cause and fix, in
+the order they were met. Their figures are from the schematic at the typical corner unless a corner or
+the extracted layout is named.
 
 ## Monitor
 
@@ -723,6 +725,38 @@ rises and the gate nets drift. Reaching 15 % at typ alone would need about 42 % 
 Q near 20 at the same chain efficiency, or about 100 fF less at RF. The remaining RF load is the pad
 (50 fF), the wiring (about 150 fF, of which 62 fF on the RF trunk and 14 fF on each odd node's tracks),
 the devices and the six odd wells (about 15 fF each).
+
+### Chain search
+
+Every candidate below keeps six stages, lv 20/0.13 main devices in two fingers, the hv 100/0.45
+blocker, 1.01 pF coupling and 0.49 pF storage caps, the wells of position K on nK (except where said),
+and the lv 0.5/0.13 auxiliary from gK to n(K-2), which conducts at no corner. All figures are from the
+pce bench or its harness at -15 dBm into 1 Mohm, on the extracted layout plus the kit's well
+junctions. "Rewired" means the extraction of the drawing named, with its gate bias replaced by
+`measure/gate_wiring.py`, so the new bias's own wiring is missing. The board is series C and shunt L
+(Q = 30). The split (share into RF, chain efficiency) is given where the run settled; the sections
+named hold the rest.
+
+| drawing, gate bias | board | typ | slow_cold | fast_hot | fast_hot device 5 forward, reverse | step test (80 against 160 steps) | section |
+|---|---|---|---|---|---|---|---|
+| odd wells 6.3 x 10.6 um, 48 um pitch, divider lv 0.6/8 over 2.4/2 | 0.323 pF, 36.00 nH | 12.88 % (34.4, 37.4) | 8.87 %, drifting | 9.49 % (47.0, 20.2) | 4.04, 2.14 fC | not run; no divider holds gK at slow_cold by more than 0.3 nS | Where the chain stands |
+| odd wells on n(K+1), divider | 0.40 pF, 35.6 nH | 6.44 % | 2.84 %, drifting | 6.12 % | | not run | Wells taken off RF |
+| compact columns, 30 um pitch, divider | 0.306 pF, 41.43 nH | 16.22 % (44.0, 36.8) | 12.39 % (35.3, 35.1) | 10.39 % (51.9, 20.0) | | not run | Rectifier layout, "Board chosen again" |
+| compact columns, divider | 0.375 pF, 38.26 nH | 16.85 % (46.2, 36.5) | 11.56 %, drifting | 11.10 % (58.3, 19.0) | | not run | the same |
+| 48 um pitch rewired, diode lv 2/0.13, sink 0.15/80, cascodes on n6 | 0.323 pF, 36.00 nH | 10.32 %, drifting | 8.80 %, drifting | 10.57 % (33.3, 31.8) | 2.40, 0.26 fC | 0.51 mV at fast_hot | Tracking gate bias |
+| compact, bias of the row above drawn | 0.375 pF, 38.26 nH | 13.55 % (40.5, 33.4) | about 10 %, VOUT still falling 9 mV a run after 9 runs (g3 above n3) | 14.07 % (43.6, 32.3) | 2.85, 0.35 fC | not run | this table |
+| compact rewired, diode 0.5/0.13, sink 0.15/80, g3's cascode on n3 | 0.309 pF, 41.26 nH | 14.94 % (43.7, 34.2) | 13.32 % (37.0, 36.0) | 13.42 % (47.2, 28.4) | 3.33, 0.91 fC | not run | Sizes on the compact drawing |
+| compact rewired, diode 0.15/0.13, sink 0.15/160, g3's cascode on n3 | 0.388 pF, 37.99 nH | 14.67 %, flat but not accepted | 14.50 % (40.2, 36.1) | 14.21 % (51.8, 27.4) | 3.54, 1.13 fC | 1.40 mV at slow_cold, 0.53 mV at fast_hot | the same |
+| compact, bias of the row above drawn (the chain as it stands) | 0.388 pF, 37.99 nH | 14.62 % (49.6, 29.5) | 14.87 % (41.4, 36.0) | 14.08 % (51.9, 27.2) | 3.52, 1.12 fC | not run on the drawing | The design as it stands |
+
+The row "bias drawn" at 0.375 pF was run with `signoff sim` and a copy of the configuration whose pce
+command takes `--board "cseries=0.375p lshunt=38.26n"`; its slow_cold run reached run 9 of 12 still
+falling (1.791 V), because position 3's cascode then still had its gate on n6. Three levers of the plan
+are left untried: main devices longer than 0.13 um (they would need `rfmode=1`), another stage count
+or main width on this board, and an auxiliary that does work somewhere in range. At fast_hot every
+candidate with the tracking bias still passes back about a third of the forward charge of device 5,
+and the inductor takes 46 to 58 % of the available power at every corner, so the row is missed by
+0.1 to 0.9 points at best.
 
 ### Tracking gate bias
 
