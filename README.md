@@ -31,20 +31,26 @@ the test buffer's turn-on charge. This is work in progress: what is open, and wh
 
 ## Results
 
-Every figure of the drawn rectifier below counts the well junctions. "sim" is a `signoff sim` run of
-the bench at that corner on the design as committed, made on 2026-12-23 while designing. Figures
-marked extracted come from the drawn chain; all others come from the schematic. The CI table below
-gives the clean-clone run.
+Every figure of the drawn rectifier below counts the well junctions. "CI" is the clean-clone run of
+2026-12-24 at 4f2557a (the chain with the tracking gate bias, on the board 0.388 pF and 37.99 nH), and
+"sim" a `signoff sim` run of the bench at that corner, made the same day. Figures marked extracted come
+from the drawn chain; all others come from the schematic. At typ the pce run of that CI did not settle
+before its time-out, because every restart dipped and never caught up; the later runs were mended at
+2b4e633, and the typ figure is from a `signoff sim` run there.
 
 | row | figure | corners | run |
 |---|---|---|---|
-| pce | 12.88 / 8.87 (not settled) / 9.49 %, VOUT 2.018 / 1.675 / 1.733 V, limit 15 %, extracted | typ / slow_cold / fast_hot | sim |
-| pce loss split | 34.4 / 28.1 / 47.0 % of the available power enters RF, chain efficiency 37.4 / 31.6 / 20.2 %, inductor 52.7 % at typ, loaded Q 27.1 / 41.9 / 12.5 | typ / slow_cold / fast_hot | sim |
-| loaded_q | 25.5 / 86.4 / 4.2 (Rp 9.01 / 30.13 / 1.47 k, Cp 492 / 499 / 493 fF with the pad), rfload bench, limit 8, extracted | typ / slow_cold / fast_hot | sim |
-| startup_time_typ, startup_time | PG 7.78 / 9.49 us after RF on, PG at most 0.099 / 0.100 V before it, extracted chain | typ / fast_hot | sim |
-| load_before_pg, load_after_pg | VLOAD at most 0.022 / 0.017 V before PG, 0.45 / 0.45 mV below VSTOR after it, extracted chain | typ / fast_hot | sim |
-| leakage | 0.40 nA at fast_hot, extracted | fast_hot | sim |
-| model_fit, model_pce | model 1.3 mV below the extracted chain at -15 dBm into 1 Mohm, held out of the fit; model PCE 10.97 % | typ | sim |
+| pce | 14.62 / 14.87 / 14.08 %, VOUT 2.150 / 2.169 / 2.110 V, limit 15 %, extracted | typ / slow_cold / fast_hot | sim / CI / CI |
+| pce loss split | 49.6 / 41.4 / 51.9 % of the available power enters RF, chain efficiency 29.5 / 36.0 / 27.2 %, inductor 48.9 / 57.9 / 45.9 %, loaded Q 15.3 / 22.0 / 13.7 | typ / slow_cold / fast_hot | sim / CI / CI |
+| Cp at RF, with the pad | 408.9 fF extracted with wells (rfload), against 329.5 fF for the schematic with wells, at typ | typ | CI, sim |
+| loaded_q | 12.4 / 15.6 / 11.2 (Rp 5.27 / 6.58 / 4.84 k, Cp 409 / 414 / 404 fF), rfload bench, limit 8, extracted | typ / slow_cold / fast_hot | CI |
+| sensitivity | -19.2 dBm at fast_hot; at slow_cold 0.25 V at -18 dBm; at typ the -18 dBm run did not settle (1.04 V) | all three | CI |
+| startup_time_typ, startup_time | PG 7.29 / 17.66 / 8.21 us after RF on, PG at most 0.098 V before it at every corner, extracted chain | typ / slow_cold / fast_hot | CI (slow_cold read from the run's table) |
+| load_before_pg, load_after_pg | VLOAD at most 0.021 / 0.020 / 0.019 V before PG, 0.45 / 0.49 / 0.45 mV below VSTOR 3 us after it | typ / slow_cold / fast_hot | CI (slow_cold read from the run's table) |
+| unloaded_peak, unloaded_settled | 2.569 / 1.976 V, VLOAD open from 3 us after PG; at slow_cold still rising at 2.37 V after the run's 30 us of RF | typ / fast_hot | CI |
+| leakage | 0.40 nA at fast_hot, extracted | fast_hot | CI |
+| model_fit, model_pce | model 5.1 / 1.1 mV above the extracted chain at -15 dBm into 1 Mohm, held out of the fit; no figure at slow_cold; model PCE 14.99 % at typ | typ / fast_hot | CI |
+| gate-level step | 1.40 / 0.53 mV between 80 and 160 steps per RF cycle, on the compact drawing's extraction with the bias rewired | slow_cold / fast_hot | design notes (Sizes on the compact drawing) |
 
 The monitor's rows (trip, hysteresis, iq, test trip, reference, test buffers, limiter, header) did not
 change in this round. Their figures are those of the clean-clone run at 7300f9e and of the design
@@ -62,10 +68,11 @@ notes' runs, schematic:
 | limiter_clamp | 2.750 / 2.926 / 2.644 V against 10 uA | typ / slow_cold / fast_hot |
 | header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot |
 
-The board (`benches/board.spice`) is one L-section for every corner, 0.323 pF in series and 36.00 nH
+The board (`benches/board.spice`) is one L-section for every corner, 0.388 pF in series and 37.99 nH
 in shunt, chosen by `python3 -m measure.lsection --corner ...` for the largest share of the available
-power into Rp at the worst corner, from the pce bench's Rp and Cp at the three corners. The drawn
-rectifier takes 14,901 um2 (`signoff run signoff/rectifier.toml`, which passes DRC, LVS, the leakage
+power into Rp at the worst corner, from the pce figures of the chain with the tracking bias at the three
+corners. The drawn rectifier takes 25,580 um2; the bank of ten 160 um bias sinks
+makes it 10,679 um2 larger than the same drawing with 80 um sinks (`signoff run signoff/rectifier.toml`, which passes DRC, LVS, the leakage
 row on the extracted netlist with its wells and its planted layout fault). The picture is
 `doc/rectifier_layout.png`, drawn by `make layout-png`.
 
