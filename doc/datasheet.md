@@ -96,9 +96,10 @@ The start-up curve below is the whole circuit at typ on the first drawing of the
 junctions that the kit's extraction leaves out and on the board of that drawing (0.419 pF, 37.03 nH):
 extracted rectifier, monitor on the schematic, 10 pF of storage charged to 1.2 V with RF off, 1 Mohm on
 VLOAD, then -15 dBm from time 0. PG asserted there 8.16 us after RF on (datasheet run, gear steps). It
-has not been drawn again for the chain as it stands. With the wells counted, the compact odd wells and
-today's board, the startup bench gives PG 7.78 us after RF on at typ and 9.49 us at fast_hot, with PG at
-most 0.100 V and VLOAD at most 0.022 V before it and 0.45 mV below VSTOR after it (CI). Note that at the
+has not been drawn again for the chain as it stands. With the wells counted, the tracking gate bias and
+today's board, the startup bench gives PG 7.29 us after RF on at typ, 8.21 us at fast_hot and 17.66 us at
+slow_cold, with PG at most 0.098 V and VLOAD at most 0.021 V before it and 0.45 to 0.49 mV below VSTOR 3
+us after it (CI; slow_cold read from the run's table). Note that at the
 PG edge VLOAD swung briefly to -0.26 V in the datasheet run, where nothing but 1 Mohm loads it. No row
 judges that excursion, and the radio's own decoupling on VLOAD was not simulated.
 
@@ -142,9 +143,10 @@ Every row of the specification, of the macro's sign-off configuration and of the
 configuration, with the worst figure over the corners and temperatures that the row names. The run
 labels are:
 
-- CI: the whole `signoff run` of the CI script on a clean clone at commit 4c6574c, 2026-12-23
-  (SIGNOFF OPEN, 21 of 32 spec items passed). The monitor's rows did not change since the previous
-  clean-clone run and read the same there.
+- CI: the `signoff run` of the CI script on a clean clone at commit 4f2557a, 2026-12-24, the chain with
+  the tracking gate bias on the board 0.388 pF and 37.99 nH (spec OPEN, 21 of 32 items passed; its
+  fault runs were stopped before they ended). The monitor's rows did not change since the previous
+  clean-clone runs and read the same there.
 - With wells: the drawn rectifier's extraction plus the kit's n-well junction for each drawn well, which
   the extraction leaves out. Every figure of the drawn chain in this table counts them.
 - sim: a `signoff sim` run of the bench at that corner, made the same day while designing.
@@ -158,8 +160,8 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 
 | row | limit | worst figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| pce | at least 15 % | 8.87 % (VOUT 1.675 V, not settled); 12.88 % at typ, 9.49 % at fast_hot | slow_cold | extracted, with wells | sim; CI for typ and fast_hot | open (1) |
-| sensitivity | at most -18 dBm | not measured at typ and slow_cold (time-out, above -19 dBm); -19.2 dBm at fast_hot | typ | extracted, with wells | CI | open (2) |
+| pce | at least 15 % | 14.08 %; 14.62 % at typ, 14.87 % at slow_cold | fast_hot | extracted, with wells | CI; sim for typ | open (1) |
+| sensitivity | at most -18 dBm | not measured at typ (no settled run at -18 dBm) and slow_cold (0.25 V at -18 dBm); -19.2 dBm at fast_hot | slow_cold | extracted, with wells | CI | open (2) |
 | leakage | at most 5 nA | 0.40 nA | fast_hot | extracted, with wells | CI | met |
 | trip_rise | 1.35 to 1.85 V | 1.717 V | slow_cold, 0 C | schematic | sim; 1.7165 V datasheet | met |
 | trip_rise_mismatch | 1.35 to 1.85 V, every sample | 1.622 to 1.672 V, sigma 9.8 mV | typ, 50 samples | schematic | sim | met |
@@ -169,26 +171,26 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | ref_startup | at most 200 us | 131.9 us | slow_cold | schematic | sim | met |
 | ref_settle | at most 200 us | 129.9 us | slow_cold | schematic | sim | met |
 | test_buffer_pm | at least 45 deg | 88.3 deg | all, at 1.35 and 3.0 V | schematic | sim | met |
-| startup_time_typ | at most 10 us | 7.78 us | typ | extracted chain, with wells | CI | met |
-| startup_time | at most 10 us | PG not asserted 15 us after RF on; 7.78 us at typ, 9.49 us at fast_hot | slow_cold | extracted chain, with wells | sim; CI for typ and fast_hot | open (3) |
-| startup_pg_low | at most 0.2 V | 0.100 V; not measured at slow_cold | fast_hot | extracted chain, with wells | CI | open (3) |
-| model_fit | within 60 mV | -1.3 mV at typ, +27.6 mV at slow_cold from unsettled runs; no figure at fast_hot | typ | model against extracted chain, with wells | CI | open (4) |
-| model_pce | at least 15 % | 10.97 % | typ | model, fitted with wells | CI | open (7) |
-| pce_stretch | at least 25 % | 12.88 % | typ | extracted, with wells | CI | stretch, not met |
-| sensitivity_stretch | at most -20 dBm | not measured (above -19 dBm) | typ | extracted, with wells | CI | stretch, not met |
+| startup_time_typ | at most 10 us | 7.29 us | typ | extracted chain, with wells | CI | met |
+| startup_time | at most 10 us | 17.66 us (from the run's table); 7.29 us at typ, 8.21 us at fast_hot | slow_cold | extracted chain, with wells | CI | open (3) |
+| startup_pg_low | at most 0.2 V | 0.098 V; no figure from the bench at slow_cold | typ | extracted chain, with wells | CI | open (3) |
+| model_fit | within 60 mV | +5.1 mV at typ, +1.1 mV at fast_hot; no figure at slow_cold | typ | model against extracted chain, with wells | CI | open (4) |
+| model_pce | at least 15 % | 14.99 % | typ | model, fitted with wells | CI | open (7) |
+| pce_stretch | at least 25 % | 14.62 % | typ | extracted, with wells | sim | stretch, not met |
+| sensitivity_stretch | at most -20 dBm | not measured (no settled run at -18 dBm) | typ | extracted, with wells | CI | stretch, not met |
 
 ### Rows of the sign-off configurations
 
 | row | limit | worst figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| load_before_pg | at most 0.1 V | 0.022 V; not measured at slow_cold | typ | extracted chain, with wells | CI | open (3) |
-| load_after_pg | at most 50 mV | 0.45 mV; not measured at slow_cold | typ | extracted chain, with wells | CI | open (3) |
+| load_before_pg | at most 0.1 V | 0.021 V; no figure from the bench at slow_cold | typ | extracted chain, with wells | CI | open (3) |
+| load_after_pg | at most 50 mV | 0.45 mV; no figure from the bench at slow_cold | typ | extracted chain, with wells | CI | open (3) |
 | supply_ready_pg | -0.5 to 0.1 V | 18 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | supply_ready_vload | -0.5 to 0.1 V | 0.16 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | ref_ramp | at most 5 mV | 3.1 mV | all, 0 / 27 / 70 C | schematic | sim | met |
 | pg_ramp_lag | within 1.5 us | 1.34 us | all, 0 / 27 / 70 C | schematic | sim | met |
-| unloaded_peak | at most 3.0 V | not measured (time-out at every corner); 2.695 V at typ before the wells | typ | extracted chain, with wells | CI | open (5) |
-| unloaded_settled | at most 3.0 V | not measured (time-out at every corner); 2.695 V at typ before the wells | typ | extracted chain, with wells | CI | open (5) |
+| unloaded_peak | at most 3.0 V | 2.569 V; 1.976 V at fast_hot; still rising at slow_cold | typ | extracted chain, with wells | CI | open (5) |
+| unloaded_settled | at most 3.0 V | 2.569 V; 1.976 V at fast_hot; still rising at slow_cold | typ | extracted chain, with wells | CI | open (5) |
 | limiter_clamp | 2.5 to 3.0 V | 2.926 V | slow_cold | schematic | sim | met |
 | limiter_current | at most 5 nA | 3.17 nA | typ | schematic | sim | met |
 | limiter_ready_ramp | at most 10 % | 5.06 % | fast_hot | schematic | sim | met |
@@ -196,41 +198,39 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | header_drop | at most 50 mV | 35.5 mV | slow_cold | schematic | sim | met |
 | header_off | -0.05 to 0.1 V | 0.12 mV | all three | schematic | sim | met |
 | ref_level | 0.27 to 0.37 V | 0.341 V | slow_cold | schematic | sim | met |
-| loaded_q | at most 8 | 86.4; 25.5 at typ, 4.2 at fast_hot | slow_cold | extracted, plus the kit's n-well junctions | sim | open (6) |
+| loaded_q | at most 8 | 15.6; 12.4 at typ, 11.2 at fast_hot | slow_cold | extracted, plus the kit's n-well junctions | CI | open (6) |
 | rectifier: leakage | at most 5 nA | 0.40 nA | fast_hot | extracted, with wells | CI | met |
 | rectifier: DRC, LVS, planted layout fault | zero errors, match, caught | passed | | drawn rectifier | datasheet | met |
 
 Why the open rows are open:
 
 1. Every figure of the drawn chain counts the n-well junctions that the kit's extraction leaves out. The
-   RF pin still carries about 490 fF, so at typ the board's Q = 30 inductor takes 52.7 % of the available
-   power and 34.4 % enters the chain, whose own efficiency is 37.4 %. At fast_hot the main devices' gate
-   offset of -0.19 to -0.21 V opens the reverse path, and the chain's efficiency falls to 20.2 %. At
-   slow_cold the gate nets drift, and the pce run does not settle within its 20 minutes. The wirings and
-   layouts tried are in the design notes.
-2. With the wells counted the sensitivity is -19.2 dBm at fast_hot (CI). At typ the chain gives 0.59 V at
-   -19 dBm and at slow_cold 0.32 V, still falling, so the 1.0 V point lies above -19 dBm there, and the
-   sens bench reached its 25 minutes at both corners before it had a bracketing pair (CI).
-3. At slow_cold PG does not assert within the 15 us of RF that the start-up run simulates. VSTOR holds
-   near 1.20 V for 4 us while the chain fills and then rises by about 35 mV/us, to 1.603 V at 15 us,
-   against a trip near 1.69 V. PG would come near 17.5 us. The rows that are read after PG asserts are
-   not measured there.
-4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At typ it lies 1.3 mV
-   below the extracted chain at -15 dBm into 1 Mohm. At slow_cold those runs are far from settled, and at
-   fast_hot one fit point lies past the chain's open-circuit voltage, so the bench gives no figure there.
-5. With the wells counted none of the three unloaded runs finished within its 30 minutes (CI). Before
-   the wells, the typ run gave 2.695 V from the extrapolated tail of VSTOR, under the 3.0 V limit. The
+   RF pin carries about 410 fF with the pad, so at every corner the board's Q = 30 inductor takes 46 to
+   58 % of the available power. At fast_hot the gate offset of the tracking bias (-0.16 V) is still more
+   than that corner's thresholds want, main device 5 passes back 1.12 of 3.52 fC a cycle, and the
+   chain's own efficiency is 27.2 %. No board lifts the worst corner above 14.2 %. The wirings, boards
+   and layouts tried are in the design notes (Rectifier, Chain search).
+2. The sensitivity is -19.2 dBm at fast_hot (CI). At slow_cold the chain gives 1.115 V at -16 dBm and
+   0.25 V at -18 dBm, where the board chosen at -15 dBm no longer matches it. At typ the run at -18 dBm
+   gave 1.04 V but did not settle within its runs.
+3. At slow_cold PG asserts 17.66 us after RF on, because VSTOR holds at 1.20 V for 4 us while the empty
+   chain fills. The start-up bench then runs on unloaded and stops without figures at that corner,
+   because VSTOR is still rising when its 30 us of RF end. The figures read from that run's table are in
+   the rows above.
+4. The Verilog-A model is fitted from forced runs of 2 us at fixed output voltages. At slow_cold one of
+   them swings the well of n1 past the range where the kit's junction model is continuous, and the
+   bench stops.
+5. At slow_cold the unloaded storage is still rising (2.37 V) at the end of the start-up run. The
    limiter alone holds 10 uA at 2.64 to 2.93 V (`clamp` bench).
-6. The kit's extraction leaves out the n-well to substrate junctions. With the odd columns' wells drawn
-   small the loaded Q is 25.5 at typ and 86.4 at slow_cold (43.1 and 144.4 with the first drawing's
-   wells), against a budget of 8. It meets 8 at fast_hot only because the open reverse path lowers the
-   input resistance there.
-7. The model's PCE follows the chain's, which misses 15 % at typ with the wells counted. The planted
-   coupling-cap fault, which the row was to catch, can catch nothing until the row is met.
+6. The loaded Q is 12.4 to 15.6 against a budget of 8. The rest of the RF load is the pad (50 fF), about
+   133 fF of wiring, about 100 fF of odd wells and about 130 fF of devices.
+7. The model's PCE follows the chain's, which misses 15 % at typ. The planted coupling-cap fault, which
+   the row was to catch, can catch nothing until the row is met.
 
 Other limits that an integrator should know, each from the open-items list of the sign-off:
 
-- The auxiliary devices of the chain never conduct at -15 dBm, so the threshold compensation is static.
+- The auxiliary devices of the chain move no measurable charge at -15 or -10 dBm (`make gatedrive`), so
+  the adaptive part of the threshold compensation is the tracking gate bias alone.
 - With 10 uA into 16 pF from 2.0 V, VSTOR overshoots to 3.212 V at slow_cold, and to 3.311 V with ss
   transistors at 0 C and bcs passives (a crossing corner outside the sign-off), before the limiter acts
   (`clamp` bench, schematic). The second is above the 3.3 V rating. The settled clamp is within its row.
