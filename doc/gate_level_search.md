@@ -27,7 +27,7 @@ position (for example g2 -0.195 V against -0.200 V, g5 -0.111 V against -0.115 V
 The screen now puts every device in the n-well on its cathode, as the layout draws it. The levels
 below were screened with the odd wells moved, as the netlist of this search had them.
 
-`measure/divider_sizes.py` writes the resized netlist. Halves that change drop their junction areas,
+A small script wrote the resized netlist (removed since the divider gave way to the tracking bias). Halves that change drop their junction areas,
 so the kit computes them from w, and the other lines are kept as extracted.
 
 ## Results
