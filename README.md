@@ -78,48 +78,46 @@ row on the extracted netlist with its wells and its planted layout fault). The p
 
 ## Simulation time
 
-The clean-clone `.ci/run` of 2026-12-23 at commit 4c6574c (fresh clone beside the shared folder, empty
-HOME, 8 cores) exited 0 after 4196 s of `make test`: SIGNOFF PASS for `signoff/rectifier.toml` and SIGNOFF
-OPEN for `signoff/smidgen-wake.toml` (spec 21 of 32 items passed, every miss on the pending list; faults 2
-of 3 caught, the third pending). The shell's `times` gave 282 CPU minutes of user time for everything it
-ran, against the plan's bound of 200, so on a 2-core machine this CI would take about 140 minutes. That is
-open as ci_time in `signoff/pending`. Each bench's share, from `python3 doc/ci_table.py` on that run's
-folders:
+The clean-clone `.ci/run` of 2026-12-24 at commit 4f2557a (fresh clone beside the shared folder, empty
+HOME, 8 cores) ran its spec check for 4489 s: SIGNOFF PASS for `signoff/rectifier.toml`, and spec OPEN for
+`signoff/smidgen-wake.toml` (21 of 32 items passed, every miss on the pending list). Its pce run at typ
+reached its time-out, because every restart dipped and never caught up, so we stopped the run during its
+fault checks, mended the later runs and started a second clean-clone run at 9919902. That run was still
+going when this README was written; its result is in the closing note of the session, not here. The
+plan's bound of 200 CPU minutes is not met (ci_time in `signoff/pending`). Each bench's share in the
+first run, from `python3 doc/ci_table.py` on its folders (the coupling-cap fault's model run was stopped
+after a minute):
 
 | bench | runs | CPU time | counted by |
 |---|---|---|---|
-| smidgen-wake: unloaded | 3 | 90.0 min | wall |
-| smidgen-wake: sens | 3 | 65.5 min | wall |
-| smidgen-wake: startup | 3 | 59.7 min | cpu, wall |
-| smidgen-wake: model | 3 | 45.8 min | cpu, wall |
-| smidgen-wake: pce | 3 | 44.7 min | wall |
-| smidgen-wake: trip | 59 | 39.1 min | wall |
-| smidgen-wake fault coupling_cap_tenth: model | 1 | 15.5 min | cpu |
-| smidgen-wake: reframp | 9 | 11.6 min | wall |
-| smidgen-wake: rfload | 3 | 5.5 min | wall |
+| smidgen-wake: startup | 3 | 147.3 min | cpu, wall |
+| smidgen-wake: sens | 3 | 78.6 min | wall |
+| smidgen-wake: model | 3 | 48.6 min | cpu, wall |
+| smidgen-wake: pce | 3 | 42.8 min | wall |
+| smidgen-wake: trip | 59 | 32.1 min | wall |
+| smidgen-wake: reframp | 9 | 12.1 min | wall |
+| smidgen-wake: rfload | 3 | 6.5 min | wall |
 | smidgen-wake: testmode | 9 | 4.4 min | wall |
-| smidgen-wake: header | 3 | 3.5 min | wall |
-| smidgen-wake: supply_ready | 9 | 0.7 min | wall |
+| smidgen-wake: header | 3 | 4.3 min | wall |
+| smidgen-wake fault coupling_cap_tenth: model | 1 | 1.0 min | wall |
+| smidgen-wake: supply_ready | 9 | 0.9 min | wall |
+| smidgen-wake: clamp | 3 | 0.4 min | wall |
 | smidgen-wake: refstart | 3 | 0.4 min | wall |
-| smidgen-wake: clamp | 3 | 0.3 min | wall |
-| smidgen-wake: reflevel | 3 | 0.2 min | wall |
+| smidgen-wake: reflevel | 3 | 0.3 min | wall |
 | smidgen-wake fault reference_startup_open: reflevel | 3 | 0.1 min | wall |
 | smidgen-wake: iq | 1 | 0.1 min | wall |
-| smidgen-wake: tbuf | 6 | 0.0 min | wall |
 | smidgen-wake: readyramp | 3 | 0.0 min | wall |
+| smidgen-wake: tbuf | 6 | 0.0 min | wall |
 | smidgen-wake: leak | 1 | 0.0 min | cpu |
 | smidgen-wake fault blocker_well_on_anode: leak | 1 | 0.0 min | cpu |
 | rectifier: leak | 1 | 0.0 min | cpu |
-| all | 133 | 387.3 min | |
+| all | 130 | 379.9 min | |
 
 "cpu" counts the CPU seconds that the bench printed for its own ngspice runs, and "wall" the time from the
 first to the last file of the run's folder. The sens and model benches run two simulations at once, so
-their CPU time is up to twice the wall figure. The machine ran near 10 jobs on 8 cores, so the wall
-figures also overstate CPU time, and the table sums to 387 minutes against the 282 that `times` measured.
-Six runs ended at their time-outs: pce and sens at slow_cold, sens at typ, and all three unloaded runs
-(90 minutes of the table for no figure). The whole-circuit
-start-up run costs about 900 CPU s at typ and 1000 s at fast_hot with the wells counted, and the settled
-pce run at typ settles in one run (about 10 CPU minutes).
+their CPU time is up to twice the wall figure, and on a machine running near 10 jobs on 8 cores the wall
+figures also overstate CPU time. The whole-circuit start-up run now carries on unloaded after PG and
+costs 2339 CPU s at typ and 2907 s at fast_hot; at slow_cold it runs to its 30 us of RF.
 
 ## Commands
 

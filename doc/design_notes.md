@@ -570,6 +570,11 @@ speeds up and then slows down gave 3.1 to 3.4 V, and four runs went by with gaps
 (clean-clone CI at 4f2557a). Later runs now take 14 windows, about 3 us, and their fit starts past the
 steepest step after the last turn of the means, where the climb has become a settling tail. The
 sensitivity search, which uses the same runs, now gives up on a drifting power after 4 of them.
+At typ the pce run then settles in two runs at 14.62 % (`signoff sim` at 2b4e633). At slow_cold the
+longer second run shows what the six-window one had hidden: VOUT rose to 2.1690 V by window 7 and then
+fell by 0.1 to 0.5 mV a window, so its fit found 2.095 V and the run went on (clean-clone CI at
+9919902). The 14.87 % that the first CI accepted at slow_cold after two short runs is therefore an
+upper bound.
 
 ### Loss split with the well junctions
 
