@@ -574,7 +574,9 @@ At typ the pce run then settles in two runs at 14.62 % (`signoff sim` at 2b4e633
 longer second run shows what the six-window one had hidden: VOUT rose to 2.1690 V by window 7 and then
 fell by 0.1 to 0.5 mV a window, so its fit found 2.095 V and the run went on (clean-clone CI at
 9919902). The 14.87 % that the first CI accepted at slow_cold after two short runs is therefore an
-upper bound.
+upper bound. The same holds for the sensitivity run at -20 dBm at fast_hot, which the first CI took
+after two short runs (0.838 V, -19.2 dBm) and which was still moving after three longer ones in the
+second.
 
 ### Loss split with the well junctions
 
