@@ -1,10 +1,11 @@
 # smidgen-wake
 
-Harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2. A PMOS doubler
-chain with compensated main devices charges the radio's storage capacitor (VSTOR), and a nanowatt
-power-good and brown-out monitor closes the load switch (VLOAD) once VSTOR passes the rising trip. A
-shunt limiter holds VSTOR below 3.0 V when the radio sleeps in a strong field. With TEST high,
-buffered copies of the divided node and the reference appear on the pads ATB_DIV and ATB_REF.
+Harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2. A PMOS doubler chain
+with compensated main devices charges the radio's storage capacitor (VSTOR), and a power-good and
+brown-out monitor, nanowatt at room temperature (132 nA at typ and 27 C, up to 2.5 uA at 70 C), closes
+the load switch (VLOAD) once VSTOR passes the rising trip. A shunt limiter holds VSTOR below 3.0 V when
+the radio sleeps in a strong field. With TEST high, buffered copies of the divided node and the
+reference appear on the pads ATB_DIV and ATB_REF.
 
 ```
 RF --> rectifier --VSTOR--+--> divider --VDIV--+--> comparator --PG--> load_switch --> VLOAD
@@ -61,12 +62,17 @@ notes' runs, schematic:
 | trip_rise | 1.632 to 1.663 / 1.669 to 1.717 / 1.581 to 1.597 V over 0/27/70 C | typ / slow_cold / fast_hot |
 | trip_rise_mismatch | 1.622 to 1.672 V, sigma 9.8 mV, 50 samples | typ |
 | hysteresis | 170 to 189 / 176 to 212 / 163 to 173 mV over 0/27/70 C | typ / slow_cold / fast_hot |
-| iq | 132.0 nA | typ |
+| iq | 132.0 nA at 27 C; 999 nA at 70 C, 2.52 uA at fast_hot's process and 70 C (sim sweep) | typ |
 | test_trip | -3.9 to +2.9 / -13.5 to +1.9 / +0.8 to +3.6 mV over 0/27/70 C | typ / slow_cold / fast_hot |
 | ref_startup, ref_settle | 33.1 / 131.9 / 9.1 us and 5.6 / 129.9 / 0 us | typ / slow_cold / fast_hot |
 | test_buffer_pm | 88.3 to 89.1 deg at 1.35 and 3.0 V | all three |
 | limiter_clamp | 2.750 / 2.926 / 2.644 V against 10 uA | typ / slow_cold / fast_hot |
-| header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA | typ / slow_cold / fast_hot |
+| header_drop | 33.4 / 35.5 / 32.8 mV at 100 uA; 40.1 mV with slow transistors at 70 C (sim sweep) | typ / slow_cold / fast_hot |
+
+"sim sweep" is `signoff sim signoff/smidgen-wake.toml BENCH --corner C --at temp=0,27,70` on the
+schematic at a88e4cd, which takes each corner's process to every temperature of the span. The
+datasheet gives the whole sweep of the iq bench. The same sweep of the trip bench shows PG chattering at
+the falling trip (`signoff/pending`, brownout_chatter).
 
 The board (`benches/board.spice`) is one L-section for every corner, 0.388 pF in series and 37.99 nH
 in shunt, chosen by `python3 -m measure.lsection --corner ...` for the largest share of the available

@@ -1,13 +1,13 @@
 # smidgen-wake datasheet
 
-smidgen-wake is the harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2.
-A six-stage PMOS voltage-doubler chain turns the RF input into charge on the radio's storage capacitor
-(VSTOR), which sits off the macro. A nanowatt monitor, supplied from VSTOR alone, raises power-good (PG)
-and closes a PMOS header from VSTOR to the radio's supply (VLOAD) once VSTOR passes the rising trip, and
-opens it again below the falling trip (brown-out). A shunt limiter keeps VSTOR below 3.0 V when the
-radio sleeps in a strong field. Production test has no RF at probe, so with TEST high the macro shows
-buffered copies of its divided storage node and its reference on two analog pads, and the tester finds
-the trip from a storage ramp.
+smidgen-wake is the harvested-supply hard macro of a battery-free 915 MHz wake-up radio on IHP SG13G2. A
+six-stage PMOS voltage-doubler chain turns the RF input into charge on the radio's storage capacitor
+(VSTOR), which sits off the macro. A monitor supplied from VSTOR alone, which draws 132 nA at typ and
+27 C and up to 2.5 uA at 70 C (Operation), raises power-good (PG) and closes a PMOS header from VSTOR to
+the radio's supply (VLOAD) once VSTOR passes the rising trip, and opens it again below the falling trip
+(brown-out). A shunt limiter keeps VSTOR below 3.0 V when the radio sleeps in a strong field. Production
+test has no RF at probe, so with TEST high the macro shows buffered copies of its divided storage node
+and its reference on two analog pads, and the tester finds the trip from a storage ramp.
 
 ```
             off-macro                         smidgen_wake
@@ -32,7 +32,7 @@ so the falling trip is 4.5 VREF and the hysteresis is VREF/2. No trim is provide
 |---|---|---|---|
 | RF | analog input | RF, 915 MHz | rectifier input. Needs the off-chip L-section of the bench (series C from the source, shunt L from RF to VSS, which is also the DC return of RF). The pad adds 50 fF and has no ESD diode. |
 | VSTOR | analog power, output of the rectifier and supply of the monitor | 0 to 3.0 V | storage node. The storage capacitor is placed off the macro. In test mode the tester drives it. |
-| VLOAD | power output | VSTOR | radio supply through the header, closed while PG is high. At most 35.5 mV drop at 100 uA just above the falling trip. |
+| VLOAD | power output | VSTOR | radio supply through the header, closed while PG is high. At 100 uA just above the falling trip the drop is 35.5 mV at most at typ, slow_cold and fast_hot, and larger with slow transistors at 70 C (40.1 mV). |
 | PG | digital output | VSTOR | power-good, high above the rising trip and low below the falling trip. Held low below the monitor's working range. |
 | TEST | digital input | VSTOR | high (tied to VSTOR) selects test mode. A weak pull-down and a keeper hold it low when it is left open. |
 | ATB_DIV | analog output | VSTOR | in test mode, buffered VDIV. Open (transmission gate off) otherwise. |
@@ -78,10 +78,13 @@ monitor takes 0.676 mA, nearly all of it in the shunt (same run).
 | temperature | 0 to 70 C |
 | storage capacitor | 10 pF in the start-up rows; a larger one takes longer to reach the trip |
 | VLOAD load | 1 Mohm in the rows, 100 uA for the header drop |
+| capacitance on VLOAD | below C_STOR x (V_rise - V_fall) / V_fall, which is 0.11 C_STOR with the trips below (fast_hot, 70 C), so 1.1 pF with the 10 pF of the start-up rows. When the header closes, this capacitance takes its share of the storage charge, and a larger one pulls VSTOR under the falling trip, so PG toggles until VLOAD has charged. The rule counts charge sharing alone, and the load's current while VLOAD charges takes more. |
 | analog pads in test mode | 10 pF in parallel with 1 Gohm each (tester) |
 
 The rows hold at three corners: typ (tt, 27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff,
-70 C, bcs passives). The monitor rows are also taken at 0, 27 and 70 C at each process corner.
+70 C, bcs passives). The trip, hysteresis, test-trip, supply-ready and reference-ramp rows are also
+taken at 0, 27 and 70 C at each process corner. The other monitor rows are taken at the three corners
+only, and the iq row at typ only.
 
 ## Operation
 
@@ -90,7 +93,20 @@ the comparator holds PG low and the header off, and the limiter's own ready circ
 so neither PG nor VLOAD rises while VSTOR climbs from 0 to 1.0 V (at most 18 mV on PG). The reference
 starts from a 1.2 V step within 132 us at slow_cold. Once VSTOR passes 5 VREF, PG rises and the header
 closes. When the radio draws VSTOR below 4.5 VREF, PG falls and the header opens, and VLOAD stays
-below 0.1 V with 1 Mohm on it.
+below 0.1 V with 1 Mohm on it. PG chatters there before it settles low (see the limits under Results).
+
+The monitor's supply current rises steeply with temperature and with fast transistors. The 132 nA of
+the iq row is at typ and 27 C. With VSTOR held at 2.0 V, the iq bench gives (sim sweep, schematic):
+
+| process and passives | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| typ (tt) | 29.2 nA | 132.0 nA | 999 nA |
+| slow_cold (ss, wcs) | 9.4 nA | 47.1 nA | 404 nA |
+| fast_hot (ff, bcs) | 94.8 nA | 386 nA | 2.52 uA |
+
+A harvest that delivers less than the monitor's own current near the rising trip never lifts VSTOR to
+it, so a weak-field budget must take the figure at the hottest temperature of use, up to 19 times the
+typ figure.
 
 The start-up curve below is the whole circuit at typ on the first drawing of the chain, without the n-well
 junctions that the kit's extraction leaves out and on the board of that drawing (0.419 pF, 37.03 nH):
@@ -101,7 +117,8 @@ today's board, the startup bench gives PG 7.29 us after RF on at typ, 8.21 us at
 slow_cold, with PG at most 0.098 V and VLOAD at most 0.021 V before it and 0.45 to 0.49 mV below VSTOR 3
 us after it (CI; slow_cold read from the run's table). Note that at the
 PG edge VLOAD swung briefly to -0.26 V in the datasheet run, where nothing but 1 Mohm loads it. No row
-judges that excursion, and the radio's own decoupling on VLOAD was not simulated.
+judges that excursion. The radio's own decoupling on VLOAD was not simulated, and it must stay within
+the capacitance on VLOAD given under operating conditions.
 
 ![Start-up at typ](startup_typ.png)
 
@@ -150,6 +167,10 @@ labels are:
 - With wells: the drawn rectifier's extraction plus the kit's n-well junction for each drawn well, which
   the extraction leaves out. Every figure of the drawn chain in this table counts them.
 - sim: a `signoff sim` run of the bench at that corner, made the same day while designing.
+- sim sweep: `signoff sim signoff/smidgen-wake.toml BENCH --corner C --at temp=0,27,70` at commit
+  a88e4cd on 2026-12-24, for the header, iq and trip benches at each corner (schematic). It takes each
+  corner's process and passives to every temperature of the span, beyond the corners that the rows
+  name.
 - datasheet: the runs of `make datasheet-data` behind the curves above.
 
 Source says what was simulated. "Extracted" is the drawn rectifier's capacitance extraction, and a
@@ -166,7 +187,7 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | trip_rise | 1.35 to 1.85 V | 1.717 V | slow_cold, 0 C | schematic | sim; 1.7165 V datasheet | met |
 | trip_rise_mismatch | 1.35 to 1.85 V, every sample | 1.622 to 1.672 V, sigma 9.8 mV | typ, 50 samples | schematic | sim | met |
 | hysteresis | 100 to 300 mV | 163 mV | fast_hot, 70 C | schematic | sim; 162.5 mV datasheet | met |
-| iq | at most 150 nA | 132.0 nA | typ | schematic | CI | met |
+| iq | at most 150 nA | 132.0 nA at 27 C; 999 nA at 70 C, and 404 nA and 2.52 uA at slow_cold and fast_hot with 70 C (outside the row's corner) | typ | schematic | CI; sim sweep for 70 C | met |
 | test_trip | within 25 mV | -13.5 mV | slow_cold | schematic | sim | met |
 | ref_startup | at most 200 us | 131.9 us | slow_cold | schematic | sim | met |
 | ref_settle | at most 200 us | 129.9 us | slow_cold | schematic | sim | met |
@@ -195,7 +216,7 @@ schematic. The monitor is not drawn yet, so every monitor row is from the schema
 | limiter_current | at most 5 nA | 3.17 nA | typ | schematic | sim | met |
 | limiter_ready_ramp | at most 10 % | 5.06 % | fast_hot | schematic | sim | met |
 | limiter_ready_gate | -0.1 to 0.3 V | 50 mV | all three | schematic | sim | met |
-| header_drop | at most 50 mV | 35.5 mV | slow_cold | schematic | sim | met |
+| header_drop | at most 50 mV | 35.5 mV at the row's corners; 40.1 mV with slow transistors and wcs passives at 70 C (outside them), where the run at ff and 0 C stopped (PG chatter, below) | slow_cold | schematic | sim; sim sweep for 70 C | met |
 | header_off | -0.05 to 0.1 V | 0.12 mV | all three | schematic | sim | met |
 | ref_level | 0.27 to 0.37 V | 0.341 V | slow_cold | schematic | sim | met |
 | loaded_q | at most 8 | 15.6; 12.4 at typ, 11.2 at fast_hot | slow_cold | extracted, plus the kit's n-well junctions | CI | open (6) |
@@ -236,6 +257,11 @@ Other limits that an integrator should know, each from the open-items list of th
   (`clamp` bench, schematic). The second is above the 3.3 V rating. The settled clamp is within its row.
 - At -25 dBm into 1 Mohm the extracted chain gives 26 mV at slow_cold, so it harvests nothing at the
   bottom of the input span with slow, cold transistors.
+- PG chatters at the falling trip. On the 0.1 V/ms ramp down of the `trip` bench it falls 2 to 27 times
+  within 50 to 70 us, the first fall 5 to 7 mV above the last, at every corner and temperature but
+  slow_cold at 0 C (sim sweep of the trip bench, schematic). The header follows PG (header bench at ff
+  and 0 C, where VLOAD fell to 14 mV and rose again), so the radio sees that many short brown-outs.
+  The falling trips and hysteresis in this datasheet are those of the last fall.
 
 ## Test mode
 
