@@ -21,7 +21,8 @@ the cathode to the gate net over a long NMOS sink to VSS whose gate sits on the 
 above the NMOS threshold, behind an hv cascode. The diode's drop follows the main device's threshold, so
 the gate offset is large at slow_cold and small at fast_hot, and the sink holds the gate net by
 nanosiemens, so the level is set by the circuit and not by the solver's step. One auxiliary PMOS sits
-beside each main device, as in the published scheme; it moves no measurable charge at -15 or -10 dBm.
+beside each inner main device, as in the published scheme; it moves no measurable charge at -15 or -10
+dBm. The chain has 32 PMOS and 22 MIM capacitors.
 The rectifier is drawn (`layout/rectifier.py`), passes DRC and LVS, and is drawn to keep capacitance
 off RF: compact columns at a 30 um pitch, anodes on the inner diffusion strips and one merged coupling
 plate. The kit's extraction leaves out the n-well to substrate junction, so every bench of the drawn
@@ -84,46 +85,43 @@ row on the extracted netlist with its wells and its planted layout fault). The p
 
 ## Simulation time
 
-The clean-clone `.ci/run` of 2026-12-24 at commit 4f2557a (fresh clone beside the shared folder, empty
-HOME, 8 cores) ran its spec check for 4489 s: SIGNOFF PASS for `signoff/rectifier.toml`, and spec OPEN for
-`signoff/smidgen-wake.toml` (21 of 32 items passed, every miss on the pending list). Its pce run at typ
-reached its time-out, because every restart dipped and never caught up, so we stopped the run during its
-fault checks, mended the later runs and started a second clean-clone run at 9919902. That run was still
-going when this README was written; its result is in the closing note of the session, not here. The
-plan's bound of 200 CPU minutes is not met (ci_time in `signoff/pending`). Each bench's share in the
-first run, from `python3 doc/ci_table.py` on its folders (the coupling-cap fault's model run was stopped
-after a minute):
+The clean-clone `.ci/run` of 2026-12-24 at commit 24cecc4 (fresh clone beside the shared folder, empty
+HOME, 8 cores) exited 0 after 6291 s of `make test`, and its children took 493 CPU minutes.
+`signoff/rectifier.toml` gave SIGNOFF PASS, and `signoff/smidgen-wake.toml` ended OPEN, with spec at 21
+of 32 items in 5634 s and faults at 2 of 3 in 632 s, every miss on the pending list. Its pce run at typ
+reached its time-out, and its start-up run at slow_cold printed no figures. The plan's bound of 200 CPU
+minutes is not met, and on a 2-core machine this CI would not finish within 120 minutes (ci_time in
+`signoff/pending`). Each bench's share in that run, from `python3 doc/ci_table.py` on its folders:
 
 | bench | runs | CPU time | counted by |
 |---|---|---|---|
-| smidgen-wake: startup | 3 | 147.3 min | cpu, wall |
-| smidgen-wake: sens | 3 | 78.6 min | wall |
-| smidgen-wake: model | 3 | 48.6 min | cpu, wall |
-| smidgen-wake: pce | 3 | 42.8 min | wall |
-| smidgen-wake: trip | 59 | 32.1 min | wall |
-| smidgen-wake: reframp | 9 | 12.1 min | wall |
-| smidgen-wake: rfload | 3 | 6.5 min | wall |
-| smidgen-wake: testmode | 9 | 4.4 min | wall |
-| smidgen-wake: header | 3 | 4.3 min | wall |
-| smidgen-wake fault coupling_cap_tenth: model | 1 | 1.0 min | wall |
+| smidgen-wake: startup | 3 | 180.4 min | cpu, wall |
+| smidgen-wake: sens | 3 | 116.2 min | wall |
+| smidgen-wake: model | 3 | 56.9 min | cpu, wall |
+| smidgen-wake: pce | 3 | 53.9 min | wall |
+| smidgen-wake: trip | 59 | 40.9 min | wall |
+| smidgen-wake: reframp | 9 | 11.9 min | wall |
+| smidgen-wake fault coupling_cap_tenth: model | 1 | 10.4 min | wall |
+| smidgen-wake: rfload | 3 | 7.2 min | wall |
+| smidgen-wake: testmode | 9 | 6.2 min | wall |
+| smidgen-wake: header | 3 | 3.8 min | wall |
 | smidgen-wake: supply_ready | 9 | 0.9 min | wall |
-| smidgen-wake: clamp | 3 | 0.4 min | wall |
 | smidgen-wake: refstart | 3 | 0.4 min | wall |
-| smidgen-wake: reflevel | 3 | 0.3 min | wall |
-| smidgen-wake fault reference_startup_open: reflevel | 3 | 0.1 min | wall |
+| smidgen-wake: clamp | 3 | 0.3 min | wall |
+| smidgen-wake fault reference_startup_open: reflevel | 3 | 0.2 min | wall |
+| smidgen-wake: reflevel | 3 | 0.2 min | wall |
 | smidgen-wake: iq | 1 | 0.1 min | wall |
 | smidgen-wake: readyramp | 3 | 0.0 min | wall |
 | smidgen-wake: tbuf | 6 | 0.0 min | wall |
 | smidgen-wake: leak | 1 | 0.0 min | cpu |
-| smidgen-wake fault blocker_well_on_anode: leak | 1 | 0.0 min | cpu |
 | rectifier: leak | 1 | 0.0 min | cpu |
-| all | 130 | 379.9 min | |
+| smidgen-wake fault blocker_well_on_anode: leak | 1 | 0.0 min | cpu |
+| all | 130 | 490.0 min | |
 
 "cpu" counts the CPU seconds that the bench printed for its own ngspice runs, and "wall" the time from the
 first to the last file of the run's folder. The sens and model benches run two simulations at once, so
 their CPU time is up to twice the wall figure, and on a machine running near 10 jobs on 8 cores the wall
-figures also overstate CPU time. The whole-circuit start-up run now carries on unloaded after PG and
-costs 2339 CPU s at typ and 2907 s at fast_hot; at slow_cold it runs to its 30 us of RF.
+figures also overstate CPU time.
 
 ## Commands
 
