@@ -2,7 +2,8 @@
 
 PG is asserted while V(PG) > max(0.2 V, V(VSTOR)/2). The rising trip is VSTOR at
 the first assertion before the ramp's top; the falling trip is VSTOR at the last
-de-assertion after it.
+de-assertion after it. Every de-assertion after the top is counted, so a PG that
+chatters at the falling trip shows more than one.
 """
 
 import argparse
@@ -17,6 +18,13 @@ PG_LOW_LEVEL = 0.2
 
 def assertion_margin(vstor, pg):
     return pg - np.maximum(PG_LOW_LEVEL, vstor / 2)
+
+
+def falls(time, vstor, pg):
+    """Times of every PG de-assertion after the ramp's top."""
+    top = int(np.argmax(vstor))
+    down = slice(top, len(time))
+    return crossings(time[down], assertion_margin(vstor, pg)[down], 0.0, rising=False)
 
 
 def trips(time, vstor, pg):
@@ -34,13 +42,12 @@ def trips(time, vstor, pg):
         raise WaveformError("PG never asserts on the rising ramp")
     rising = value_at(time, vstor, rises[0])
 
-    down = slice(top, len(time))
     if margin[-1] > 0:
         raise WaveformError("PG is still asserted at the end of the falling ramp")
-    falls = crossings(time[down], margin[down], 0.0, rising=False)
-    if len(falls) == 0:
+    down_crossings = falls(time, vstor, pg)
+    if len(down_crossings) == 0:
         raise WaveformError("PG never de-asserts on the falling ramp")
-    falling = value_at(time, vstor, falls[-1])
+    falling = value_at(time, vstor, down_crossings[-1])
     return rising, falling
 
 
@@ -53,12 +60,14 @@ def main(argv=None):
     try:
         table = read_table(args.waveform, ["time", args.vstor, args.pg])
         rising, falling = trips(table["time"], table[args.vstor], table[args.pg])
+        fall_count = len(falls(table["time"], table[args.vstor], table[args.pg]))
     except WaveformError as error:
         print(f"trip: {error}", file=sys.stderr)
         return 1
     emit("vrise_v", rising)
     emit("vfall_v", falling)
     emit("hyst_mv", 1000 * (rising - falling))
+    emit("pg_falls", fall_count)
     return 0
 
 

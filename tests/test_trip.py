@@ -27,6 +27,17 @@ def test_leakage_level_at_ramp_start_is_not_an_assertion(case):
     assert rising == pytest.approx(1.60, abs=3e-3)
 
 
+def test_clean_ramp_falls_once(case):
+    assert len(trip.falls(*load(case, "trip_clean.txt"))) == 1
+
+
+def test_chatter_counts_every_fall(case):
+    time, vstor, pg = load(case, "trip_chatter.txt")
+    assert len(trip.falls(time, vstor, pg)) == 3
+    _, falling = trip.trips(time, vstor, pg)
+    assert falling == pytest.approx(1.40, abs=3e-3)
+
+
 def test_no_assertion_fails(case):
     with pytest.raises(WaveformError, match="never asserts"):
         trip.trips(*load(case, "trip_never.txt"))
@@ -38,6 +49,7 @@ def test_cli_prints_figures(case, capsys):
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert float(figures["vrise_v"]) == pytest.approx(1.60, abs=3e-3)
     assert float(figures["hyst_mv"]) == pytest.approx(200, abs=5)
+    assert float(figures["pg_falls"]) == 1
 
 
 def test_cli_fails_on_garbled_file(case, capsys):

@@ -42,6 +42,12 @@ def trip_cases():
 
     write("trip_never.txt", [time, vstor, np.full_like(time, 0.01)], ["time", "v(vstor)", "v(pg)"])
 
+    # PG chatters on the way down: it falls at 1.42, 1.41 and 1.40 V, high again in between
+    falling = ~rising
+    chatter = falling & (((vstor < 1.42) & (vstor >= 1.415)) | ((vstor < 1.41) & (vstor >= 1.405)))
+    pg_chatter = np.where(chatter, 0.01, pg)
+    write("trip_chatter.txt", [time, vstor, pg_chatter], ["time", "v(vstor)", "v(pg)"])
+
 
 def startup_waveform(pg_events, points=2001):
     """VSTOR 1.2 V until RF on at 10 us, then rising; PG built from (start, end, from, to) segments."""

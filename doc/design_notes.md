@@ -257,6 +257,29 @@ um MIM left 1.57 us of lag at typ 0 C and 1.61 us at fast_hot 0 C. An 8 x 8 um M
 0.85 to 1.34 us of lag and 1.7 to 3.1 mV of VREF excursion over the three corners at 0, 27 and 70 C
 (`reframp`, schematic, `signoff sim` of each corner).
 
+### PG chatter at the falling trip
+
+The header bench, swept over 0, 27 and 70 C at each corner (`signoff sim ... --at temp=0,27,70` at
+a88e4cd, schematic), stopped with 'timestep too small' at vstor at ff and 0 C. The node voltages of that
+run showed PG falling, rising again 0.6 us later and falling again. The trip bench swept the same way
+shows the same chatter at 8 of the 9 points: PG falls 2 to 27 times within 50 to 70 us of the 0.1 V/ms
+ramp, the first fall 5 to 7 mV above the last. Only slow_cold at 0 C falls once. The trip measure reads
+the last fall, so the hysteresis row did not see it, and it now also prints the count (`pg_falls`).
+
+The cause is the hysteresis hand-over. As PG falls, C rises only to about 0.46 V, so D stops near
+0.69 V. XS1, which should now take node A's current from M1, has its source A1 near 0.88 V and stays
+off, while XS1H is already off because E is high. Node A loses its current, B rises, C falls and PG
+asserts again.
+
+Attempt 1 moved XS1's gate from D to OUT, which swings rail to rail (same sweep, schematic). The ff 0 C
+header run then finished, with drops of 28.9 to 39.8 mV over the nine points, and the trip fell once at
+six points. Typ and fast_hot at 70 C still fell 2 and 3 times, and the trip run at fast_hot 27 C stopped
+with 'timestep too small' at vstor, at the start of the falling edge, which the solver entered after a
+2.5 us step. That attempt was taken back, and the failure is open in `signoff/pending`
+(brownout_chatter). The next attempt needs a hand-over that closes one switch before the other opens at
+every corner, and a step limit or edge capacitance so that the solver does not enter the edge on a long
+step.
+
 ## Test path
 
 **10 pF hidden behind the transmission gate.** At 1.35 V and IN near 0.7 V the gate's on-resistance
